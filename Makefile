@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/konref.toml
 
-.PHONY: all netlists models reference test signoff blocks crossings clean
+.PHONY: all netlists models reference test signoff blocks crossings tc-mismatch error-budget clean
 
 all: netlists models
 
@@ -33,6 +33,16 @@ signoff: all
 # Run each block's own bench at tt
 blocks: models
 	for deck in benches/blocks/*.sp; do echo "block bench $$deck"; ngspice -b $$deck || exit 1; done
+
+# Record the trimmed box over 30 fixed seeds at tt and 3.3 V, outside CI
+RECORD ?= doc/tc_mismatch_after.md
+TITLE ?= Trimmed box over mismatch seeds
+tc-mismatch: all
+	$(PYTHON) benches/tc_mismatch.py $(RECORD) --title "$(TITLE)"
+
+# Rank the constant errors that the trim leaves, outside CI
+error-budget: models
+	$(PYTHON) benches/error_budget.py build/error_budget.md
 
 clean:
 	rm -rf build

@@ -23,11 +23,16 @@ XDIV D B VSS TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_divider
 
 * A1 input pair, own n-well tied to the tail
-* 20/20 a side in two units: 400 um2 keeps the pair near 0.6 mV sigma
-XPA1 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPA2 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPT1 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPT2 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Four 40/15 units a side: 2400 um2 holds the pair near 0.35 mV sigma, and W/L 2.7 a unit keeps
+* its gm high against the load's. The offset reaches VREF about ten times.
+XPA1 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPA2 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPA3 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPA4 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT1 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT2 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT3 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT4 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * output and test resistors
 XR2 V VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1214.6 ; R2 280 kohm, VBE current

@@ -2,8 +2,10 @@
 
 .subckt konref_mirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V
 
-* The copies into VREF, VPTAT and R2 are 10/20 PMOS units with 8/4 cascodes. At gm/I near 4,
+* The PTAT copies into VREF and VPTAT are 10/20 PMOS units with 8/4 cascodes. At gm/I near 4,
 * 200 um2 gives about 0.27 % current sigma a unit, so that VREF agrees with its test readings.
+* The VBE copies into VREF and R2 are held to a tighter ratio, because their error stays after
+* the PTAT trim; see the VBE copies below.
 * Devices whose match does not matter keep W/L 0.5 in less area, to keep the gate lines light:
 * the masters (their current is whatever the amplifier sinks), the tails and the bias copy.
 
@@ -29,18 +31,27 @@ XMR2C VREF VC NR2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16
 XMP  NP PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPC VPTAT VC NP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBE master, sunk by A2
-XMVG  NVG VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VBE master, sunk by A2; two 4/8 in series match the copies' W/L, so it carries their current
+XMVG  NVG VG NVGS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVGS NVGS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVGC VG  VC NVG VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* VBE copies: each unit is two 10/20 in series, 10/40 at gm/I near 3
+* The ratio into VREF against into R2 is a constant error, which the trim turns into tilt.
+* Overdrive does more than area here: 400 um2 a unit at the lower gm/I gives about 0.23 %
+* ratio sigma, while the VG line carries only twice the first cut's gate area.
+
 * PV into R2
-XMV  NV VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV  NV VG NVS VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMVS NVS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMVC V  VC NV  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VBE into VREF, kv = 2 as two units
-XMQ1  NQ1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ1  NQ1 VG NQ1S VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ1S NQ1S VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ1C VREF VC NQ1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ2  NQ2 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ2  NQ2 VG NQ2S VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ2S NQ2S VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ2C VREF VC NQ2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias: PTAT copy into an NMOS diode, copied into a weak PMOS diode
@@ -50,8 +61,9 @@ XND1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 p
 XND2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS1 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS2 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2/14 diode puts VC about 2 V below VDD at tt, leaving the mains about 0.55 V of drain voltage
-XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1/20 diode puts VC about 2.3 V below VDD at ss, -40 C, 2.5 V, where the VBE copies need
+* 0.7 V of drain voltage and the cascodes into VREF keep 0.6 V
+XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down: gate lines to VDD, NMOS bias to VSS
 XUPG PG ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

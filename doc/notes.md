@@ -110,3 +110,28 @@ between 1.1 and 1.3 V and the start-up gate below 0.3 V. A first release level o
 a settled point at ss_cold, 4.0 V and -40 C, where the gate rests at 0.135 V, far under the
 injectors' threshold. The figures of the settled runs at tt are 27.5 ppm/C at 2.5 V and 0.12
 mV/V.
+
+## Trimmed box spread by constant errors
+
+`make tc-mismatch` on the first cut (`doc/tc_mismatch_before.md`) gave a trimmed box from 19.1 to
+101.4 ppm/C over the 30 fixed seeds at tt and 3.3 V, with seeds 4, 15 and 23 over 60 ppm/C. The
+PTAT trim leaves every constant error E as a tilt of 2.8 ppm/C a millivolt, and `make
+error-budget` put 88 % of the variance in A1's offset (0.97 mV sigma, ten times at VREF) and most
+of the rest in the VBE copies' ratio (0.41 %). A1's pair is now four 40/15 units a side and the
+VBE copies are 10/40 stacks at lower gm/I, which gives 0.42 mV and 0.22 % (`doc/mismatch.md`).
+
+## A1 load degeneration that bought nothing
+
+Source resistors of 150 kohm under A1's load and output stacks, with the stacks widened to keep
+their gate voltage, moved the 30-seed offset sigma from 0.495 mV to 0.475 mV, inside the run's
+own spread, because the pair's threshold mismatch dominates once the pair is wide. They also
+left the pair 0.11 V of drain voltage at ff, 125 C, 4.0 V, and VREF moved by 9 mV there. They
+were not kept; the pair's area was raised instead.
+
+## Operating point on the dead state after the cascode bias change
+
+With the cascode bias diode made weaker (VC at 0.12 V at 125 C and 2.5 V), the psrr bench at tt,
+125 C, 2.5 V found an operating point with VREF at 0.25 V and the start-up gate at 1.17 V, while a
+transient of the same point settles at 1.1967 V with the gate at 15 mV. The op's gmin stepping
+ends on the state with the start-up half on. Every bench's nodeset now also starts the start-up
+gate KICK at 0 V, its running level, and the point gives 69.8 dB.
