@@ -45,6 +45,6 @@ The NMOS load of A1 was left alone. Source degeneration of the load and the outp
 | PTAT branches, A against B | +2.86 mV per % | 0.620 % | 1.77 | 4.9 |
 | Sum of squares | | | 5.11 | 14.2 |
 
-The untrimmed VREF at code 16 spreads by 6.14 mV sigma over the same seeds, against 13.06 mV in the first cut. The record after the change is `doc/tc_mismatch_after.md`.
+The untrimmed VREF at code 16 spreads by 6.14 mV sigma over the same seeds, against 13.06 mV in the first cut. The record after the change, `doc/tc_mismatch_after.md`, has a box from 19.1 to 42.0 ppm/C (sigma 7.0, against 16.9 before) and no seed over 60 ppm/C.
 
 A sigma from 30 seeds is itself uncertain by about 13 %, and the tilt adds to the nominal curvature of about 26 ppm/C at tt rather than by squares, so the table ranks the sources but does not predict the worst seed. The model's 2,000-instance run gives the yield.
