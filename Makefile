@@ -34,5 +34,9 @@ signoff: all
 blocks: models
 	for deck in benches/blocks/*.sp; do echo "block bench $$deck"; ngspice -b $$deck || exit 1; done
 
+# Run each block's shortest bench at the crossing corners, outside CI, and rewrite doc/crossings.md
+crossings: all
+	$(PYTHON) benches/crossings.py
+
 clean:
 	rm -rf build
