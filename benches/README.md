@@ -26,8 +26,19 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | startup | `enable_us`, `ramp_us`, `leak_na` | Two transients on the probed top: EN rising at 5 us with VDD up, then VDD ramping from 0 in 10 us with EN and TRIM4 following it; the time after which VREF stays within 1 mV of its final value, and the start-up cell's current (VDD pin plus the PG and VC injectors) over the last 10 us of the first run |
 | offset | `vos_mv` | V(node A) minus V(TAP) in mV from an operating point; the row takes sigma over 30 mismatch samples |
 | loop | `pm_core_deg`, `pm_vbe_deg` | Tian's method on the probed top, a series voltage and a shunt current injection, two AC runs for each loop; A1's loop is broken between AOUT and PG, A2's between VOUT and VG, with the row's `sel` 0 or 2 |
+| ramp_1ms, ramp_10ms | `settle_us`, `late_us`, `vref_v` | VDD ramps from 0 to the corner's level in 1 ms or 10 ms with EN and TRIM4 tied to it through 1 kohm, then holds for 300 us; the time from the ramp's start after which VREF stays within 1 mV of its final value, the part of it after the ramp's end (0 when VREF settled earlier), and the final VREF with the start-up released |
+| dip | `recovery_us`, `shift_mv`, `vref_v` | VDD falls from the corner's level to 0.8 V at 100 us for 50 us with 1 us edges, EN and TRIM4 tied to it; the time from the supply's return after which VREF stays within 1 mV of final, the change of VREF across the dip, and the final VREF |
+| toggle | `enable_us`, `shift_mv`, `vref_v` | EN is low from 100 to 105 us with 100 ns edges while the reference runs; the time from EN's rise after which VREF stays within 1 mV of final, the change of VREF, and the final VREF |
 
 The testmode bench prints its figure as measured, though it is far below its limit, so its entry in `signoff/konref.toml` lists it in `as_printed`.
+
+## Crossing runs
+
+The supply benches and each block's shortest bench also run outside CI at the crossing corners, which the locked corners do not cover (slow transistors hot or with low resistors, fast transistors cold with high resistors or hot at 2.5 V). Their configuration is `benches/crossings/konref_crossings.toml`, kept out of `signoff/` so that CI does not run it. You run one bench there with
+
+    signoff sim benches/crossings/konref_crossings.toml dip --corner ss_hot
+
+and the whole record with `make crossings`, which runs `benches/crossings.py` one simulation at a time and writes `doc/crossings.md`. The supply benches' figures are held to the nearest locked row (the start-up and function rows), and that record says which.
 
 ## Probed top
 
