@@ -195,7 +195,7 @@ def run_one(corner_table, block, bench, corner, at, figures):
         "status": status,
         "seconds": seconds,
         "figures": {name: figure_value(values, name) for name in figures},
-        "notes": bench_lines(bench) if status == "ran" else [line for line in output.splitlines() if "ERROR" in line or "error" in line][:3],
+        "notes": bench_lines(bench) if status == "ran" else [line.strip() for line in output.splitlines() if "error" in line.lower()][:3],
     }
 
 
@@ -282,15 +282,23 @@ def write_record(corner_table, limits, records, wall_seconds):
                         result = record["status"]
                     lines.append(f"| {record['block']} | {bench} | {figure} | {shown} | {row} | {limit} | {result} | `{record['command']}` |")
         lines.append("")
-        notes = [(r, n) for r in records if r["corner"] == corner for n in r["notes"]
-                 if r["status"] != "ran" or None in r["figures"].values()]
+        notes = [(r, n) for r in records if r["corner"] == corner and r["tags"] for n in r["notes"]]
         if notes:
-            lines += ["Runs without every figure:", ""]
+            lines += ["The benches' own lines for the runs with a miss, a missing figure or a failure:", ""]
             lines += [f"- `{r['command']}`: {n}" for r, n in notes]
             lines.append("")
 
     # Misses
-    lines += ["## Misses", ""]
+    lines += [
+        "## Misses",
+        "",
+        "A miss whose row is held at other conditions is not a miss of that row, but it shows how far the "
+        "figure moves with them (the trim rows' reach and step scale with absolute temperature). The "
+        "trimrange bench takes an operating point at each code, and above about 55 C such a point can fail "
+        "to converge and end on a state that the circuit does not hold (see `benches/README.md`), so a "
+        "trimrange figure at 125 C must be confirmed by a transient before it counts against the circuit.",
+        "",
+    ]
     misses = summary(limits, records)
     lines += [f"- {m}" for m in misses] if misses else ["None."]
     lines += ["", "## Run time", "", f"The whole run of {len(records)} simulations took {wall_seconds / 60:.1f} minutes, one at a time.", ""]
@@ -328,6 +336,7 @@ def main():
         record = run_one(corner_table, block, bench, corner, at, figures)
         shown = ", ".join(f"{name} {value:.5g}" if value is not None else f"{name} missing" for name, value in record["figures"].items())
         print(f"crossings:     {record['status']} in {record['seconds']:.1f} s: {shown}", flush=True)
+        record["tags"] = summary(limits, [record])
         records.append(record)
     wall_seconds = time.monotonic() - start
 
