@@ -78,6 +78,12 @@ and the tests, then the whole sign-off over all three corners, with
 
 `.ci/run` installs the packages and runs `make test`, then prints `signoff/pending` and its own wall time.
 
+Outside CI, you run each block's shortest bench and the supply ramp, dip and enable benches at the crossing corners (slow transistors hot or with low resistors, fast transistors cold with high resistors or hot at 2.5 V) with
+
+    make crossings
+
+which takes about 14 minutes and rewrites `doc/crossings.md`, the record of those runs.
+
 The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on VDD, because the kit's standard cells are 1.8 V cells and the pins swing to the 2.5 to 4.0 V rail. No OpenROAD flow, Icarus reset test or slack row therefore applies.
 
 ## Layout of the project
@@ -86,7 +92,7 @@ The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on V
 |---|---|
 | `circuit/` | one subcircuit a file: `konref_core`, `konref_ea`, `konref_vi`, `konref_mirror`, `konref_trim`, `konref_startup`, `konref_testmux`, `konref_logic`, and the top `konref` |
 | `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists, the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`) and the readouts of the trim and tc benches |
-| `benches/` | one ngspice bench for each row, described in `benches/README.md` |
+| `benches/` | one ngspice bench for each row, the supply benches and the crossing runs, described in `benches/README.md` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review table, the notes on failures met, and the switch blocks |
+| `doc/` | the design review table, the notes on failures met, the switch blocks and the crossing record |

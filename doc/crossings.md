@@ -67,6 +67,11 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 | whole reference | toggle | shift_mv | 0 | none |  | no row | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ss_cold_low_rc` |
 | whole reference | toggle | vref_v | 1.1945 | function_corners | 1.16 to 1.24 V | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ss_cold_low_rc` |
 
+The benches' own lines for the runs with a miss, a missing figure or a failure:
+
+- `signoff sim benches/crossings/konref_crossings.toml psrr --corner ss_cold_low_rc`: psrr: VREF 1.19452 V, node A 0.813252 V, start-up gate 0.0194296 V
+- `signoff sim benches/crossings/konref_crossings.toml trimrange --corner ss_cold_low_rc`: trimrange: VREF 1.15952 V at code 0, 1.19452 V at 16, 1.22726 V at 31, node A at least 0.811516 V
+
 ## ff_hot_low_supply
 
 | Block | Bench | Figure | Value | Row | Limit | Result | Command |
@@ -102,6 +107,10 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 | whole reference | toggle | enable_us | 14.495 | startup_enable | at most 50 us | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_hot_low_supply` |
 | whole reference | toggle | shift_mv | 0 | none |  | no row | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_hot_low_supply` |
 | whole reference | toggle | vref_v | 1.1953 | function_corners | 1.16 to 1.24 V | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_hot_low_supply` |
+
+The benches' own lines for the runs with a miss, a missing figure or a failure:
+
+- `signoff sim benches/crossings/konref_crossings.toml trimrange --corner ff_hot_low_supply`: trimrange: VREF 0.967445 V at code 0, 1.19515 V at 16, 1.25086 V at 31, node A at least 0.512 V
 
 ## ss_hot
 
@@ -139,6 +148,10 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 | whole reference | toggle | shift_mv | 0 | none |  | no row | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ss_hot` |
 | whole reference | toggle | vref_v | 1.1981 | function_corners | 1.16 to 1.24 V | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ss_hot` |
 
+The benches' own lines for the runs with a miss, a missing figure or a failure:
+
+- `signoff sim benches/crossings/konref_crossings.toml trimrange --corner ss_hot`: trimrange: VREF 1.13818 V at code 0, 1.19811 V at 16, 1.25399 V at 31, node A at least 0.512947 V
+
 ## ff_cold_high_rc
 
 | Block | Bench | Figure | Value | Row | Limit | Result | Command |
@@ -174,6 +187,12 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 | whole reference | toggle | enable_us | 26.565 | startup_enable | at most 50 us | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_cold_high_rc` |
 | whole reference | toggle | shift_mv | 0.002 | none |  | no row | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_cold_high_rc` |
 | whole reference | toggle | vref_v | 1.1932 | function_corners | 1.16 to 1.24 V | pass | `signoff sim benches/crossings/konref_crossings.toml toggle --corner ff_cold_high_rc` |
+
+The benches' own lines for the runs with a miss, a missing figure or a failure:
+
+- `signoff sim benches/crossings/konref_crossings.toml startup --corner ff_cold_high_rc`: startup: enable run, VREF 1.19321 V, drift 0 V, node A 0.812586 V
+- `signoff sim benches/crossings/konref_crossings.toml startup --corner ff_cold_high_rc`: startup: ramp run, VREF 1.19321 V, drift 0 V, node A 0.812591 V
+- `signoff sim benches/crossings/konref_crossings.toml trimrange --corner ff_cold_high_rc`: trimrange: VREF 1.1584 V at code 0, 1.19321 V at 16, 1.22578 V at 31, node A at least 0.810863 V
 
 ## tt
 
@@ -232,6 +251,8 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 
 ## Misses
 
+A miss whose row is held at other conditions is not a miss of that row, but it shows how far the figure moves with them (the trim rows' reach and step scale with absolute temperature). The trimrange bench takes an operating point at each code, and above about 55 C such a point can fail to converge and end on a state that the circuit does not hold (see `benches/README.md`), so a trimrange figure at 125 C must be confirmed by a transient before it counts against the circuit.
+
 - ss_cold_low_rc psrr: psrr_db 48.992 against psrr_1khz, at least 50 dB, miss
 - ss_cold_low_rc trimrange: low_mv 34.999 against trim_span_low, at least 40 mV, miss, row held at temp 27
 - ss_cold_low_rc trimrange: high_mv 32.744 against trim_span_high, at least 40 mV, miss, row held at temp 27
@@ -243,4 +264,4 @@ A result of pass or miss is against the row named beside it. "Nearest" marks a r
 
 ## Run time
 
-The whole run of 72 simulations took 13.5 minutes, one at a time.
+The whole run of 72 simulations took 13.2 minutes, one at a time.
