@@ -44,5 +44,9 @@ tc-mismatch: all
 error-budget: models
 	$(PYTHON) benches/error_budget.py build/error_budget.md
 
+# Run each block's shortest bench at the crossing corners, outside CI, and rewrite doc/crossings.md
+crossings: all
+	$(PYTHON) benches/crossings.py
+
 clean:
 	rm -rf build
