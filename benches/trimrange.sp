@@ -36,10 +36,11 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
 .control
 set num_threads=1
-save v(vref) v(xdut.a)
+save v(vref) v(xdut.a) v(xdut.kick)
 setplot const
 let vref_code = vector(32)
 let a_least = 10
+let kick_most = -10
 let code = 0
 
 * step through the codes
@@ -52,6 +53,7 @@ while code < 32
   op
   let vref_code[code] = v(vref)
   let a_least = min(a_least, v(xdut.a))
+  let kick_most = max(kick_most, v(xdut.kick))
   destroy
   let code = code + 1
 end
@@ -62,17 +64,19 @@ let high_mv = (vref_code[31] - vref_code[16])*1000
 let steps = abs(vref_code[1,31] - vref_code[0,30])*1000
 let step_max_mv = vecmax(steps)
 let vref_least = vecmin(vref_code)
+let vref_most = vecmax(vref_code)
 let vref_low = vref_code[0]
 let vref_mid = vref_code[16]
 let vref_high = vref_code[31]
-echo "trimrange: VREF $&vref_low V at code 0, $&vref_mid V at 16, $&vref_high V at 31, node A at least $&a_least V"
+echo "trimrange: VREF $&vref_low V at code 0, $&vref_mid V at 16, $&vref_high V at 31, node A at least $&a_least V, start-up gate at most $&kick_most V"
 
-if (vref_least > 0.5) & (a_least > 0.3)
+* judge only codes that run with the start-up released
+if (vref_least > 1.1) & (vref_most < 1.3) & (a_least > 0.3) & (kick_most < 0.3)
   echo "low_mv = $&low_mv"
   echo "high_mv = $&high_mv"
   echo "step_max_mv = $&step_max_mv"
 else
-  echo "trimrange: core dead at some code; no figure"
+  echo "trimrange: core dead or start-up still on at some code; no figure"
 end
 .endc
 .end

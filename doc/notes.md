@@ -135,3 +135,11 @@ With the cascode bias diode made weaker (VC at 0.12 V at 125 C and 2.5 V), the p
 transient of the same point settles at 1.1967 V with the gate at 15 mV. The op's gmin stepping
 ends on the state with the start-up half on. Every bench's nodeset now also starts the start-up
 gate KICK at 0 V, its running level, and the point gives 69.8 dB.
+
+## Trim range accepted an unconverged operating point
+
+At ff, 125 C, 2.5 V (a crossing outside CI) the trimrange bench printed a step of 227.86 mV. The
+operating point at code 0 had not converged (gmin and source stepping both failed) and left
+VREF at 0.967 V, while a transient at that code settles at 1.1354 V. The bench only required VREF
+above 0.5 V. It now also requires every code's VREF between 1.1 and 1.3 V and the start-up gate
+under 0.3 V, as the other operating-point benches do.
