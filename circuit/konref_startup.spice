@@ -2,8 +2,9 @@
 
 .subckt konref_startup VDD VSS ENA ENB PG VC NBIAS KICK
 
-* weak pull-up: a stack of long PMOS, about 60 nA at 4.0 V
+* weak pull-up: a stack of 40 long PMOS, under 90 nA even at ff, -40 C, 4.0 V
 * The stack replaces a resistor of about 60 Mohm, which res_high_po cannot give in a sane area.
+* Its current flows for as long as the core runs, so it is the start-up's release current.
 XW1 S1 ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW2 S2 ENB S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW3 S3 ENB S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,7 +36,15 @@ XW28 S28 ENB S27 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 XW29 S29 ENB S28 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW30 S30 ENB S29 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XW31 S31 ENB S30 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XW32 KICK ENB S31 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW32 S32 ENB S31 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW33 S33 ENB S32 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW34 S34 ENB S33 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW35 S35 ENB S34 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW36 S36 ENB S35 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW37 S37 ENB S36 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW38 S38 ENB S37 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW39 S39 ENB S38 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XW40 KICK ENB S39 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * kick: couple the enable edge onto KICK
 * The stack alone takes about 25 us to charge its own gates, so the edge of ENA, which follows

@@ -143,3 +143,18 @@ operating point at code 0 had not converged (gmin and source stepping both faile
 VREF at 0.967 V, while a transient at that code settles at 1.1354 V. The bench only required VREF
 above 0.5 V. It now also requires every code's VREF between 1.1 and 1.3 V and the start-up gate
 under 0.3 V, as the other operating-point benches do.
+
+## Start-up release current at fast, cold and 4.0 V
+
+`make crossings` read 109.5 nA of start-up current at ff, -40 C, 4.0 V, against 100 nA. KICK was
+released at 0.10 V and the injectors drew picoamps, so the current was the weak pull-up stack held
+down by the release device. Fast PMOS at -40 C and 4.0 V pass the most through it. The stack has
+40 devices instead of 32, which reads 87.6 nA there, and the case is kept as the project's row
+startup_release_fast_cold (ff_hot's devices at -40 C and 4.0 V).
+
+## PSRR at slow, cold, 2.5 V with low resistors
+
+`make crossings` on the first cut read 49.0 dB at ss, -40 C, 2.5 V with low resistors and
+capacitors. Low resistors raise the core current by about 28 %, and A1's uncascoded tail had
+0.316 V across it against 0.344 V needed. The wider A1 pair of the mismatch change sits 0.17 V
+lower, which gives the tail that headroom back: the same crossing reads 56.3 dB.
