@@ -4,7 +4,15 @@
 
 * tail from the PTAT gate line, one unit's W/L in a small area
 * left uncascoded: at ss, -40 C and 2.5 V the pair leaves it only 0.3 V
-XTAIL TAIL1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAIL TAIL1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail gate filter
+* PG carries the core loop's own signal. Fed straight to the tail, it reaches DT as a common-mode
+* current that the load mirror removes only below its pole, which the cancelling capacitor lowers;
+* that path cost about 30 degrees of the core margin. The capacitor returns to VDD, so the tail
+* gate still follows the supply at every frequency.
+XRF PG TG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 2 Mohm, narrow for area; its value is not critical
+XCF TG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, corner near 25 kHz, under the crossover
 
 * NMOS mirror load, 8/40 as two 8/20 in series (the kit's longest bin is 20 um)
 * 320 um2 halves the load's offset; W/L stays 0.2, because a longer load leaves the pair
@@ -20,10 +28,18 @@ XO1B O1 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 XO2A AOUT DT O2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XO2B O2 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* compensation to VSS
-* The capacitor goes from the first-stage output to VSS, not to PG, because PG follows VDD
-* and a Miller capacitor there would inject supply ripple into the high-impedance node.
-XCC DT VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, crossover near 90 kHz, under the PG pole
+* Miller compensation with supply-ripple cancellation
+* AOUT is the PG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT. XCN injects
+* the same current into the load's diode side, and the mirror takes it back out of DT.
+XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; Miller capacitor
+XCN VDD DA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; cancelling capacitor, equal to XCM
+
+* tail gate filter bypassed during start-up
+* The filter's time constant would hold the tail off for the first 15 us; while KICK is high an
+* inverter turns on a switch across XRF, so the tail gate follows PG at once.
+XKN KB KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP KB KICK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW PG KB TG VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up precharge of the first-stage output
 * While KICK is high this follower lifts DT to about a threshold, so the output device is ready

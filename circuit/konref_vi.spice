@@ -18,11 +18,16 @@ XLT DT2 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 XO1 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO2 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* compensation to VSS, for the same reason as in A1
-* The series resistor puts a zero near 0.5 MHz, which buys back the phase of the VG pole; the
-* output device's gates are small against XCC, so the zero is not cancelled by them.
-XCC DT2 CZ sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; about 9.8 pF, crossover near 0.37 MHz at tt, under the node V pole
-XRZ CZ VSS VSS sky130_fd_pr__res_high_po w=1.41 l=140 ; about 32 kohm, zero with XCC
+* Miller compensation with supply-ripple cancellation
+* VOUT is the VG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT2; XCN injects
+* the same current into the load's diode side, and the mirror takes it back out of DT2.
+* The second stage's gain is only about 1.6, so the Miller zero gm/Cm would sit just above
+* crossover; XRZ, about 2/gm of XO1 and XO2, moves it into the left half plane. XRN equals XRZ, so
+* the two branches keep the same phase at 1 kHz and the cancellation holds.
+XCM DT2 CM sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; Miller capacitor, about 3.2 pF
+XRZ CM VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; about 150 kohm, 2/gm of the output device
+XCN VDD CN sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; cancelling capacitor, equal to XCM
+XRN CN DA2 VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; equal to XRZ
 
 * start-up precharge of the first-stage output
 * While KICK is high this follower lifts DT2 to about a threshold, so the output device is ready
