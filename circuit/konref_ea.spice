@@ -8,11 +8,11 @@ XTAIL TAIL1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8
 
 * tail gate filter
 * PG carries the core loop's own signal. Fed straight to the tail, it reaches DT as a common-mode
-* current that the load mirror removes only below its pole, which the cancelling capacitor lowers;
-* that path cost about 30 degrees of the core margin. The capacitor returns to VDD, so the tail
-* gate still follows the supply at every frequency.
-XRF PG TG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 2 Mohm, narrow for area; its value is not critical
-XCF TG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, corner near 25 kHz, under the crossover
+* current that the load mirror removes only below its pole, and the cancelling capacitor XCN
+* lowers that pole: the core margin fell to 38 degrees. The filter's capacitor returns to VDD,
+* so the tail gate follows the supply at every frequency and PSRR is unchanged.
+XRF PG TG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm, narrow for area; its value is not critical
+XCF TG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, corner near 50 kHz, at the crossover
 
 * NMOS mirror load, 8/40 as two 8/20 in series (the kit's longest bin is 20 um)
 * 320 um2 halves the load's offset; W/L stays 0.2, because a longer load leaves the pair
@@ -31,15 +31,17 @@ XO2B O2 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 * Miller compensation with supply-ripple cancellation
 * AOUT is the PG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT. XCN injects
 * the same current into the load's diode side, and the mirror takes it back out of DT.
-XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; Miller capacitor
+XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.25 pF, crossover near 70 kHz with the second stage's gain of 1.5
 XCN VDD DA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; cancelling capacitor, equal to XCM
 
-* tail gate filter bypassed during start-up
-* The filter's time constant would hold the tail off for the first 15 us; while KICK is high an
-* inverter turns on a switch across XRF, so the tail gate follows PG at once.
-XKN KB KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail gate kick
+* Without it the filter holds the tail off for the first 15 us, and XCF doubles the charge that
+* the PG injector must remove. While KICK is high an inverter turns on a switch across XRF (it
+* conducts where PG sits above a threshold, at tt and ff_hot), and a second injector pulls TG.
+XKN KB KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, to limit the current while KICK falls
 XKP KB KICK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSW PG KB TG VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW PG KB TG VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few hundred kohm against XRF's 1 Mohm
+XINT TG KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; the PG injector's size, for a similar load
 
 * start-up precharge of the first-stage output
 * While KICK is high this follower lifts DT to about a threshold, so the output device is ready

@@ -34,6 +34,13 @@ XRN CN DA2 VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; equal to XRZ
 * when the core current arrives; the stage then slews only the last few hundred millivolts.
 XPRE VDD KICK DT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* start-up injector on VG and precharge of DA2
+* With XO off, XCM lifts VG above VDD as DT2 rises, and node V stays at 0 V until the first stage
+* has slewed VG back through XCM (21 us at ss_cold). The injector, the PG injector's size, holds
+* VG down so that the VBE leg conducts with the core; the follower lifts DA2 as XPRE lifts DT2.
+XINV VOUT KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPRA VDD KICK DA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * power-down clamps
 XPD1 DT2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD2 DA2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
