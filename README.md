@@ -21,7 +21,7 @@ where f is the divider tap that the 5-bit trim code selects. A1 senses the tap, 
    EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ─────┘
 ```
 
-Both amplifiers are two-stage, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. Their compensation capacitor runs from the first-stage output to VSS rather than across the second stage as a Miller capacitor, because the gate lines follow VDD and a Miller capacitor there injects supply ripple into the first stage (the planted fault `miller_to_gate_line` keeps that slip, and `doc/notes.md` gives the run that showed it). A2's capacitor has a series resistor, whose zero offsets the pole of the heavily loaded VG gate line.
+Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns that capacitor to VSS). A2's second stage has a gain of only about 1.6, so its Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and load.
 
 ## Pins
 

@@ -110,3 +110,35 @@ between 1.1 and 1.3 V and the start-up gate below 0.3 V. A first release level o
 a settled point at ss_cold, 4.0 V and -40 C, where the gate rests at 0.135 V, far under the
 injectors' threshold. The figures of the settled runs at tt are 27.5 ppm/C at 2.5 V and 0.12
 mV/V.
+
+## Core margin lost to the cancelling capacitor
+
+With A1 made a Miller amplifier, 1.25 pF from DT to PG and an equal cancelling capacitor from VDD
+into the load's diode side DA, PSRR held (58.7 dB worst at tt), but the core loop margin fell to
+38 degrees at 95 kHz (loop bench at tt; 58 degrees with the cancelling capacitor left out, so the
+capacitor on DA was the cause). A1's tail is biased from PG, which carries the core loop's own
+signal, so the tail current moves with the loop. That common-mode current reaches DT at once and
+is taken back by the mirror only below the mirror pole, which the cancelling capacitor halves; the
+difference acts as a negative Miller capacitance. A larger Miller capacitor does not help, since
+the cancelling capacitor grows with it (52 degrees at 6 pF). The tail gate now takes PG through
+1 Mohm with 3.2 pF to VDD, so it still follows the supply: 62 to 66 degrees at the three corners.
+
+## Start-up slowed by the tail gate filter
+
+The filter held A1's tail off for the first 15 us after enable (DA stayed at 0 V), and its
+capacitor added to the charge that the PG injector removes: startup_enable 41 us and
+startup_ramp 58 us at tt. While KICK is high, an inverter now closes a switch across the filter
+resistor and a second injector pulls the tail gate. The switch cannot conduct at ss_cold, where PG
+sits less than a threshold below VDD, so there the injector does the work. The tail gate then
+settles through the resistor after the release, and DA with it, which sets the slow end of the
+settling: 24 and 29 us at tt, 31 and 37 us at ss_cold, 24 and 27 us at ff_hot (enable and ramp).
+
+## VG lifted above VDD by A2's Miller capacitor
+
+At ss_cold, with A2 made a Miller amplifier (3.2 pF in series with 150 kohm, 2/gm of the output
+device), the KICK follower lifted DT2 by 0.7 V with the output device still off, and XCM carried
+VG to 3.0 V, above the 2.5 V supply. Node V stayed at 0 V until the first stage had slewed VG
+back through XCM, and came within 1 mV of its final value 30 us after enable; startup_enable was
+46 us. An injector on VG, gated by KICK like the PG injector, and a follower that lifts DA2, as
+XPRE lifts DT2, bring node V up with the core: within 1 mV 13 us after enable at ss_cold. The
+node V times come from a copy of the startup bench's deck that writes the waveforms.
