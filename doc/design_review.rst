@@ -86,9 +86,11 @@ plan and the specification. Each case below is a failing case found by hand calc
        current that the first stage must absorb; about 30 dB of PSRR at 1 kHz. A stand-alone
        run of the analog blocks at tt with the capacitor moved to PG gave 38 dB against 75 dB.
      - serious
-     - Both amplifiers are compensated by a capacitor from the first-stage output to VSS, which
-       sees no supply ripple, so no cancelling capacitor is needed.
-     - psrr_1khz; the planted fault miller_to_gate_line
+     - Both amplifiers keep their Miller capacitor and get an equal capacitor from VDD into the
+       load mirror's diode side, which the mirror subtracts at the first-stage output (RV2).
+       The first cut's capacitor to VSS was no Miller amplifier.
+     - psrr_1khz, loop_core_margin, loop_vbe_margin; the planted fault miller_to_gate_line,
+       which returns A1's cancelling capacitor to VSS
    * - S2
      - With the tester on node V, R2 and 100 pF put a pole at 5.7 kHz; no single compensation
        suits both loads and the 50 us start-up.
