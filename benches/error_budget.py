@@ -143,6 +143,7 @@ def main():
     parser.add_argument("record", help="Markdown file to write")
     parser.add_argument("--circuit", default=str(ROOT / "circuit"), help="folder of the block files to budget")
     parser.add_argument("--work", default=str(WORK), help="scratch folder of the runs")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="mismatch seeds, from 1")
     arguments = parser.parse_args()
     if not MODELS.exists():
         raise SystemExit(f"error-budget: {MODELS} is missing; run make models")
@@ -158,9 +159,9 @@ def main():
         print(f"error-budget: {case} moves VREF by {value:+.3f} mV per {CASES[case][5]}", flush=True)
 
     # Measure each source's spread over the fixed seeds
-    print(f"error-budget: {SEEDS} mismatch seeds", flush=True)
+    print(f"error-budget: {arguments.seeds} mismatch seeds", flush=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        samples = list(pool.map(lambda seed: run(folders["base"], f"seed{seed}", seed), range(1, SEEDS + 1)))
+        samples = list(pool.map(lambda seed: run(folders["base"], f"seed{seed}", seed), range(1, arguments.seeds + 1)))
     spread = {name: sigma([sample[name] for sample in samples])
               for name in ("a1_mv", "a2_mv", "copy_pct", "branch_pct", "kp_pct", "vref")}
 

@@ -40,7 +40,8 @@ Vvbe vg vout dc 0 ac 0
 Ivbe 0 vg dc 0 ac 0
 
 * start near the running state
-.nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(pg)={vdd-1.5} v(vg)={vdd-1.5} v(vref)=1.2 v(xdut.kick)=0
+.nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(pg)={vdd-1.5} v(vg)={vdd-1.5} v(vref)=1.2
+.nodeset v(xdut.kick)=0 v(vc)={0.4*vdd-0.8}
 
 .control
 set num_threads=1

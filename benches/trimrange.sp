@@ -31,7 +31,8 @@ Ctester tester 0 100p
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
 * start near the running state
-.nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={vdd-1.5} v(xdut.vg)={vdd-1.5} v(vref)=1.2 v(xdut.kick)=0
+.nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={vdd-1.5} v(xdut.vg)={vdd-1.5} v(vref)=1.2
+.nodeset v(xdut.kick)=0 v(xdut.vc)={0.4*vdd-0.8}
 .csparam supply_level = {vdd}
 
 .control

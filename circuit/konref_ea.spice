@@ -31,8 +31,8 @@ XO2B O2 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 * Miller compensation with supply-ripple cancellation
 * AOUT is the PG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT. XCN injects
 * the same current into the load's diode side, and the mirror takes it back out of DT.
-XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.25 pF, crossover near 70 kHz with the second stage's gain of 1.5
-XCN VDD DA sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; cancelling capacitor, equal to XCM
+XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, crossover near 45 kHz, below the pole of the wide pair on the tap
+XCN VDD DA sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; cancelling capacitor, equal to XCM
 
 * tail gate kick
 * Without it the filter holds the tail off for the first 15 us, and XCF doubles the charge that

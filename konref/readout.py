@@ -104,7 +104,7 @@ def bench_circuit(supply):
         "",
         "* start near the running state",
         f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g}"
-        f" v(xdut.vg)={supply - 1.5:.6g} v(vref)=1.2 v(xdut.kick)=0",
+        f" v(xdut.vg)={supply - 1.5:.6g} v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={0.4 * supply - 0.8:.6g}",
     ]
     return "\n".join(lines) + "\n"
 

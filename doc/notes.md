@@ -190,3 +190,20 @@ back through XCM, and came within 1 mV of its final value 30 us after enable; st
 46 us. An injector on VG, gated by KICK like the PG injector, and a follower that lifts DA2, as
 XPRE lifts DT2, bring node V up with the core: within 1 mV 13 us after enable at ss_cold. The
 node V times come from a copy of the startup bench's deck that writes the waveforms.
+
+## Core margin lost to the wide A1 pair
+
+With A1's pair at four 40/15 units a side, its gate capacitance on the tap (about 5 pF behind
+the divider and the tap tree) put a pole near 0.3 MHz, and the core loop's margin with the first
+Miller capacitor of 1.25 pF was 43.4 degrees at tt and 44.4 at ss_cold. The Miller capacitor and
+its cancelling twin are now 3.2 pF each, which moves the crossover below that pole: 54.6 degrees
+at ff_hot, 55.2 at tt and 57.0 at ss_cold. At 4.6 pF the margin rose by only one degree more and
+the start-up after the ramp took 48.6 us at tt, so 3.2 pF was kept.
+
+## Operating points lost at slow, hot and 2.5 V after the tail filter
+
+The psrr bench at ss_cold devices, 125 C, 2.5 V found no operating point (gmin and source stepping
+failed) once A1's tail gate filter and the lower cascode bias were in. A nodeset of the cascode
+bias VC near its running level (0.4 VDD - 0.8 V, which is within 0.2 V of it at every corner)
+lets the same point converge to 1.1983 V and 74.5 dB. Every operating-point bench carries it on a
+second nodeset line, since one long line with expanded parameters is refused by ngspice.
