@@ -206,4 +206,5 @@ The psrr bench at ss_cold devices, 125 C, 2.5 V found no operating point (gmin a
 failed) once A1's tail gate filter and the lower cascode bias were in. A nodeset of the cascode
 bias VC near its running level (0.4 VDD - 0.8 V, which is within 0.2 V of it at every corner)
 lets the same point converge to 1.1983 V and 74.5 dB. Every operating-point bench carries it on a
-second nodeset line, since one long line with expanded parameters is refused by ngspice.
+second nodeset line. In the loop bench the node is `vc`, a port of the probed top; written as
+`xdut.vc` there, ngspice refused the nodeset as a syntax error and the bench gave no figure.
