@@ -99,3 +99,73 @@ plan and the specification. Each case below is a failing case found by hand calc
        tester's 100 pF restores the phase; the reading is unchanged because the tester draws no
        DC current.
      - loop_vbe_margin at sel 2, startup_ramp, startup_enable
+
+Review of the first landing
+---------------------------
+
+The first landing was run one bench at a time on the schematic, and the changed plan (Miller
+amplifiers, offset budget, start-up, drawn core) was read again by a reviewer who worked by
+hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The tc bench at tt and 3.3 V over the fixed seeds gave a trimmed box up to 101.4 ppm/C
+       (seeds 4, 15 and 23 over 60). The PTAT trim leaves each constant error as 2.8 ppm/C a
+       millivolt, and A1's offset (0.97 mV sigma) reaches VREF ten times.
+     - serious
+     - A1's pair is four 40/15 units a side (0.47 mV sigma over 100 seeds, pair and load), the
+       VBE copies are 10/40 stacks at lower gm/I (0.22 to 0.25 % ratio sigma), and the cascode
+       bias sits lower to give them drain voltage at ss_cold. ``doc/mismatch.md`` has each
+       term's sensitivity and sigma.
+     - ``make tc-mismatch`` records before (19.1 to 101.4 ppm/C) and after (19.1 to 42.0);
+       ``make error-budget``; amp_offset
+   * - RV2
+     - Both amplifiers were compensated by a capacitor to VSS, which is no Miller amplifier.
+     - serious
+     - Miller capacitor to the gate line with an equal cancelling capacitor from VDD into the
+       load mirror's diode side; A1's tail gate is filtered from PG so that the cancelling
+       capacitor's lower mirror pole does not cost the core margin.
+     - psrr_1khz, loop_core_margin, loop_vbe_margin; the fault miller_to_gate_line
+   * - RV3
+     - At ss_cold A2's first stage slewed its 9.8 pF for about 17 us while VG held at VDD;
+       startup_ramp was 32.3 us.
+     - minor
+     - See RV6. The start-up also kicks A1's filtered tail gate. The aim of 25 us is not met:
+       the core conducts only once the PG injector has pulled PG about 1.5 V down through its
+       gate load and the Miller capacitor, about 10 us after enable at ss_cold.
+     - startup_enable, startup_ramp; ``doc/crossings.md``
+   * - RV4
+     - A2's second stage has a gain of about 1.6, so a bare Miller capacitor puts its
+       right-half-plane zero just above crossover (about 16 degrees by hand).
+     - serious
+     - A 150 kohm nulling resistor (about 2/gm of the output device) in series with A2's Miller
+       capacitor, and an equal one in series with its cancelling capacitor.
+     - loop_vbe_margin at sel 0 and 2
+   * - RV5
+     - Matching the VBE copies by area alone (5 to 7 times) would put 6 to 8 pF on VG and leave
+       A2 no stable window.
+     - serious
+     - The copies gain match by overdrive: 10/40 units at gm/I near 3, twice the first cut's
+       gate area, with the cascode bias re-derived for ss, -40 C, 2.5 V (0.7 V on the mains).
+     - loop_vbe_margin, line_regulation, function_corners at ss_cold
+   * - RV6
+     - With Miller compensation VG floats up through the capacitor while A2's output device is
+       off, and DA2 charges through the cancelling capacitor.
+     - medium
+     - An injector pulls VG and a follower lifts DA2 while KICK is high, both inside A2.
+     - startup_enable, startup_ramp at ss_cold
+   * - RV7
+     - A 97 % yield leaves the worst of 30 seeds near the limit.
+     - medium
+     - The constant error is budgeted for the worst seed: about 5.6 mV sigma at VREF now,
+       against 10.5 mV in the first cut. The locked row is judged on the nominal circuit; the
+       seeds' record and the model judge the spread.
+     - ``doc/tc_mismatch_after.md``; model_yield (not built yet)
