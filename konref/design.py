@@ -4,13 +4,6 @@ import numbers
 
 from scipy import constants
 
-# Core resistors in ohm
-RT = 33.5e3
-RDIV = 500e3
-R2 = 280e3
-R3 = 136e3
-RP = 272e3
-
 # Mirror gains
 KP = 2
 KV = 2
@@ -20,6 +13,27 @@ F16 = 0.90
 STEP = 0.0051
 MID_CODE = 16
 CODES = 32
+
+# Unit segment of the drawn resistor array, in ohm, head included
+# 8501 ohm is the nominal of the 35.65 um segment at w = 1.41, so whole units need no rounding.
+UNIT = 8501.0
+
+# Core resistors in whole units, so that R3/R2 and R3/RT are drawn ratios
+RT_UNITS = 4
+R2_UNITS = 33
+R3_UNITS = 16
+RP_UNITS = 32
+
+# Divider units below the last tap
+# Rdiv is set so that the part below tap 31 is whole units too; RT || Rdiv stays near 31.4 kohm.
+DIVIDER_BOTTOM_UNITS = 40
+
+# Core resistors in ohm
+RT = RT_UNITS * UNIT
+R2 = R2_UNITS * UNIT
+R3 = R3_UNITS * UNIT
+RP = RP_UNITS * UNIT
+RDIV = DIVIDER_BOTTOM_UNITS * UNIT * (1.0 + STEP * (CODES - 1 - MID_CODE)) / F16
 
 # Unit width of every res_high_po, in um
 RES_WIDTH = 1.41

@@ -13,7 +13,8 @@ WIDTH_BIAS = -0.001
 HEAD_WIDTH_EXTRA = 0.1558
 LENGTH_EXTRA = 0.247
 
-MAX_SEGMENT = 25e3
+# Longest segment: one unit of the drawn array, with room for rounding
+MAX_SEGMENT = design.UNIT * 1.001
 LENGTH_GRID = 0.01
 
 ROOT = Path(__file__).resolve().parents[1]
