@@ -1,11 +1,13 @@
 # Konref build
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/konref.toml
+CORE_CONFIG := signoff/konref_core.toml
 
-.PHONY: all netlists models reference test signoff blocks crossings clean
+.PHONY: all netlists models layout layout-png reference test signoff blocks crossings clean
 
-all: netlists models
+all: netlists models layout
 
 # Regenerate the typed-out netlists
 netlists:
@@ -16,18 +18,28 @@ netlists:
 models:
 	$(PYTHON) -m konref.models
 
+# Draw the core into build/gds/konref_core.gds (Magic makes the device cells in build/layout)
+layout:
+	$(PYTHON_EXE) layout/konref_core.py
+
+# Render the drawn core into doc/konref_core.png
+layout-png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/konref_core.gds -rd png=doc/konref_core.png -rd width=1600
+
 # Run the reference at typical: VREF and supply current
 reference: all
 	signoff sim $(CONFIG) dc --corner tt
 	signoff sim $(CONFIG) supply --corner tt
 
-# Run the tests, then the whole sign-off
+# Run the tests, then the whole sign-off: the drawn core, then the reference
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # Run the sign-off alone
 signoff: all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # Run each block's own bench at tt
