@@ -1,6 +1,15 @@
 Konref output at the mid trim code
 .include circuit/konref.spice
 
+* blocks as schematics, for the drawn core's configuration; signoff drops the listed cells' copies
+.include circuit/konref_logic.spice
+.include circuit/konref_trim.spice
+.include circuit/konref_ea.spice
+.include circuit/konref_vi.spice
+.include circuit/konref_mirror.spice
+.include circuit/konref_startup.spice
+.include circuit/konref_testmux.spice
+
 * supply
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
