@@ -20,6 +20,9 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
+# Hide the texts: the kit's pnp cells carry their own terminal names
+view.set_config("text-visible", "false")
+
 # Save the picture with the cell's aspect ratio
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))

@@ -64,9 +64,36 @@ Every figure below comes from the schematic (transistors with junction areas and
 
 The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the drawn core and its extraction, the model and its yield run, the datasheet, two planted faults) with the reasons.
 
+## Drawn core
+
+`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. `make layout` writes `build/gds/konref_core.gds` (never committed) and `make layout-png` renders `doc/konref_core.png`.
+
+![Drawn konref_core](doc/konref_core.png)
+
+The cell is 318.5 by 97.2 um (30,970 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units: R3 16, R2 33 (a = 32/33), Rp 32, RT 4, and the divider's part below tap 31 40. The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
+
+| Part | Drawn as |
+|---|---|
+| Q1 and Q2 | 5x5 array of the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` at 6.44 um pitch with the collector rings abutting: Q1 at the centre, Q2's eight units around it, 16 dummies on the outer ring with emitter, base and collector on VSS |
+| RT, R2, R3, Rp, the divider's bottom and top parts | one row of 127 strips interleaved so that each resistor's centroid is the row's centre, with two dummies on VSS at each end; each resistor snakes through its strips on its own met2 track above and below the row |
+| divider steps | one row of the 31 graded segments in code order, joined head to head, with a dummy at each end; TAP1 to TAP30 are labelled on the joints |
+| A1's input pair | `PAIR_UNITS` units a side of w = 10, l = 20 in two rows, crossed (A T over T A for two units a side, ABBA over BAAB for four), a dummy at each end of each row, in its own n-well with an n+ ring on TAIL1 and a p+ ring on VSS |
+| power-down NMOS | the five 0.42/1 devices in a row with a substrate tap strip |
+
+Every port is labelled on metal in the top cell, in the schematic's order. `signoff/konref_core.toml` signs the drawn core off on its own, with the other blocks as schematics:
+
+| Check | Result |
+|---|---|
+| drc, the kit's KLayout deck and Magic | clean |
+| lvs, Magic and netgen | match |
+| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1981 V at tt, 1.1942 V at ss_cold, 1.1949 V at ff_hot |
+| planted fault `pair_gates_swapped` | caught by lvs |
+
+These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS.
+
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, GNU make, patch, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, GNU make, patch, Python 3 with numpy, scipy and pytest, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, or python3), KLayout itself for the picture, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the reference at typical (VREF and supply current) with
 
@@ -84,6 +111,7 @@ The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on V
 
 | Path | Contents |
 |---|---|
+| `layout/` | the core's layout script and the script of its picture |
 | `circuit/` | one subcircuit a file: `konref_core`, `konref_ea`, `konref_vi`, `konref_mirror`, `konref_trim`, `konref_startup`, `konref_testmux`, `konref_logic`, and the top `konref` |
 | `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists, the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`) and the readouts of the trim and tc benches |
 | `benches/` | one ngspice bench for each row, described in `benches/README.md` |

@@ -4,6 +4,8 @@ Each bench simulates the whole reference, every block as transistors, around the
 
     signoff sim signoff/konref.toml BENCH --corner tt
 
+Once the core is drawn, both configurations simulate its extraction. The drawn core's own configuration, `signoff/konref_core.toml`, swaps only the core for its extraction, so the dc deck includes every other block's schematic itself; in `signoff/konref.toml` signoff drops those copies and supplies its listed cells.
+
 ## Common set-up
 
 Every bench drives VDD from `{vdd}` through 10 ohm and every control pin (EN, TRIM4 to TRIM0, SEL1 and SEL0) through 1 kohm. A pin that switches has 100 ns edges. A pin that stays put is held by a DC source, and the mid code 16 is TRIM4 high. VREF carries its 10 pF gate load and VTEST the tester, 1 kohm into 100 pF.

@@ -110,3 +110,28 @@ between 1.1 and 1.3 V and the start-up gate below 0.3 V. A first release level o
 a settled point at ss_cold, 4.0 V and -40 C, where the gate rests at 0.135 V, far under the
 injectors' threshold. The figures of the settled runs at tt are 27.5 ppm/C at 2.5 V and 0.12
 mV/V.
+
+The notes below come from drawing the core, `layout/konref_core.py`, and from
+`signoff run signoff/konref_core.toml` (or its `--only drc,lvs`) unless they say otherwise.
+
+## Divider total off by its unit's rounding
+
+With the unit set to 8.5 kohm, its length rounds to 35.65 um, which is 8501.0 ohm in the kit's
+model. The 40 units below tap 31 made the divider 40 ohm (0.012 %) over Rdiv, and
+`python3 -m pytest -q tests` failed test_tap_fractions_from_netlist. The unit in
+`konref/design.py` is now the nominal of the drawn segment, 8501 ohm, and the test passes.
+
+## Known trim answers moved by a = 32/33
+
+R2 of 33 units and R3 of 16 make a = 0.969697 instead of 0.971429. Six known answers in
+`tests/cases/trim_known.json` moved by up to 4 uV against their 2 uV tolerance, and the
+consistency tests, whose readings made a VBE + VPTAT = 1.2000 V, fell 1.2 mV off centre and
+refused 14.9 mV. The known answers were worked again with a VT = 25.0811 mV, and the consistency
+readings are now 0.693 V and 0.528 V, which give 1.2000 V with the new a.
+
+## Pull-down stubs beside their gate contact
+
+The first DRC gave 11 KLayout m1.2 and 66 Magic met1.2 errors at the power-down NMOS. Their
+source and drain stubs started at the bottom of the met1 strips, 0.05 um beside the gate contact
+strip that Magic's generator puts below the device. The stubs now leave from the strips' top
+ends, away from the gate strip, and DRC is clean.
