@@ -1,6 +1,10 @@
 Konref trim range and step
 .include circuit/konref.spice
 
+* solve each operating point to 10 ppm
+* The default reltol of 1e-3 left single codes up to 0.35 mV off at ss_cold, which the step reads.
+.option reltol=1e-5
+
 * supply
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 10

@@ -133,10 +133,9 @@ class Drawing:
         """Put a port label on metal."""
         self.cell.shapes(self.label_index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def place(self, child, x, y, mirror_y=False):
-        """Place a child cell with its origin at x, y; mirror_y flips it upside down."""
-        rotation = db.DTrans.M0 if mirror_y else db.DTrans.R0
-        trans = db.DTrans(rotation, db.DVector(snap(x), snap(y)))
+    def place(self, child, x, y):
+        """Place a child cell with its origin at x, y."""
+        trans = db.DTrans(db.DTrans.R0, db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
 
 
@@ -440,7 +439,7 @@ def draw_resistor_row(drawing, cells, unit, top_length, counts, x0, y0):
             x_high = max(max(box.right for box in boxes_list), x)
             drawing.rect("met1", x_low, low, x_high, high)
         reach.setdefault(("left" if x == left else "right", "VSS"), []).extend([y0 + 1.0, head_top - 1.0])
-    return exits, reach, head_top, top_track, bottom_track
+    return exits, reach, head_top
 
 
 def draw_step_row(drawing, cells, steps, dummy_length, x0, y0):
@@ -459,13 +458,13 @@ def draw_step_row(drawing, cells, steps, dummy_length, x0, y0):
     for code in range(len(active) - 1):
         low, high = active[code], active[code + 1]
         if code % 2 == 0:
-            a, b = low.top_head, high.top_head
+            left_head, right_head = low.top_head, high.top_head
         else:
-            a, b = low.bottom_head, high.bottom_head
-        y1 = max(a.bottom, b.bottom)
-        y2 = min(a.top, b.top)
-        drawing.rect("met1", a.left, y1, b.right, y2)
-        drawing.label("met1", (a.right + b.left) / 2, (y1 + y2) / 2, f"TAP{code + 1}")
+            left_head, right_head = low.bottom_head, high.bottom_head
+        bottom = max(left_head.bottom, right_head.bottom)
+        top = min(left_head.top, right_head.top)
+        drawing.rect("met1", left_head.left, bottom, right_head.right, top)
+        drawing.label("met1", (left_head.right + right_head.left) / 2, (bottom + top) / 2, f"TAP{code + 1}")
     return strips
 
 
@@ -516,10 +515,10 @@ def draw_pair(drawing, cell, x0, y0):
             x = x0 + index * pitch
             drawing.place(cell, x - nwell.left, y - nwell.bottom)
             shift = db.DVector(x - nwell.left, y - nwell.bottom)
-            g, s, d = gate.moved(shift), source.moved(shift), drain.moved(shift)
+            unit_gate, unit_source, unit_drain = gate.moved(shift), source.moved(shift), drain.moved(shift)
 
             # Run the source and drain down to their tracks
-            for box, net in ((s, "TAIL1"), (d, drain_net[name])):
+            for box, net in ((unit_source, "TAIL1"), (unit_drain, drain_net[name])):
                 centre = box.center().x
                 drawing.wire("met1", centre, box.bottom + 0.2, centre, tracks[net])
                 drawing.via1(centre, tracks[net])
@@ -527,12 +526,12 @@ def draw_pair(drawing, cell, x0, y0):
 
             # Run the gate up to its track, or tie a dummy's gate to its source and drain
             if name == "D":
-                drawing.rect("met1", s.left, s.top - 0.2, g.left + 0.3, g.top)
-                drawing.rect("met1", g.right - 0.3, d.top - 0.2, d.right, g.top)
+                drawing.rect("met1", unit_source.left, unit_source.top - 0.2, unit_gate.left + 0.3, unit_gate.top)
+                drawing.rect("met1", unit_gate.right - 0.3, unit_drain.top - 0.2, unit_drain.right, unit_gate.top)
             else:
                 net = gate_net[name]
-                centre = g.center().x
-                drawing.wire("met1", centre, g.top - 0.1, centre, tracks[net])
+                centre = unit_gate.center().x
+                drawing.wire("met1", centre, unit_gate.top - 0.1, centre, tracks[net])
                 drawing.via1(centre, tracks[net])
                 spans[net].append(centre)
 
@@ -611,7 +610,7 @@ def main():
     print(f"unit segment {unit} um; counts {counts}; {len(steps)} steps")
 
     # Make the device cells
-    lengths = sorted({unit, top_length, min(steps), *steps})
+    lengths = sorted({unit, top_length, *steps})
     requests = [
         (resistor_name(length), "sky130_fd_pr__res_high_po_1p41", f"l {length} guard 0 nx 1 m 1")
         for length in lengths
@@ -635,7 +634,7 @@ def main():
     print("drawing the pnp array")
     q1, q2, dummy = draw_pnp_array(drawing, pnp, 0.0, 75.0)
     print("drawing the resistor rows")
-    exits, reach, head_top, top_track, bottom_track = draw_resistor_row(drawing, cells, unit, top_length, counts, 41.0, 72.0)
+    exits, reach, head_top = draw_resistor_row(drawing, cells, unit, top_length, counts, 41.0, 72.0)
     step_strips = draw_step_row(drawing, cells, steps, min(steps), 41.0, 50.0)
     print("drawing A1's pair")
     pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, 115.0, 46.0)
@@ -671,9 +670,9 @@ def main():
     drawing.wire("met2", q2[0], q2[1], x_b, q2[1])
     drawing.via1(x_b, q2[1])
     drawing.wire("met1", x_b, min(reach[("left", "B")]), x_b, q2[1])
-    for dx in (-0.8, 0.0, 0.8):
-        for dy in (-0.8, 0.0, 0.8):
-            drawing.via1(q1[0] + dx, q1[1] + dy)
+    for offset_x in (-0.8, 0.0, 0.8):
+        for offset_y in (-0.8, 0.0, 0.8):
+            drawing.via1(q1[0] + offset_x, q1[1] + offset_y)
     drawing.wire("met2", q1[0], q1[1], q1[0], a_line)
     drawing.via2(q1[0], a_line)
 

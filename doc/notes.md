@@ -135,3 +135,13 @@ The first DRC gave 11 KLayout m1.2 and 66 Magic met1.2 errors at the power-down 
 source and drain stubs started at the bottom of the met1 strips, 0.05 um beside the gate contact
 strip that Magic's generator puts below the device. The stubs now leave from the strips' top
 ends, away from the gate strip, and DRC is clean.
+
+## Trim step read from unsettled operating points
+
+The first whole run of `signoff/konref.toml` on the extracted core failed trim_step at ss_cold
+with 3.15 mV. The steps were 2.80 to 2.82 mV except around codes 13 to 16 and 28 to 31, where
+they read 2.73, 2.89, 3.16 and 2.45 mV: single codes had settled up to 0.35 mV off, and the same
+deck gave 2.92 mV on a second run. Every operating point there needs gmin stepping, and
+ngspice's default reltol of 1e-3 allows about 1 mV at VREF. The trimrange deck now sets
+reltol=1e-5; `signoff sim signoff/konref.toml trimrange --corner C` then gives a largest step of
+2.815, 2.817 and 2.817 mV at tt, ss_cold and ff_hot, each step within 2.79 to 2.82 mV.
