@@ -36,7 +36,7 @@ XPA2 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20
 XPT1 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPT2 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* VBE resistor R2, 33 units (280.5 kohm), so a = 2 R3/R2 = 32/33
+* VBE resistor R2, 32 units and one 33.48 um segment (280.0 kohm), so a = 2 R3/R2 = 0.9714
 XR2_1 V r2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -69,7 +69,7 @@ XR2_29 r2_28 r2_29 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_30 r2_29 r2_30 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_31 r2_30 r2_31 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_32 r2_31 r2_32 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
-XR2_33 r2_32 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
+XR2_33 r2_32 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=33.48
 
 * output resistor R3, 16 units (136 kohm)
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65

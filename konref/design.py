@@ -20,9 +20,13 @@ UNIT = 8501.0
 
 # Core resistors in whole units, so that R3/R2 and R3/RT are drawn ratios
 RT_UNITS = 4
-R2_UNITS = 33
 R3_UNITS = 16
 RP_UNITS = 32
+
+# R2 keeps a = 2 x 136/280: 32 units and one shorter segment
+# A 33rd whole unit (a = 32/33) lowered VREF at code 16 by 0.8 mV and raised the trimmed box at tt
+# and 3.3 V from 26.3 to 32.3 ppm/C, since the trim turns that constant error into tilt.
+R2_WHOLE_UNITS = 32
 
 # Divider units below the last tap
 # Rdiv is set so that the part below tap 31 is whole units too; RT || Rdiv stays near 31.4 kohm.
@@ -30,8 +34,8 @@ DIVIDER_BOTTOM_UNITS = 40
 
 # Core resistors in ohm
 RT = RT_UNITS * UNIT
-R2 = R2_UNITS * UNIT
 R3 = R3_UNITS * UNIT
+R2 = R3 * 280.0 / 136.0
 RP = RP_UNITS * UNIT
 RDIV = DIVIDER_BOTTOM_UNITS * UNIT * (1.0 + STEP * (CODES - 1 - MID_CODE)) / F16
 

@@ -165,23 +165,30 @@ def resistor_lengths(path, pattern):
 
 
 def segments():
-    """Lengths of the unit, divider top part and divider steps, from the schematics."""
+    """Segment lengths of each resistor kind of the unit row, the divider's steps and the unit, from the schematics.
+
+    The kinds are RT, R2, R3 and RP from the core and DB and DT, the divider's parts below tap 31
+    and above tap 0. Segments that differ from the unit go to the middle of their kind's list.
+    """
     core = resistor_lengths(CORE_NETLIST, r"X(RT|R2|R3|RP)_")
     divider = resistor_lengths(DIVIDER_NETLIST, r"x(bottom|step|top)")
-    counts = {}
-    for name in core:
-        kind = name.split("_")[0].upper()[1:]
-        counts[kind] = counts.get(kind, 0) + 1
-    unit = set(core.values())
-    bottom = {length for name, length in divider.items() if name.startswith("xbottom")}
-    if len(unit) != 1 or bottom != unit:
-        raise ValueError("the core's resistors and the divider's bottom parts must share one unit length")
-    counts["DB"] = sum(1 for name in divider if name.startswith("xbottom"))
-    tops = [length for name, length in divider.items() if name.startswith("xtop")]
-    if len(tops) != 1:
-        raise ValueError("the divider must have one top part")
+    kinds = {}
+    for name, length in core.items():
+        kinds.setdefault(name.split("_")[0].upper()[1:], []).append(length)
+    kinds["DB"] = [length for name, length in divider.items() if name.startswith("xbottom")]
+    kinds["DT"] = [length for name, length in divider.items() if name.startswith("xtop")]
+
+    # Take the unit as the commonest length, which the divider's bottom parts must share
+    every = [length for lengths in kinds.values() for length in lengths]
+    unit = max(set(every), key=every.count)
+    if set(kinds["DB"]) != {unit}:
+        raise ValueError("the divider's bottom parts must be unit segments")
+    for kind, lengths in kinds.items():
+        whole = [length for length in lengths if length == unit]
+        other = [length for length in lengths if length != unit]
+        kinds[kind] = whole[: len(whole) // 2] + other + whole[len(whole) // 2:]
     steps = [divider[f"xstep{code}"] for code in range(31)]
-    return unit.pop(), tops[0], steps, counts
+    return kinds, steps, unit
 
 
 # Make the device cells with Magic
@@ -358,7 +365,7 @@ def draw_pnp_array(drawing, pnp, x0, y0):
     return pad_centre(2, 2), pad_centre(3, 2), pad_centre(4, 4)
 
 
-def draw_resistor_row(drawing, cells, unit, top_length, counts, x0, y0):
+def draw_resistor_row(drawing, cells, segments_by_kind, unit, x0, y0):
     """Draw the interdigitated unit row; return the exit points of its nets.
 
     Each kind is a series chain that snakes through its strips: link k joins strip k to k + 1
@@ -366,13 +373,18 @@ def draw_resistor_row(drawing, cells, unit, top_length, counts, x0, y0):
     The first strip's bottom head leaves to the left, the last strip's free head to the right.
     """
     order = ["R2", "RP", "R3", "RT", "DB", "DT"]
-    kinds = interleave(counts, order)
+    kinds = interleave({kind: len(segments_by_kind[kind]) for kind in order}, order)
     kinds = ["dummy"] * ARRAY_DUMMIES + kinds + ["dummy"] * ARRAY_DUMMIES
 
-    # Place the strips
+    # Place the strips, each kind's segments in its own order
     strips = []
+    taken = {kind: 0 for kind in order}
     for index, kind in enumerate(kinds):
-        length = top_length if kind == "DT" else unit
+        if kind == "dummy":
+            length = unit
+        else:
+            length = segments_by_kind[kind][taken[kind]]
+            taken[kind] += 1
         strips.append(place_strip(drawing, cells[length], x0 + index * STRIP_PITCH, y0))
     cover(drawing, "rpm", [strip.bottom_head for strip in strips] + [strip.top_head for strip in strips], 0.3)
     cover(drawing, "psdm", [strip.bottom_head for strip in strips] + [strip.top_head for strip in strips], 0.21)
@@ -605,12 +617,12 @@ def stack(drawing, x, y):
 
 
 def main():
-    unit, top_length, steps, counts = segments()
-    counts["DT"] = 1
-    print(f"unit segment {unit} um; counts {counts}; {len(steps)} steps")
+    segments_by_kind, steps, unit = segments()
+    counts = {kind: len(lengths) for kind, lengths in segments_by_kind.items()}
+    print(f"unit segment {unit} um; segments {counts}; {len(steps)} steps")
 
     # Make the device cells
-    lengths = sorted({unit, top_length, *steps})
+    lengths = sorted({length for kind in segments_by_kind.values() for length in kind} | set(steps))
     requests = [
         (resistor_name(length), "sky130_fd_pr__res_high_po_1p41", f"l {length} guard 0 nx 1 m 1")
         for length in lengths
@@ -634,7 +646,7 @@ def main():
     print("drawing the pnp array")
     q1, q2, dummy = draw_pnp_array(drawing, pnp, 0.0, 75.0)
     print("drawing the resistor rows")
-    exits, reach, head_top = draw_resistor_row(drawing, cells, unit, top_length, counts, 41.0, 72.0)
+    exits, reach, head_top = draw_resistor_row(drawing, cells, segments_by_kind, unit, 41.0, 72.0)
     step_strips = draw_step_row(drawing, cells, steps, min(steps), 41.0, 50.0)
     print("drawing A1's pair")
     pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, 115.0, 46.0)

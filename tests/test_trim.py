@@ -109,14 +109,14 @@ def test_garbled_reading_raises(name, value, message):
 
 @pytest.mark.parametrize("vref", [1.2151, 1.1649], ids=["high by 15.1 mV", "low by 15.1 mV"])
 def test_inconsistent_readings_raise(vref):
-    # a VBE + VPTAT is 1.200000 V here, with a = 32/33
+    # a VBE + VPTAT is 1.200000 V here
     with pytest.raises(trim.TrimError, match="disagrees"):
-        trim.trim_code(vref, 0.693, 0.528)
+        trim.trim_code(vref, 0.700, 0.520)
 
 
 @pytest.mark.parametrize("vref", [1.2149, 1.1851])
 def test_nearly_inconsistent_readings_pass(vref):
-    assert 0 <= trim.trim_code(vref, 0.693, 0.528) < design.CODES
+    assert 0 <= trim.trim_code(vref, 0.700, 0.520) < design.CODES
 
 
 def test_trim_error_is_a_value_error():

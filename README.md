@@ -70,7 +70,7 @@ The rows that the specification holds at typical alone (function_typical, supply
 
 ![Drawn konref_core](doc/konref_core.png)
 
-The cell is 318.5 by 97.2 um (30,970 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units: R3 16, R2 33 (a = 32/33), Rp 32, RT 4, and the divider's part below tap 31 40. The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
+The cell is 318.5 by 97.2 um (30,970 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units where they can be: R3 16, Rp 32, RT 4 and the divider's part below tap 31 40. R2 is 32 units and one 33.48 um segment, which keeps a = 2 R3/R2 at 2 x 136/280 = 0.9714 (33 whole units would make it 0.9697 and cost 6 ppm/C after trim). The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
 
 | Part | Drawn as |
 |---|---|
@@ -86,7 +86,7 @@ Every port is labelled on metal in the top cell, in the schematic's order. `sign
 |---|---|
 | drc, the kit's KLayout deck and Magic | clean |
 | lvs, Magic and netgen | match |
-| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1981 V at tt, 1.1942 V at ss_cold, 1.1949 V at ff_hot |
+| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1993 V at tt, 1.1956 V at ss_cold, 1.1958 V at ff_hot |
 | planted fault `pair_gates_swapped` | caught by lvs |
 
 These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS.

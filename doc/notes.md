@@ -121,13 +121,16 @@ model. The 40 units below tap 31 made the divider 40 ohm (0.012 %) over Rdiv, an
 `python3 -m pytest -q tests` failed test_tap_fractions_from_netlist. The unit in
 `konref/design.py` is now the nominal of the drawn segment, 8501 ohm, and the test passes.
 
-## Known trim answers moved by a = 32/33
+## Trimmed box raised by a = 32/33
 
-R2 of 33 units and R3 of 16 make a = 0.969697 instead of 0.971429. Six known answers in
-`tests/cases/trim_known.json` moved by up to 4 uV against their 2 uV tolerance, and the
-consistency tests, whose readings made a VBE + VPTAT = 1.2000 V, fell 1.2 mV off centre and
-refused 14.9 mV. The known answers were worked again with a VT = 25.0811 mV, and the consistency
-readings are now 0.693 V and 0.528 V, which give 1.2000 V with the new a.
+With R2 drawn as 33 whole units and R3 as 16, a = 2 R3/R2 fell from 0.9714 to 32/33 = 0.9697.
+VREF at code 16 dropped by 0.8 mV to 1.1981 V, the trim then chose code 17, and
+`signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3` gave 32.3 ppm/C against the first
+cut's 26.3, which misses the 30 ppm/C stretch row. The trim removes PTAT errors only, so the
+constant error that a smaller a makes turns into tilt. With every other segment the same and R2
+set back to 280.0 kohm, the same run gave 26.5 ppm/C. R2 is now 32 units and one 33.48 um
+segment (8.0 kohm) in the middle of its strips, so a is 2 x 136/280 again: VREF at code 16 is
+1.1993 V and the box 26.6 ppm/C on the extracted core.
 
 ## Pull-down stubs beside their gate contact
 
@@ -144,4 +147,5 @@ they read 2.73, 2.89, 3.16 and 2.45 mV: single codes had settled up to 0.35 mV o
 deck gave 2.92 mV on a second run. Every operating point there needs gmin stepping, and
 ngspice's default reltol of 1e-3 allows about 1 mV at VREF. The trimrange deck now sets
 reltol=1e-5; `signoff sim signoff/konref.toml trimrange --corner C` then gives a largest step of
-2.815, 2.817 and 2.817 mV at tt, ss_cold and ff_hot, each step within 2.79 to 2.82 mV.
+2.815, 2.817 and 2.817 mV at tt, ss_cold and ff_hot, and every step of the ss_cold deck lies within
+2.79 to 2.82 mV.
