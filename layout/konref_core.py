@@ -35,11 +35,6 @@ PAIR_LENGTH = 20.0
 PULLDOWN_WIDTH = 0.42
 PULLDOWN_LENGTH = 1.0
 
-# Ports in the schematic's order
-PORTS = ["VDD", "VSS", "ENB", "A", "D", "TAP", "TAIL1", "DA", "DT", "V", "VREF", "VPTAT"] + [
-    f"TAP{code}" for code in range(32)
-]
-
 # GDS layers
 LAYERS = {
     "nwell": (64, 20),
@@ -68,7 +63,6 @@ GRID = 0.005
 # Wire widths and pitches
 WIRE = 0.32
 TRACK_PITCH = 0.7
-WIDE = 0.5
 
 # Resistor array pitch: 1.41 um strips with the generator's 0.48 um poly gap
 STRIP_PITCH = 1.89

@@ -37,32 +37,32 @@ Both amplifiers are two-stage, with a PMOS input pair and an NMOS output device 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), run one bench at one corner by `signoff sim signoff/konref.toml BENCH --corner C`. A figure is the worst over the row's conditions (supply, temperature, test selection) at that corner. The whole `signoff run` of `.ci/run` on a clean clone of these sources gave the same worst figure for every row and ended SIGNOFF OPEN. Nothing has been drawn or extracted yet.
+Every figure below comes from one whole `signoff run signoff/konref.toml`, which ended SIGNOFF OPEN with only model_agreement open. It simulates the drawn core's extraction (`make layout`, then Magic's netlist with its wiring capacitance) and the other blocks as schematics (transistors with junction areas and estimated wire loads). A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. amp_offset is a sigma over 30 samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1989 V | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1989 V | 1.1953 V | 1.1953 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.42 mV | 1.73 mV | 1.44 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 27.5 ppm/C | 27.7 ppm/C | 31.7 ppm/C |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 26.3 ppm/C | | |
-| line_regulation | at most 2 mV/V | 0.124 mV/V | 0.119 mV/V | 0.140 mV/V |
-| psrr_1khz | at least 50 dB | 58.5 dB | 57.1 dB | 58.7 dB |
-| supply_current | at most 40 uA | 29.4 uA | | |
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | | |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1956 V | 1.1958 V |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.43 mV | 1.33 mV | 1.38 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 27.3 ppm/C | 28.0 ppm/C | 32.2 ppm/C |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 26.6 ppm/C | | |
+| line_regulation | at most 2 mV/V | 0.130 mV/V | 0.126 mV/V | 0.146 mV/V |
+| psrr_1khz | at least 50 dB | 58.5 dB | 57.0 dB | 58.6 dB |
+| supply_current | at most 40 uA | 29.5 uA | | |
 | powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 1.6 nA | 3.1 nA |
-| test_mode_shift | at most 0.5 mV | 0.002 mV | 0.009 mV | 0.011 mV |
-| startup_enable | at most 50 us | 11.4 us | 28.2 us | 11.2 us |
-| startup_ramp | at most 50 us | 22.6 us | 32.3 us | 16.8 us |
+| test_mode_shift | at most 0.5 mV | 0.002 mV | 0.008 mV | 0.011 mV |
+| startup_enable | at most 50 us | 11.0 us | 29.4 us | 11.8 us |
+| startup_ramp | at most 50 us | 22.2 us | 32.3 us | 16.9 us |
 | startup_release | at most 100 nA | 47.7 nA | 23.0 nA | 67.1 nA |
-| trim_span_low | at least 40 mV | 44.9 mV | 45.0 mV | 45.0 mV |
-| trim_span_high | at least 40 mV | 41.9 mV | 42.0 mV | 42.1 mV |
-| trim_step | at most 3 mV | 2.85 mV | 2.88 mV | 2.88 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.97 mV | 0.99 mV | 0.97 mV |
-| loop_core_margin, tester off and on | at least 45 deg | 59.2 deg | 61.9 deg | 58.5 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 70.8 deg | 69.0 deg | 63.7 deg |
+| trim_span_low | at least 40 mV | 45.0 mV | 45.0 mV | 45.0 mV |
+| trim_span_high | at least 40 mV | 42.0 mV | 42.0 mV | 42.1 mV |
+| trim_step | at most 3 mV | 2.81 mV | 2.82 mV | 2.82 mV |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.86 mV | | |
+| loop_core_margin, tester off and on | at least 45 deg | 59.1 deg | 61.9 deg | 58.3 deg |
+| loop_vbe_margin, tester off and on | at least 45 deg | 70.9 deg | 70.5 deg | 63.8 deg |
 | model_agreement | at most 1.5 mV | not built | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the drawn core and its extraction, the model and its yield run, the datasheet, two planted faults) with the reasons.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model) with the reasons.
 
 ## Drawn core
 
@@ -99,7 +99,7 @@ Run the reference at typical (VREF and supply current) with
 
     make reference
 
-and the tests, then the whole sign-off over all three corners, with
+and the tests, then the whole sign-off over all three corners (the drawn core's configuration first), with
 
     make test
 
