@@ -37,42 +37,69 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), run one bench at one corner by `signoff sim signoff/konref.toml BENCH --corner C`. A figure is the worst over the row's conditions (supply, temperature, test selection) at that corner. The whole `signoff run` of `.ci/run` on a clean clone of these sources gave the same worst figure for every row and ended SIGNOFF OPEN. Nothing has been drawn or extracted yet.
+Every figure below comes from one whole `signoff run signoff/konref.toml`, which ended SIGNOFF OPEN with only model_agreement open. It simulates the drawn core's extraction (`make layout`, then Magic's netlist with its wiring capacitance) and the other blocks as schematics (transistors with junction areas and estimated wire loads). A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. amp_offset is a sigma over 30 samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1989 V | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1989 V | 1.1953 V | 1.1953 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.42 mV | 1.73 mV | 1.44 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 27.5 ppm/C | 27.7 ppm/C | 31.7 ppm/C |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 26.3 ppm/C | | |
-| line_regulation | at most 2 mV/V | 0.124 mV/V | 0.119 mV/V | 0.140 mV/V |
-| psrr_1khz | at least 50 dB | 58.5 dB | 57.1 dB | 58.7 dB |
-| supply_current | at most 40 uA | 29.4 uA | | |
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | | |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1956 V | 1.1958 V |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.43 mV | 1.33 mV | 1.38 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 27.3 ppm/C | 28.0 ppm/C | 32.2 ppm/C |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 26.6 ppm/C | | |
+| line_regulation | at most 2 mV/V | 0.130 mV/V | 0.126 mV/V | 0.146 mV/V |
+| psrr_1khz | at least 50 dB | 58.5 dB | 57.0 dB | 58.6 dB |
+| supply_current | at most 40 uA | 29.5 uA | | |
 | powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 1.6 nA | 3.1 nA |
-| test_mode_shift | at most 0.5 mV | 0.002 mV | 0.009 mV | 0.011 mV |
-| startup_enable | at most 50 us | 11.4 us | 28.2 us | 11.2 us |
-| startup_ramp | at most 50 us | 22.6 us | 32.3 us | 16.8 us |
+| test_mode_shift | at most 0.5 mV | 0.002 mV | 0.008 mV | 0.011 mV |
+| startup_enable | at most 50 us | 11.0 us | 29.4 us | 11.8 us |
+| startup_ramp | at most 50 us | 22.2 us | 32.3 us | 16.9 us |
 | startup_release | at most 100 nA | 47.7 nA | 23.0 nA | 67.1 nA |
-| trim_span_low | at least 40 mV | 44.9 mV | 45.0 mV | 45.0 mV |
-| trim_span_high | at least 40 mV | 41.9 mV | 42.0 mV | 42.1 mV |
-| trim_step | at most 3 mV | 2.85 mV | 2.88 mV | 2.88 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.97 mV | 0.99 mV | 0.97 mV |
-| loop_core_margin, tester off and on | at least 45 deg | 59.2 deg | 61.9 deg | 58.5 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 70.8 deg | 69.0 deg | 63.7 deg |
+| trim_span_low | at least 40 mV | 45.0 mV | 45.0 mV | 45.0 mV |
+| trim_span_high | at least 40 mV | 42.0 mV | 42.0 mV | 42.1 mV |
+| trim_step | at most 3 mV | 2.81 mV | 2.82 mV | 2.82 mV |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.86 mV | | |
+| loop_core_margin, tester off and on | at least 45 deg | 59.1 deg | 61.9 deg | 58.3 deg |
+| loop_vbe_margin, tester off and on | at least 45 deg | 70.9 deg | 70.5 deg | 63.8 deg |
 | model_agreement | at most 1.5 mV | not built | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the drawn core and its extraction, the model and its yield run, the datasheet, two planted faults) with the reasons.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model) with the reasons.
+
+## Drawn core
+
+`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. `make layout` writes `build/gds/konref_core.gds` (never committed) and `make layout-png` renders `doc/konref_core.png`.
+
+![Drawn konref_core](doc/konref_core.png)
+
+The cell is 318.5 by 97.2 um (30,970 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units where they can be: R3 16, Rp 32, RT 4 and the divider's part below tap 31 40. R2 is 32 units and one 33.48 um segment, which keeps a = 2 R3/R2 at 2 x 136/280 = 0.9714 (33 whole units would make it 0.9697 and cost 6 ppm/C after trim). The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
+
+| Part | Drawn as |
+|---|---|
+| Q1 and Q2 | 5x5 array of the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` at 6.44 um pitch with the collector rings abutting: Q1 at the centre, Q2's eight units around it, 16 dummies on the outer ring with emitter, base and collector on VSS |
+| RT, R2, R3, Rp, the divider's bottom and top parts | one row of 127 strips interleaved so that each resistor's centroid is the row's centre, with two dummies on VSS at each end; each resistor snakes through its strips on its own met2 track above and below the row |
+| divider steps | one row of the 31 graded segments in code order, joined head to head, with a dummy at each end; TAP1 to TAP30 are labelled on the joints |
+| A1's input pair | `PAIR_UNITS` units a side of w = 10, l = 20 in two rows, crossed (A T over T A for two units a side, ABBA over BAAB for four), a dummy at each end of each row, in its own n-well with an n+ ring on TAIL1 and a p+ ring on VSS |
+| power-down NMOS | the five 0.42/1 devices in a row with a substrate tap strip |
+
+Every port is labelled on metal in the top cell, in the schematic's order. `signoff/konref_core.toml` signs the drawn core off on its own, with the other blocks as schematics:
+
+| Check | Result |
+|---|---|
+| drc, the kit's KLayout deck and Magic | clean |
+| lvs, Magic and netgen | match |
+| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1993 V at tt, 1.1956 V at ss_cold, 1.1958 V at ff_hot |
+| planted fault `pair_gates_swapped` | caught by lvs |
+
+These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS.
 
 ## Set-up
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, GNU make, patch, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, GNU make, patch, Python 3 with numpy, scipy and pytest, a Python with KLayout's `klayout` module (`$PYTHON_EXE`, or python3), KLayout itself for the picture, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the reference at typical (VREF and supply current) with
 
     make reference
 
-and the tests, then the whole sign-off over all three corners, with
+and the tests, then the whole sign-off over all three corners (the drawn core's configuration first), with
 
     make test
 
@@ -90,6 +117,7 @@ The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on V
 
 | Path | Contents |
 |---|---|
+| `layout/` | the core's layout script and the script of its picture |
 | `circuit/` | one subcircuit a file: `konref_core`, `konref_ea`, `konref_vi`, `konref_mirror`, `konref_trim`, `konref_startup`, `konref_testmux`, `konref_logic`, and the top `konref` |
 | `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists, the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`) and the readouts of the trim and tc benches |
 | `benches/` | one ngspice bench for each row, the supply benches and the crossing runs, described in `benches/README.md` |

@@ -208,3 +208,42 @@ bias VC near its running level (0.4 VDD - 0.8 V, which is within 0.2 V of it at 
 lets the same point converge to 1.1983 V and 74.5 dB. Every operating-point bench carries it on a
 second nodeset line. In the loop bench the node is `vc`, a port of the probed top; written as
 `xdut.vc` there, ngspice refused the nodeset as a syntax error and the bench gave no figure.
+
+The notes below come from drawing the core, `layout/konref_core.py`, and from
+`signoff run signoff/konref_core.toml` (or its `--only drc,lvs`) unless they say otherwise.
+
+## Divider total off by its unit's rounding
+
+With the unit set to 8.5 kohm, its length rounds to 35.65 um, which is 8501.0 ohm in the kit's
+model. The 40 units below tap 31 made the divider 40 ohm (0.012 %) over Rdiv, and
+`python3 -m pytest -q tests` failed test_tap_fractions_from_netlist. The unit in
+`konref/design.py` is now the nominal of the drawn segment, 8501 ohm, and the test passes.
+
+## Trimmed box raised by a = 32/33
+
+With R2 drawn as 33 whole units and R3 as 16, a = 2 R3/R2 fell from 0.9714 to 32/33 = 0.9697.
+VREF at code 16 dropped by 0.8 mV to 1.1981 V, the trim then chose code 17, and
+`signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3` gave 32.3 ppm/C against the first
+cut's 26.3, which misses the 30 ppm/C stretch row. The trim removes PTAT errors only, so the
+constant error that a smaller a makes turns into tilt. With every other segment the same and R2
+set back to 280.0 kohm, the same run gave 26.5 ppm/C. R2 is now 32 units and one 33.48 um
+segment (8.0 kohm) in the middle of its strips, so a is 2 x 136/280 again: VREF at code 16 is
+1.1993 V and the box 26.6 ppm/C on the extracted core.
+
+## Pull-down stubs beside their gate contact
+
+The first DRC gave 11 KLayout m1.2 and 66 Magic met1.2 errors at the power-down NMOS. Their
+source and drain stubs started at the bottom of the met1 strips, 0.05 um beside the gate contact
+strip that Magic's generator puts below the device. The stubs now leave from the strips' top
+ends, away from the gate strip, and DRC is clean.
+
+## Trim step read from unsettled operating points
+
+The first whole run of `signoff/konref.toml` on the extracted core failed trim_step at ss_cold
+with 3.15 mV. The steps were 2.80 to 2.82 mV except around codes 13 to 16 and 28 to 31, where
+they read 2.73, 2.89, 3.16 and 2.45 mV: single codes had settled up to 0.35 mV off, and the same
+deck gave 2.92 mV on a second run. Every operating point there needs gmin stepping, and
+ngspice's default reltol of 1e-3 allows about 1 mV at VREF. The trimrange deck now sets
+reltol=1e-5; `signoff sim signoff/konref.toml trimrange --corner C` then gives a largest step of
+2.815, 2.817 and 2.817 mV at tt, ss_cold and ff_hot, and every step of the ss_cold deck lies within
+2.79 to 2.82 mV.
