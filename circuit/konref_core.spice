@@ -30,16 +30,25 @@ XDIV D B VSS TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_divider
 
 * A1 input pair, own n-well tied to the tail
-* Four 40/15 units a side: 2400 um2 holds the pair near 0.35 mV sigma, and W/L 2.7 a unit keeps
-* its gm high against the load's. The offset reaches VREF about ten times.
-XPA1 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPA2 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPA3 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPA4 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPT1 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPT2 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPT3 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPT4 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Eight 20/15 units a side: 2400 um2 holds the pair near 0.35 mV sigma, and W/L 1.3 a unit keeps
+* its gm high against the load's. The offset reaches VREF about ten times. The units are
+* interdigitated in two rows of the drawn core, a side's centroid at the pair's centre.
+XPA1 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA2 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA3 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA4 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA5 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA6 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA7 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA8 DA A TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT1 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT2 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT3 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT4 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT5 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT6 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT7 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT8 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * VBE resistor R2, 32 units and one 33.48 um segment (280.0 kohm), so a = 2 R3/R2 = 0.9714
 XR2_1 V r2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
