@@ -27,9 +27,9 @@ MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
 # A1 input pair: units a side and unit size in um; keep equal to circuit/konref_core.spice
-PAIR_UNITS = 2
-PAIR_WIDTH = 10.0
-PAIR_LENGTH = 20.0
+PAIR_UNITS = 8
+PAIR_WIDTH = 20.0
+PAIR_LENGTH = 15.0
 
 # Power-down NMOS size in um
 PULLDOWN_WIDTH = 0.42
@@ -295,6 +295,20 @@ def tap_ring(drawing, left, bottom, right, top, kind, width=0.5):
     return sides
 
 
+def tap_strip(drawing, left, right, y, kind, width=0.5):
+    """Draw a contacted tap strip (kind "n" or "p") centred on height y between two x."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.rect("tap", left, y - width / 2, right, y + width / 2)
+    drawing.rect("li", left, y - width / 2, right, y + width / 2)
+    drawing.rect(implant, left - 0.125, y - width / 2 - 0.125, right + 0.125, y + width / 2 + 0.125)
+
+    # Contact the strip every 0.6 um
+    x = left + 0.6
+    while x < right - 0.6:
+        drawing.square("licon", x, y, 0.17)
+        x += 0.6
+
+
 def draw_pnp_array(drawing, pnp, x0, y0):
     """Draw the 5x5 pnp array; return the centres of Q1's pad, a Q2 pad and a dummy pad."""
     pitch = 6.44
@@ -498,7 +512,9 @@ def draw_pair(drawing, cell, x0, y0):
     layout = drawing.layout
     gate, source, drain = unit_parts(layout, cell)
     nwell = boxes(layout, cell, "nwell")[0]
-    pitch = nwell.width() + 1.0
+
+    # Leave 0.96 um between the units' diffusions, so that the pair fits beside the step row
+    pitch = nwell.width() + 0.6
     rows = pair_rows(PAIR_UNITS)
     row_pitch = nwell.height() + 5.0
     width = (len(rows[0]) - 1) * pitch + nwell.width()
@@ -560,6 +576,12 @@ def draw_pair(drawing, cell, x0, y0):
     # Surround the pair with its n-well tap ring (TAIL1), the n-well and the substrate ring (VSS)
     ring = (left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
     tap_ring(drawing, *ring, "n")
+
+    # Run an n+ tap across the gap between the rows: 20 um units put the rows' middles beyond
+    # the 15 um that latch-up rule LU.3 allows from p+ diffusion to the ring alone
+    lower_gate_track = y0 - row_pitch + gate.top + 0.8 + TRACK_PITCH
+    upper_drain_track = y0 + source.bottom - 0.8 - 2 * TRACK_PITCH
+    tap_strip(drawing, ring[0], ring[2], (lower_gate_track + upper_drain_track) / 2, "n")
     well = (ring[0] - 0.6, ring[1] - 0.6, ring[2] + 0.6, ring[3] + 0.6)
     drawing.rect("nwell", *well)
     drawing.rect("hvi", *well)
@@ -643,14 +665,14 @@ def main():
     exits, reach, head_top = draw_resistor_row(drawing, cells, segments_by_kind, unit, 41.0, 72.0)
     step_strips = draw_step_row(drawing, cells, steps, min(steps), 41.0, 50.0)
     print("drawing A1's pair")
-    pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, 115.0, 46.0)
+    pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, 111.0, 40.65)
     print("drawing the power-down NMOS")
     pulldowns = ["D", "V", "VREF", "VPTAT", "A"]
     nmos_x = exits["right"]["VPTAT"] + 6.0
     drains, sources, enb = draw_pulldowns(drawing, pulldown_cell, nmos_x, 40.0, pulldowns)
 
-    # Heights of the shared lines
-    rail = 20.0
+    # Heights of the shared lines; the rail runs below the pair
+    rail = 7.5
     a_line = 65.5
     tap31_line = 64.5
     nmos_vss = 42.0
