@@ -70,14 +70,14 @@ The rows that the specification holds at typical alone (function_typical, supply
 
 ![Drawn konref_core](doc/konref_core.png)
 
-The cell is 318.5 by 97.2 um (30,970 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units where they can be: R3 16, Rp 32, RT 4 and the divider's part below tap 31 40. R2 is 32 units and one 33.48 um segment, which keeps a = 2 R3/R2 at 2 x 136/280 = 0.9714 (33 whole units would make it 0.9697 and cost 6 ppm/C after trim). The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
+The cell is 318.5 by 109.7 um (34,951 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units where they can be: R3 16, Rp 32, RT 4 and the divider's part below tap 31 40. R2 is 32 units and one 33.48 um segment, which keeps a = 2 R3/R2 at 2 x 136/280 = 0.9714 (33 whole units would make it 0.9697 and cost 6 ppm/C after trim). The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
 
 | Part | Drawn as |
 |---|---|
 | Q1 and Q2 | 5x5 array of the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` at 6.44 um pitch with the collector rings abutting: Q1 at the centre, Q2's eight units around it, 16 dummies on the outer ring with emitter, base and collector on VSS |
 | RT, R2, R3, Rp, the divider's bottom and top parts | one row of 127 strips interleaved so that each resistor's centroid is the row's centre, with two dummies on VSS at each end; each resistor snakes through its strips on its own met2 track above and below the row |
 | divider steps | one row of the 31 graded segments in code order, joined head to head, with a dummy at each end; TAP1 to TAP30 are labelled on the joints |
-| A1's input pair | `PAIR_UNITS` units a side of w = 10, l = 20 in two rows, crossed (A T over T A for two units a side, ABBA over BAAB for four), a dummy at each end of each row, in its own n-well with an n+ ring on TAIL1 and a p+ ring on VSS |
+| A1's input pair | eight units a side of w = 20, l = 15 in two rows, crossed (A T T A A T T A over T A A T T A A T), a dummy at each end of each row, under the resistor row beside the divider steps, in its own n-well with an n+ ring and an n+ strip between the rows on TAIL1 and a p+ ring on VSS |
 | power-down NMOS | the five 0.42/1 devices in a row with a substrate tap strip |
 
 Every port is labelled on metal in the top cell, in the schematic's order. `signoff/konref_core.toml` signs the drawn core off on its own, with the other blocks as schematics:
