@@ -247,3 +247,12 @@ ngspice's default reltol of 1e-3 allows about 1 mV at VREF. The trimrange deck n
 reltol=1e-5; `signoff sim signoff/konref.toml trimrange --corner C` then gives a largest step of
 2.815, 2.817 and 2.817 mV at tt, ss_cold and ff_hot, and every step of the ss_cold deck lies within
 2.79 to 2.82 mV.
+
+## Pair's p+ diffusion too far from its n+ ring
+
+With A1's pair at eight 20/15 units a side, placed under the resistor row, the first
+`signoff run signoff/konref_core.toml --only drc,lvs` passed lvs but Magic gave 36 LU.3 errors
+(p+ diffusion more than 15 um from an n+ tap). Each unit's diffusion is 20 um tall, so the middle
+of each row lay about 19 um from the TAIL1 ring. An n+ strip on TAIL1 now runs across the gap
+between the rows, joined to the ring at both ends, which brings every point of the diffusion within
+about 13 um of a tap; DRC is clean.
