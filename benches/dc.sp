@@ -58,6 +58,9 @@ meas tran a_end find v(xdut.a) at=60u
 set vref_tran = "$&vref_end"
 
 * check the operating point against the settled transient
+* fall back on a 300 us transient where gmin and source stepping fail
+* ngspice's own fallback runs only 10 us, which ends before the start-up has released.
+optran 1 1 1 100n 300u 0
 op
 let vref_op = v(vref)
 let a_op = v(xdut.a)

@@ -48,6 +48,9 @@ set num_threads=1
 save v(aout) v(pg) v(vout) v(vg) i(vcore) i(vvbe) v(vref) v(xdut.a) v(xdut.kick)
 
 * check the operating point
+* fall back on a 300 us transient where gmin and source stepping fail
+* ngspice's own fallback runs only 10 us, which ends before the start-up has released.
+optran 1 1 1 100n 300u 0
 op
 let vref_op = v(vref)
 let a_op = v(xdut.a)

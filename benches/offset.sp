@@ -37,6 +37,9 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 .control
 set num_threads=1
 save v(vref) v(xdut.a) v(xdut.tap) v(xdut.kick)
+* fall back on a 300 us transient where gmin and source stepping fail
+* ngspice's own fallback runs only 10 us, which ends before the start-up has released.
+optran 1 1 1 100n 300u 0
 op
 
 * node A against the selected tap

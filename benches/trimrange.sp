@@ -48,6 +48,10 @@ let a_least = 10
 let kick_most = -10
 let code = 0
 
+* fall back on a 300 us transient where gmin and source stepping fail
+* ngspice's own fallback runs only 10 us, which ends before the start-up has released.
+optran 1 1 1 100n 300u 0
+
 * step through the codes
 while code < 32
   alter vtrim0 dc = supply_level*(code - 2*floor(code/2))

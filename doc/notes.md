@@ -256,3 +256,12 @@ With A1's pair at eight 20/15 units a side, placed under the resistor row, the f
 of each row lay about 19 um from the TAIL1 ring. An n+ strip on TAIL1 now runs across the gap
 between the rows, joined to the ring at both ends, which brings every point of the diffusion within
 about 13 um of a tap; DRC is clean.
+
+## Operating point lost at fast, hot and 2.5 V on the extracted core
+
+The first whole run on the extracted core gave no psrr figure at ff_hot devices, 125 C, 2.5 V:
+gmin and source stepping failed, and ngspice's own transient fallback of 10 us left VREF at
+0.594 V with the start-up gate at 0.285 V, short of release. Nodesets at the running levels of
+that point did not help. Every operating-point bench now runs `optran 1 1 1 100n 300u 0` before
+its `op`, so that the fallback runs 300 us, past the start-up; the same deck then settles at
+1.19566 V, as a transient of that point does, and reads 72.6 dB.
