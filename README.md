@@ -37,32 +37,44 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/konref.toml`, which ended SIGNOFF OPEN with only model_agreement open. It simulates the drawn core's extraction (`make layout`, then Magic's netlist with its wiring capacitance) and the other blocks as schematics (transistors with junction areas and estimated wire loads). A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. amp_offset is a sigma over 30 samples at tt.
+Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF OPEN with only model_agreement open, and `.ci/run` on a clean clone runs the same. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run's netlist holds the extracted core; `signoff/pending` keeps that as a `tool:` row.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1956 V | 1.1958 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.43 mV | 1.33 mV | 1.38 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 27.3 ppm/C | 28.0 ppm/C | 32.2 ppm/C |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 26.6 ppm/C | | |
-| line_regulation | at most 2 mV/V | 0.130 mV/V | 0.126 mV/V | 0.146 mV/V |
-| psrr_1khz | at least 50 dB | 58.5 dB | 57.0 dB | 58.6 dB |
-| supply_current | at most 40 uA | 29.5 uA | | |
-| powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 1.6 nA | 3.1 nA |
-| test_mode_shift | at most 0.5 mV | 0.002 mV | 0.008 mV | 0.011 mV |
-| startup_enable | at most 50 us | 11.0 us | 29.4 us | 11.8 us |
-| startup_ramp | at most 50 us | 22.2 us | 32.3 us | 16.9 us |
-| startup_release | at most 100 nA | 47.7 nA | 23.0 nA | 67.1 nA |
-| trim_span_low | at least 40 mV | 45.0 mV | 45.0 mV | 45.0 mV |
-| trim_span_high | at least 40 mV | 42.0 mV | 42.0 mV | 42.1 mV |
-| trim_step | at most 3 mV | 2.81 mV | 2.82 mV | 2.82 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.86 mV | | |
-| loop_core_margin, tester off and on | at least 45 deg | 59.1 deg | 61.9 deg | 58.3 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 70.9 deg | 70.5 deg | 63.8 deg |
-| model_agreement | at most 1.5 mV | not built | | |
+| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
+|---|---|---|---|---|---|---|---|
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | 1.1993 V | | | | |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1993 V | 1.1961 V | 1.1961 V | 1.1956 V | 1.1956 V |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.44 mV | 1.39 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.36 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.8 ppm/C |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 24.6 ppm/C | 24.6 ppm/C | | | | |
+| line_regulation | at most 2 mV/V | 0.029 mV/V | 0.029 mV/V | 0.035 mV/V | 0.035 mV/V | 0.059 mV/V | 0.059 mV/V |
+| psrr_1khz | at least 50 dB | 67.0 dB | 67.0 dB | 65.6 dB | 65.6 dB | 65.3 dB | 65.3 dB |
+| supply_current | at most 40 uA | 29.4 uA | 29.4 uA | | | | |
+| powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 2.2 nA | 1.6 nA | 1.6 nA | 3.1 nA | 3.1 nA |
+| test_mode_shift | at most 0.5 mV | 0.004 mV | 0.004 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
+| startup_enable | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.9 us |
+| startup_ramp | at most 50 us | 29.9 us | 29.3 us | 37.8 us | 37.9 us | 28.4 us | 29.2 us |
+| startup_release | at most 100 nA | 38.2 nA | 38.2 nA | 18.4 nA | 18.4 nA | 53.6 nA | 53.6 nA |
+| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | | | 87.6 nA | 87.6 nA |
+| trim_span_low | at least 40 mV | 44.9 mV | 44.9 mV | 44.9 mV | 44.9 mV | 45.0 mV | 45.0 mV |
+| trim_span_high | at least 40 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.1 mV | 42.1 mV |
+| trim_step | at most 3 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.32 mV | 0.44 mV | 0.34 mV | | 0.31 mV | |
+| loop_core_margin, tester off and on | at least 45 deg | 55.7 deg | 55.7 deg | 57.6 deg | 57.6 deg | 55.1 deg | 55.1 deg |
+| loop_vbe_margin, tester off and on | at least 45 deg | 61.7 deg | 61.8 deg | 70.3 deg | 70.4 deg | 54.7 deg | 54.8 deg |
+| model_agreement | at most 1.5 mV | not built | | | | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model) with the reasons.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.47 mV over 100 seeds of `make error-budget`. startup_release_fast_cold is the project's own row, kept from the crossing runs. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model) with the reasons.
+
+## Mismatch
+
+A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches VREF about ten times, and the ratio of the VBE copies into VREF and into R2 set the spread of the trimmed box. A1's pair is eight 20/15 units a side, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. `doc/mismatch.md` ranks each source by its sensitivity and its sigma (`make error-budget`).
+
+`make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's own trim procedure and records each seed's box:
+
+| Record | Design | Box over the 30 seeds | Seeds over 60 ppm/C |
+|---|---|---|---|
+| `doc/tc_mismatch_before.md` | first cut, schematic | 19.1 to 101.4 ppm/C, sigma 16.9 | 3 (seeds 4, 15, 23) |
+| `doc/tc_mismatch_after.md` | after the resizing, schematic | 19.1 to 42.0 ppm/C, sigma 7.0 | none |
 
 ## Drawn core
 
@@ -86,7 +98,7 @@ Every port is labelled on metal in the top cell, in the schematic's order. `sign
 |---|---|
 | drc, the kit's KLayout deck and Magic | clean |
 | lvs, Magic and netgen | match |
-| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1993 V at tt, 1.1956 V at ss_cold, 1.1958 V at ff_hot |
+| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1993 V at tt, 1.1961 V at ss_cold, 1.1956 V at ff_hot |
 | planted fault `pair_gates_swapped` | caught by lvs |
 
 These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS.

@@ -10,7 +10,7 @@ Once the core is drawn, both configurations simulate its extraction. The drawn c
 
 Every bench drives VDD from `{vdd}` through 10 ohm and every control pin (EN, TRIM4 to TRIM0, SEL1 and SEL0) through 1 kohm. A pin that switches has 100 ns edges. A pin that stays put is held by a DC source, and the mid code 16 is TRIM4 high. VREF carries its 10 pF gate load and VTEST the tester, 1 kohm into 100 pF.
 
-An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop, trimrange) also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
+An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels (the start-up gate KICK at 0 V and the cascode bias VC at 0.4 VDD - 0.8 V among them) and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop, trimrange) also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. Where gmin and source stepping both fail, ngspice falls back on a transient operating point of 10 us, which ends before the start-up releases, so the benches built on an operating point set `optran 1 1 1 100n 300u 0` to make that fallback 300 us long. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
 
 ## Benches
 
@@ -62,6 +62,17 @@ where va and vp are the voltages on the amplifier and the load side of the probe
 | tc | The same readings and code at 27 C and 3.3 V, then a 100 us transient at each temperature from -40 to 125 C in 5 C steps, at the code and the row's supply; each must end with the core running and VREF moving under 20 uV over its last 20 us; the figure is (max - min) / (mean x 165 C) in ppm/C |
 
 The trim bench simulates only the chosen code, since the trimrange bench covers every code. The deck writing, the parsing of printed values and the figures' arithmetic are in `konref/readout.py`, with its tests in `tests/test_readout.py`.
+
+## Mismatch records
+
+Two scripts record the spread over mismatch outside CI, both on the fixed seeds 1 to 30 that the rows' `samples` use.
+
+| Target | Script | What it writes |
+|---|---|---|
+| `make tc-mismatch` | `benches/tc_mismatch.py` | runs `signoff sim signoff/konref.toml tc --corner tt --samples 30 --at vdd=3.3` and writes each seed's readings, trim code and box to the record named by `RECORD` (default `doc/tc_mismatch_after.md`); a seed without a code or a box fails the record |
+| `make error-budget` | `benches/error_budget.py` | stand-alone operating points at tt of the schematic: each constant error's sensitivity at VREF (a 1 mV source in series with A1's or A2's input, a 0.5 % wider VBE copy or branch device, on a copy of the circuit in `build/error_budget/`) and its sigma over the seeds, in `build/error_budget.md`; `--circuit` budgets another folder of block files and `--seeds` takes more seeds |
+
+`doc/mismatch.md` explains the budget and holds its tables.
 
 ## Run time
 
