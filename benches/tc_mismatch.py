@@ -45,7 +45,8 @@ def write_record(path, title, command, runs, minutes):
     lines = [
         f"# {title}",
         "",
-        f"Made by `make tc-mismatch` on the schematic, which ran `{command}` ({minutes:.1f} minutes).",
+        f"Made by `make tc-mismatch` ({os.path.basename(__file__)}), which ran `{command}` ({minutes:.1f} minutes)"
+        " on the netlists that signoff/konref.toml names.",
         f"Each seed is trimmed at 27 C and {SUPPLY:g} V by the product's trim procedure from its own test-pin readings,",
         f"then swept from -40 to 125 C at {SUPPLY:g} V. The limit is {LIMIT_PPM:g} ppm/C.",
         "",

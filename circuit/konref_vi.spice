@@ -6,7 +6,8 @@
 XTAIL TAIL2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own n-well tied to the tail
-* 10/20 a side: 1.2 mV sigma is inside A2's 1.5 mV budget, and node V stays light
+* 10/20 a side keeps node V light. The pair gives 1.2 mV sigma and A2 with its load about 1.8 mV,
+* which VREF sees once, so it leaves about 5 ppm/C after trim against A1's 13.
 XPA DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPV DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

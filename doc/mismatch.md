@@ -47,4 +47,20 @@ The NMOS load of A1 was left alone. Source degeneration of the load and the outp
 
 The untrimmed VREF at code 16 spreads by 6.14 mV sigma over the same seeds, against 13.06 mV in the first cut. The record after the change, `doc/tc_mismatch_after.md`, has a box from 19.1 to 42.0 ppm/C (sigma 7.0, against 16.9 before) and no seed over 60 ppm/C.
 
+## With the Miller amplifiers and the drawn core
+
+The Miller compensation and the pair's split into eight 20/15 units a side changed no DC size, but they change the order of the devices in the netlist, and each instance draws its mismatch in turn, so the same seed gives another circuit. `python3 benches/error_budget.py OUT --seeds 100` on the present schematic:
+
+| Source | Sensitivity of VREF | Sigma over 100 seeds | VREF error sigma (mV) | Box after trim (ppm/C) |
+|---|---|---|---|---|
+| A1 offset, in series with the tap input | -10.10 mV per mV | 0.422 mV | 4.26 | 11.8 |
+| A2 offset, in series with the node V input | -0.96 mV per mV | 1.831 mV | 1.76 | 4.9 |
+| VBE copies, into VREF against into R2 | -6.70 mV per % | 0.188 % | 1.26 | 3.5 |
+| PTAT branches, A against B | +2.86 mV per % | 0.564 % | 1.61 | 4.5 |
+| Sum of squares | | | 5.05 | 14.0 |
+
+The record on the extracted core, `doc/tc_mismatch_extracted.md`, has a box from 18.6 to 67.5 ppm/C (sigma 11.4), and seed 6 is over 60 ppm/C. It stays in the record as a listed miss. An operating point of that seed's netlist at 27 C and 3.3 V (the run's own header and extracted cells, code 16) gives A1's offset as 0.93 mV and the branch ratio as -1.29 %, both about two sigma out and of the same sign at VREF: about -9.4 mV and -3.7 mV of constant error, which the trim turns into about 36 ppm/C of tilt on top of the curvature. The next largest terms, A2 (0.32 mV) and the VBE copies (-0.06 %), are small there.
+
+A longer branch mirror was tried for that term: two 16/16 in series for each of branch A and B, at the same W/L as the 8/16 units. The stacked units do not carry the current of one unit of the same W/L, so the copies' ratio to the branches moved and VREF at code 16 rose from 1.1993 V to 1.2305 V, out of function_typical, and the core margin fell by 3.4 degrees. It was taken out. A branch match that keeps the copies' unit (10/20, stacked and paralleled) would add about 1,300 um2 to the PG line.
+
 A sigma from 30 seeds is itself uncertain by about 13 %, and the tilt adds to the nominal curvature of about 26 ppm/C at tt rather than by squares, so the table ranks the sources but does not predict the worst seed. The model's 2,000-instance run gives the yield.

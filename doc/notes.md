@@ -265,3 +265,12 @@ gmin and source stepping failed, and ngspice's own transient fallback of 10 us l
 that point did not help. Every operating-point bench now runs `optran 1 1 1 100n 300u 0` before
 its `op`, so that the fallback runs 300 us, past the start-up; the same deck then settles at
 1.19566 V, as a transient of that point does, and reads 72.6 dB.
+
+## Branch mirror stacks that moved VREF by 31 mV
+
+The 30-seed tc record on the extracted core had seed 6 at 67.5 ppm/C, with A1's offset at 0.93 mV
+and the PTAT branches' ratio at -1.29 %. Branch A and B were made two 16/16 in series each, at the
+8/16 units' W/L, to halve that ratio's sigma. `signoff sim signoff/konref.toml dc --corner tt`
+then read 1.2305 V, out of function_typical: stacked units do not carry the current of a single
+unit of the same W/L, so kp, the copies' ratio to the branches, moved. The core margin also fell
+from 55.7 to 52.3 degrees at tt. The change was taken out, and seed 6 stays a listed miss.
