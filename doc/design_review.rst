@@ -121,12 +121,13 @@ hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that
        (seeds 4, 15 and 23 over 60). The PTAT trim leaves each constant error as 2.8 ppm/C a
        millivolt, and A1's offset (0.97 mV sigma) reaches VREF ten times.
      - serious
-     - A1's pair is four 40/15 units a side (0.47 mV sigma over 100 seeds, pair and load), the
-       VBE copies are 10/40 stacks at lower gm/I (0.22 to 0.25 % ratio sigma), and the cascode
+     - A1's pair is eight 20/15 units a side (0.42 mV sigma over 100 seeds, pair and load), the
+       VBE copies are 10/40 stacks at lower gm/I (0.19 % ratio sigma over 100 seeds), and the cascode
        bias sits lower to give them drain voltage at ss_cold. ``doc/mismatch.md`` has each
        term's sensitivity and sigma.
-     - ``make tc-mismatch`` records before (19.1 to 101.4 ppm/C) and after (19.1 to 42.0);
-       ``make error-budget``; amp_offset
+     - ``make tc-mismatch`` records before (19.1 to 101.4 ppm/C), after (19.1 to 42.0) and on
+       the extracted core (18.6 to 67.5, seed 6 a listed miss); ``make error-budget``;
+       amp_offset
    * - RV2
      - Both amplifiers were compensated by a capacitor to VSS, which is no Miller amplifier.
      - serious
@@ -165,7 +166,7 @@ hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that
    * - RV7
      - A 97 % yield leaves the worst of 30 seeds near the limit.
      - medium
-     - The constant error is budgeted for the worst seed: about 5.6 mV sigma at VREF now,
+     - The constant error is budgeted for the worst seed: about 5.1 mV sigma at VREF now,
        against 10.5 mV in the first cut. The locked row is judged on the nominal circuit; the
        seeds' record and the model judge the spread.
      - ``doc/tc_mismatch_after.md``; model_yield (not built yet)

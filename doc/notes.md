@@ -117,8 +117,9 @@ mV/V.
 101.4 ppm/C over the 30 fixed seeds at tt and 3.3 V, with seeds 4, 15 and 23 over 60 ppm/C. The
 PTAT trim leaves every constant error E as a tilt of 2.8 ppm/C a millivolt, and `make
 error-budget` put 88 % of the variance in A1's offset (0.97 mV sigma, ten times at VREF) and most
-of the rest in the VBE copies' ratio (0.41 %). A1's pair is now four 40/15 units a side and the
-VBE copies are 10/40 stacks at lower gm/I, which gives 0.42 mV and 0.22 % (`doc/mismatch.md`).
+of the rest in the VBE copies' ratio (0.41 %). A1's pair was made four 40/15 units a side (later
+split into eight 20/15 units, to fit the drawn rows) and the VBE copies 10/40 stacks at lower
+gm/I, which gave 0.42 mV and 0.22 % over the 30 seeds (`doc/mismatch.md`).
 
 ## A1 load degeneration that bought nothing
 
