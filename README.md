@@ -138,4 +138,4 @@ The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on V
 | `benches/` | one ngspice bench for each row, the supply benches and the crossing runs, described in `benches/README.md` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review table, the notes on failures met, the switch blocks and the crossing record |
+| `doc/` | the design review table, the notes on failures met, the switch blocks, the mismatch budget and its tc records, the crossing record and the picture of the drawn core |
