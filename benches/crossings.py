@@ -241,7 +241,7 @@ def write_record(corner_table, limits, records, wall_seconds):
         "which runs `benches/crossings.py`, one `signoff sim` of `benches/crossings/konref_crossings.toml` at a "
         "time, and rewrites this file. That configuration holds the corners and bench entries only. Every "
         "figure is held to the locked row of `signoff/konref.limits.toml` that judges it in CI, and every "
-        "figure comes from the schematic.",
+        "run simulates the drawn core's extraction with the other blocks as schematics.",
         "",
         "## Corners",
         "",

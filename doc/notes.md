@@ -275,3 +275,15 @@ and the PTAT branches' ratio at -1.29 %. Branch A and B were made two 16/16 in s
 then read 1.2305 V, out of function_typical: stacked units do not carry the current of a single
 unit of the same W/L, so kp, the copies' ratio to the branches, moved. The core margin also fell
 from 55.7 to 52.3 degrees at tt. The change was taken out, and seed 6 stays a listed miss.
+
+## Trim step at fast devices and 2.5 V read from gmin-stepped points
+
+`make crossings` read a largest trim step of 3.008 mV at ff devices, 2.5 V and 27 C, against 3 mV.
+The steps were 2.79 to 2.81 mV except at codes 18 to 26, where single codes (19, 23, 24, 26) sat
+about 0.2 mV high and their neighbours' steps read 3.00 and 2.59 mV. At that point 34 of the deck's
+operating points needed gmin stepping. With `optran 0 0 0 100n 600u 0`, which solves every code by
+a transient operating point instead, the same deck read every step within 2.79 to 2.81 mV
+(largest 2.810 mV), in 9 minutes against 3. A longer fallback alone (1 ms) changed nothing, and
+turning gmin stepping off (`optran 1 0 1`) gave 2.949 mV with other codes off. The case is listed
+in `signoff/pending`; the bench is not yet mended, since solving every code by transient would
+triple its time in CI.
