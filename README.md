@@ -63,7 +63,7 @@ Each row has two figures at each corner. The schematic figure (sch) comes from `
 | loop_vbe_margin, tester off and on | at least 45 deg | 61.7 deg | 61.8 deg | 70.3 deg | 70.4 deg | 54.7 deg | 54.8 deg |
 | model_agreement | at most 1.5 mV | not built | | | | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model) with the reasons.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. `signoff/pending` lists what is not built yet (the model and its yield run, the datasheet, the planted fault that moves a figure of the model), the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, and the report's netlist label, each with its reason.
 
 ## Mismatch
 

@@ -284,6 +284,8 @@ about 0.2 mV high and their neighbours' steps read 3.00 and 2.59 mV. At that poi
 operating points needed gmin stepping. With `optran 0 0 0 100n 600u 0`, which solves every code by
 a transient operating point instead, the same deck read every step within 2.79 to 2.81 mV
 (largest 2.810 mV), in 9 minutes against 3. A longer fallback alone (1 ms) changed nothing, and
-turning gmin stepping off (`optran 1 0 1`) gave 2.949 mV with other codes off. The case is listed
-in `signoff/pending`; the bench is not yet mended, since solving every code by transient would
-triple its time in CI.
+turning gmin stepping off (`optran 1 0 1`) gave 2.949 mV with other codes off. A 40 us transient
+from each code's operating point held the 0.2 mV offsets unchanged, so both states hold for at least
+that long, and the node that carries them has not been found. The case is listed in
+`signoff/pending`; the bench is not yet mended, since solving every code by a transient operating
+point would triple its time in CI.
