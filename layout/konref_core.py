@@ -347,29 +347,26 @@ def draw_pnp_array(drawing, pnp, x0, y0):
         drawing.wire("met1", xa, ya, xb, yb, width=pad)
 
     # Contact the li rings under the frame between the dummy pads
+    def contact_grid(x_start, x_stop, y_start, y_stop):
+        """Place mcons on a 0.5 um grid from the starts up to the stops."""
+        y = y_start
+        while y < y_stop:
+            x = x_start
+            while x < x_stop:
+                drawing.mcon(x, y)
+                x += 0.5
+            y += 0.5
+
     gap_low = size - 1.305 + 0.2
     gap_high = pitch + 1.305 - 0.2
     for step in range(4):
         for offset in (0.0, 4 * pitch):
             # Along the left and right columns
-            x_start = x0 + offset + centre - pad / 2 + 0.25
-            y_start = y0 + step * pitch + gap_low
-            y = y_start
-            while y < y0 + step * pitch + gap_high:
-                x = x_start
-                while x < x0 + offset + centre + pad / 2 - 0.2:
-                    drawing.mcon(x, y)
-                    x += 0.5
-                y += 0.5
+            contact_grid(x0 + offset + centre - pad / 2 + 0.25, x0 + offset + centre + pad / 2 - 0.2,
+                         y0 + step * pitch + gap_low, y0 + step * pitch + gap_high)
             # Along the bottom and top rows
-            y_start = y0 + offset + centre - pad / 2 + 0.25
-            x = x0 + step * pitch + gap_low
-            while x < x0 + step * pitch + gap_high:
-                y = y_start
-                while y < y0 + offset + centre + pad / 2 - 0.2:
-                    drawing.mcon(x, y)
-                    y += 0.5
-                x += 0.5
+            contact_grid(x0 + step * pitch + gap_low, x0 + step * pitch + gap_high,
+                         y0 + offset + centre - pad / 2 + 0.25, y0 + offset + centre + pad / 2 - 0.2)
     return pad_centre(2, 2), pad_centre(3, 2), pad_centre(4, 4)
 
 
