@@ -31,7 +31,7 @@ XMR2C VREF VC NR2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16
 XMP  NP PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPC VPTAT VC NP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBE master, sunk by A2; two 4/8 in series match the copies' W/L, so it carries their current
+* VBE master, sunk by A2; two 4/8 in series give it the copies' W/L and about their current
 XMVG  NVG VG NVGS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVGS NVGS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVGC VG  VC NVG VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
