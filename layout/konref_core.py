@@ -1,12 +1,4 @@
-"""Konref core layout.
-
-Draws konref_core with klayout.db: the 5x5 pnp array, the interdigitated res_high_po array with
-the trim divider, A1's input pair in its guard rings and the five power-down NMOS. Device cells
-come from the kit's GDS (pnp) and from Magic's device generators, which this script runs into
-build/layout/. Everything is placed and wired by explicit coordinates, in um.
-
-Run with $PYTHON_EXE (it has the klayout module): `make layout`.
-"""
+"""Konref core layout."""
 
 import os
 import re

@@ -1,8 +1,4 @@
-"""Konref core picture.
-
-Renders build/gds/konref_core.gds into doc/konref_core.png with the kit's layer colours.
-Run by `make layout-png`: klayout -zz -r layout/picture.py -rd gds=... -rd png=... -rd width=...
-"""
+"""Konref core picture."""
 
 import os
 

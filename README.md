@@ -124,7 +124,7 @@ Outside CI, you run each block's shortest bench and the supply ramp, dip and ena
 
     make crossings
 
-which takes about 25 minutes and rewrites `doc/crossings.md`, the record of those runs.
+which takes about 8 minutes (four benches side by side) and rewrites `doc/crossings.md`, the record of those runs.
 
 The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on VDD, because the kit's standard cells are 1.8 V cells and the pins swing to the 2.5 to 4.0 V rail. No OpenROAD flow, Icarus reset test or slack row therefore applies.
 

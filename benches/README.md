@@ -36,11 +36,11 @@ The testmode bench prints its figure as measured, though it is far below its lim
 
 ## Crossing runs
 
-The supply benches and each block's shortest bench also run outside CI at the crossing corners, which the locked corners do not cover (slow transistors hot or with low resistors, fast transistors cold with high resistors or hot at 2.5 V). Their configuration is `benches/crossings/konref_crossings.toml`, kept out of `signoff/` so that CI does not run it. You run one bench there with
+The supply benches and each block's shortest bench also run outside CI at the crossing corners, which the locked corners do not cover (slow transistors hot or with low resistors, fast transistors cold with high resistors or hot at 2.5 V). Their configuration is `benches/crossings/konref_crossings.toml`, kept out of `signoff/` so that CI does not run it. It includes the locked limits and adds the crossing corners, so signoff judges the rows there itself. You run one bench there with
 
     signoff sim benches/crossings/konref_crossings.toml dip --corner ss_hot
 
-and the whole record with `make crossings`, which runs `benches/crossings.py` one simulation at a time and writes `doc/crossings.md`. The supply benches' figures are held to the nearest locked row (the start-up and function rows), and that record says which.
+and the whole record with `make crossings`, which runs `benches/crossings.py` (four benches side by side, each bench's runs in turn, since they share its run folder) and writes signoff's printed lines into `doc/crossings.md`. The supply benches have no rows of their own, so signoff prints their figures unjudged, and the record names their nearest rows. `make crossings` fails only when a run gives no figure line.
 
 ## Probed top
 
