@@ -38,6 +38,7 @@ CASES = {
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^budget: (\w+) = ({NUMBER})$", re.MULTILINE)
+NAMES = ["a1_mv", "a2_mv", "copy_pct", "branch_pct", "kp_pct", "vref", "kick"]
 
 
 def bench(header, folder):
@@ -109,12 +110,23 @@ def prepare(case, source, work):
     return folder
 
 
-def header(seed):
+def header(seed, text=None):
     """Model lines at tt, with mismatch for a seed, or without for None."""
-    text = MODELS.read_text()
+    text = MODELS.read_text() if text is None else text
     if seed is None:
         return text
+    if text.count(".param MC_MM_SWITCH=0") != 1:
+        raise SystemExit("error-budget: the model header has no single MC_MM_SWITCH line to turn on")
     return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1") + f".option seed={seed}\n"
+
+
+def parse_printed(text):
+    """The deck's printed values, each exactly once, or raise ValueError."""
+    found = PRINTED.findall(text)
+    values = {key: float(value) for key, value in found}
+    if sorted(values) != sorted(NAMES) or len(found) != len(NAMES):
+        raise ValueError(f"expected each of {', '.join(NAMES)} once, got {[key for key, _ in found]}")
+    return values
 
 
 def run(folder, name, seed):
@@ -124,16 +136,20 @@ def run(folder, name, seed):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
-    values = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
-    if result.returncode != 0 or len(values) != 7:
+    try:
+        if result.returncode != 0:
+            raise ValueError(f"ngspice exited with {result.returncode}")
+        values = parse_printed(result.stdout)
+    except ValueError as error:
         (folder / f"{name}.log").write_text(result.stdout)
-        raise SystemExit(f"error-budget: {deck} failed, see {folder / name}.log")
+        raise SystemExit(f"error-budget: {deck} failed ({error}), see {folder / name}.log")
     if not 1.1 < values["vref"] < 1.3 or values["kick"] > 0.3:
         raise SystemExit(f"error-budget: {deck} is not running (VREF {values['vref']} V)")
     return values
 
 
 def sigma(values):
+    """Sample standard deviation."""
     mean = sum(values) / len(values)
     return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
