@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/konref.toml
 CORE_CONFIG := signoff/konref_core.toml
 
-.PHONY: all netlists models layout layout-png reference test signoff blocks crossings tc-mismatch error-budget clean
+.PHONY: all netlists models layout layout-png reference verilog taps test signoff blocks crossings tc-mismatch error-budget clean
 
 all: netlists models layout
 
@@ -31,8 +31,19 @@ reference: all
 	signoff sim $(CONFIG) dc --corner tt
 	signoff sim $(CONFIG) supply --corner tt
 
-# Run the tests, then the whole sign-off: the drawn core, then the reference
-test: all
+# Compare the behavioural view with the pin logic's truth table: ngspice, then Icarus
+TAPS ?= tests/cases/model_taps.txt
+verilog: models
+	$(PYTHON) verilog/truth_table.py build/verilog/truth_table.txt --log build/verilog/logic_table.log
+	iverilog -g2012 -Wall -I verilog -o build/verilog/konref_tb.vvp verilog/konref.sv verilog/konref_tb.sv
+	vvp -n build/verilog/konref_tb.vvp +table=build/verilog/truth_table.txt +taps=$(TAPS)
+
+# Write the view's tap table from the model bench's lines
+taps:
+	$(PYTHON) -m konref.taps $(TAPS)
+
+# Run the view's bench and the tests, then the whole sign-off: the drawn core, then the reference
+test: all verilog
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
