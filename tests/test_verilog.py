@@ -71,7 +71,7 @@ def run_bench(view, table_path, taps_path=TAPS):
 def test_view_passes(tmp_path, table):
     code, output = run_bench(copy_view(tmp_path), table)
     assert code == 0, output
-    assert "konref_tb: PASS, 265 cases compared against 256 table rows and 32 taps, 0 errors" in output
+    assert "konref_tb: PASS, 266 cases compared against 256 table rows and 32 taps, 0 errors" in output
 
 
 def test_faults_are_there():

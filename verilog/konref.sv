@@ -72,12 +72,18 @@ module konref (
 
     // Warn on an unknown supply or pin
     // synthesis translate_off
-    always @* begin
-        if (supply_unknown)
+    task automatic report_unknown;
+        if (^{VDD, VSS} === 1'bx)
             $warning("konref: VDD or VSS is unknown (VDD=%b VSS=%b), every line is held low and VREF at 0 V", VDD, VSS);
-        else if (powered && input_unknown)
+        else if (VDD && !VSS && ^{EN, TRIM, SEL} === 1'bx)
             $warning("konref: unknown pin (EN=%b TRIM=%b SEL=%b) is read as 0, and the reference is powered down", EN, TRIM, SEL);
-    end
+    endtask
+
+    // Check once after the drivers' start at time 0, since a pin left open never changes
+    initial #0 report_unknown();
+
+    always @(VDD, VSS, EN, TRIM, SEL)
+        report_unknown();
     // synthesis translate_on
 
 endmodule

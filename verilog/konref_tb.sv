@@ -36,6 +36,27 @@ module konref_tb;
         .VTEST(VTEST)
     );
 
+    // Second view with its pins open (Z) from time 0
+    real open_vref;
+    real open_vtest;
+
+    konref open_pins (
+        .VDD(1'b1),
+        .VSS(1'b0),
+        .EN(1'bz),
+        .TRIM(5'bz),
+        .SEL(2'bz),
+        .VREF(open_vref),
+        .VTEST(open_vtest)
+    );
+
+    wire [LINES-1:0] open_decoded = {
+        open_pins.ENA, open_pins.ENB,
+        open_pins.T4, open_pins.T3, open_pins.T2, open_pins.T1, open_pins.T0,
+        open_pins.T4B, open_pins.T3B, open_pins.T2B, open_pins.T1B, open_pins.T0B,
+        open_pins.S1, open_pins.S1B, open_pins.S2, open_pins.S2B, open_pins.S3, open_pins.S3B, open_pins.SOFF
+    };
+
     // Decoded lines in table order: ena enb t4..t0 t4b..t0b s1 s1b s2 s2b s3 s3b soff
     wire [LINES-1:0] decoded = {
         dut.ENA, dut.ENB,
@@ -246,7 +267,7 @@ module konref_tb;
         end
 
         // Drive unknown pins, each warned by the view
-        $display("konref_tb: unknown pins and supplies, the view warns on each");
+        $display("konref_tb: unknown pins and supplies, the view warns on each (the open pins warned at time 0)");
         check_unknown_pin(1'bx, 5'd16, 2'b01);
         check_unknown_pin(1'bz, 5'd31, 2'b11);
         check_unknown_pin(1'b1, 5'b1z001, 2'b10);
@@ -255,6 +276,17 @@ module konref_tb;
         check_unknown_pin(1'b1, 5'd7, 2'b1z);
         check_supply(1'bx, 1'b0);
         check_supply(1'b1, 1'bz);
+
+        // Check the view whose pins are open, read as vector 0 with EN low
+        compared++;
+        if (open_pins.input_unknown !== 1'b1)
+            fail("open pins: the view did not flag them");
+        if (!row_present[0])
+            fail("open pins: the truth table has no row for vector 0");
+        else if (open_decoded !== expected[0])
+            fail($sformatf("open pins: decoded lines %b, transistor table %b", open_decoded, expected[0]));
+        check_real("VREF", open_vref, 0.0, "open pins");
+        check_real("VTEST", open_vtest, 0.0, "open pins");
 
         // Check the supply off, which is no error
         {VDD, VSS, EN, TRIM, SEL} = {1'b0, 1'b0, 1'b1, 5'd16, 2'b01};

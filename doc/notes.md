@@ -289,3 +289,15 @@ from each code's operating point held the 0.2 mV offsets unchanged, so both stat
 that long, and the node that carries them has not been found. The case is listed in
 `signoff/pending`; the bench is not yet mended, since solving every code by a transient operating
 point would triple its time in CI.
+
+## Behavioural view held low by Icarus's $isunknown
+
+The first run of the view's bench (`iverilog -g2012` and `vvp` on `verilog/konref_tb.sv`, as in
+`make verilog`) gave 486 errors. The view warned that VDD or VSS was unknown with VDD at 1 and VSS
+at 0, and held every line low. The view tested its supply with `$isunknown({VDD, VSS})`, and
+Icarus 12 and 13 both return 1 from `$isunknown` on a concatenation of single bits whose every bit
+is known (`$isunknown({a, b})` with a = 1 and b = 0 reads 1, while `$isunknown(a)` reads 0). The
+view and the bench now test for unknowns with a reduction (`^{VDD, VSS} === 1'bx`), and the bench
+then passed with 0 errors. Debian's Icarus 12, which CI installs where none is present, also
+refuses a `string` as the target of `$fgets` and has no `break` or `continue`, so the bench reads
+its files into `reg` line buffers.
