@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Import the project's package from this checkout
 sys.path.insert(0, str(ROOT))
 
 from konref.readout import ReadoutError, check_errors  # noqa: E402
@@ -92,6 +94,11 @@ def parse_table(text):
     return rows
 
 
+def bits(row, names):
+    """Levels of a row's columns as one binary word."""
+    return "".join(str(row[name]) for name in names)
+
+
 def format_table(rows):
     """Text of the table file that the Icarus bench reads."""
     lines = [
@@ -102,20 +109,17 @@ def format_table(rows):
     ]
     for vector in range(VECTORS):
         row = rows[vector]
-
-        def bits(names):
-            return "".join(str(row[name]) for name in names)
-
         fields = [
             str(vector),
-            bits(["en"]),
-            bits(["trim4", "trim3", "trim2", "trim1", "trim0"]),
-            bits(["sel1", "sel0"]),
-            bits(["ena"]),
-            bits(["enb"]),
-            bits(["t4", "t3", "t2", "t1", "t0"]),
-            bits(["t4b", "t3b", "t2b", "t1b", "t0b"]),
-        ] + [bits([name]) for name in ["s1", "s1b", "s2", "s2b", "s3", "s3b", "soff"]]
+            bits(row, ["en"]),
+            bits(row, ["trim4", "trim3", "trim2", "trim1", "trim0"]),
+            bits(row, ["sel1", "sel0"]),
+            bits(row, ["ena"]),
+            bits(row, ["enb"]),
+            bits(row, ["t4", "t3", "t2", "t1", "t0"]),
+            bits(row, ["t4b", "t3b", "t2b", "t1b", "t0b"]),
+        ]
+        fields += [bits(row, [name]) for name in ["s1", "s1b", "s2", "s2b", "s3", "s3b", "soff"]]
         lines.append(" ".join(fields))
     return "\n".join(lines) + "\n"
 
