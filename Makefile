@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/konref.toml
 CORE_CONFIG := signoff/konref_core.toml
 
-.PHONY: all netlists models layout layout-png reference test signoff blocks crossings tc-mismatch error-budget clean
+.PHONY: all netlists models layout layout-png reference test signoff blocks crossings tc-mismatch error-budget datasheet clean
 
 all: netlists models layout
 
@@ -59,6 +59,10 @@ error-budget: models
 # Run each block's shortest bench at the crossing corners, outside CI, and rewrite doc/crossings.md
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# Simulate the datasheet's curves at tt on the extracted core into doc/, outside CI
+datasheet: all
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -289,3 +289,19 @@ from each code's operating point held the 0.2 mV offsets unchanged, so both stat
 that long, and the node that carries them has not been found. The case is listed in
 `signoff/pending`; the bench is not yet mended, since solving every code by a transient operating
 point would triple its time in CI.
+
+## Switch noise that the kit's .noise reads low
+
+The first `.noise` deck of the whole reference stopped with "no data saved for Noise analysis",
+because the readout's bench keeps a `.save` line for its four nodes; `konref/noise.py` drops that
+line. Its noise run on the extracted core at tt, 3.3 V and 27 C (`python3 -m konref.noise` on the
+header and cells of `signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3`) then listed 16
+logic NMOS that sit fully on at zero drain voltage with a channel noise that is negative in the
+kit's model (printed as nan per device), and the five NMOS of the trim selector on A1's input path
+at 1.79e-16 V^2/Hz each at VREF. At zero drain voltage a channel is in equilibrium and makes
+4kT gds. With gds = 0.37 mS and a transfer of 2.9e4 V/A from a unit current across each switch to
+VREF, that is 5.12e-15 V^2/Hz, 29 times the kit's figure. The same injection reads the supply
+resistor's noise within 0.1 % of ngspice's own. The estimate now takes every conducting MOS at
+zero drain voltage (82 at this point) at 4kT gds |H|^2 in place of the kit's channel noise, which
+raises the density at 1 kHz from 1467 to 1475 nV/sqrt(Hz); the logic NMOS's negative noise was
+-5e-27 V^2/Hz at 1 kHz and moves nothing.
