@@ -126,6 +126,12 @@ Outside CI, you run each block's shortest bench and the supply ramp, dip and ena
 
 which takes about 8 minutes (four benches side by side) and rewrites `doc/crossings.md`, the record of those runs.
 
+Outside CI, you simulate the datasheet's curves at tt on the extracted core, with the noise estimate of `konref/noise.py`, with
+
+    make datasheet
+
+which takes about 9 minutes (one simulation at a time, matplotlib needed) and rewrites the `doc/curve_*.png` pictures and `doc/datasheet_record.md`. `doc/datasheet.md` is the datasheet.
+
 The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on VDD, because the kit's standard cells are 1.8 V cells and the pins swing to the 2.5 to 4.0 V rail. No OpenROAD flow, Icarus reset test or slack row therefore applies.
 
 ## Layout of the project
@@ -134,8 +140,8 @@ The macro has no clocked logic. Its pin logic is static CMOS of 5 V devices on V
 |---|---|
 | `layout/` | the core's layout script and the script of its picture |
 | `circuit/` | one subcircuit a file: `konref_core`, `konref_ea`, `konref_vi`, `konref_mirror`, `konref_trim`, `konref_startup`, `konref_testmux`, `konref_logic`, and the top `konref` |
-| `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists, the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`) and the readouts of the trim and tc benches |
+| `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists, the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`), the readouts of the trim and tc benches and the noise estimate (`noise.py`) |
 | `benches/` | one ngspice bench for each row, the supply benches and the crossing runs, described in `benches/README.md` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review table, the notes on failures met, the switch blocks, the mismatch budget and its tc records, the crossing record and the picture of the drawn core |
+| `doc/` | the datasheet, its curves and their script, the design review table, the notes on failures met, the switch blocks, the mismatch budget and its tc records, the crossing record and the picture of the drawn core |
