@@ -173,6 +173,12 @@ Outside CI, you run each block's shortest bench and the supply ramp, dip and ena
 
 which takes about 8 minutes (four benches side by side) and rewrites `doc/crossings.md`, the record of those runs.
 
+Outside CI, you simulate the datasheet's curves at tt on the extracted core, with the noise estimate of `konref/noise.py`, with
+
+    make datasheet
+
+which takes about 9 minutes (one simulation at a time, matplotlib needed) and rewrites the `doc/curve_*.png` pictures and `doc/datasheet_record.md`. `doc/datasheet.md` is the datasheet.
+
 The macro has no clocked logic and no reset. Its pin logic is static 3.3 V CMOS of g5v0d10v5 (5 V) devices on the 2.5 to 4.0 V rail, and the stock digital flow's cells are 1.8 V cells that cannot sit on that rail, so no OpenROAD flow or slack row applies. The specification's Icarus reset test does not apply either, because there is nothing to reset. The Icarus bench of the behavioural view checks the pin decoding instead, and fails on any unknown output.
 
 ## Layout of the project
@@ -182,8 +188,8 @@ The macro has no clocked logic and no reset. Its pin logic is static 3.3 V CMOS 
 | `layout/` | the core's layout script and the script of its picture |
 | `verilog/` | the behavioural view, its generated tap table, its Icarus bench and the script of the pin logic's truth table |
 | `circuit/` | one subcircuit a file: `konref_core`, `konref_ea`, `konref_vi`, `konref_mirror`, `konref_trim`, `konref_startup`, `konref_testmux`, `konref_logic`, and the top `konref` |
-| `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists and of the view's tap table (`taps.py`), the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`) and the readouts of the trim and tc benches |
+| `konref/` | design ratios and tap table (`design.py`), the generators of the divider and tap tree netlists and of the view's tap table (`taps.py`), the trim procedure (`trim.py`, `python3 -m konref.trim --vref ... --vbe ... --vptat ...`), the readouts of the trim and tc benches, the error model and its block runs (`model.py`, `blocks.py`) and the noise estimate (`noise.py`) |
 | `benches/` | one ngspice bench for each row, the supply benches and the crossing runs, described in `benches/README.md` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review table, the notes on failures met, the switch blocks, the mismatch budget and its tc records, the crossing record and the picture of the drawn core |
+| `doc/` | the datasheet, its curves and their script, the design review table, the notes on failures met, the switch blocks, the mismatch budget and its tc records, the crossing record and the picture of the drawn core |
