@@ -1,0 +1,272 @@
+"""Konref model bench: block runs, model, agreement and yield."""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+# Import the project's package when run as a script from the root
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from konref import blocks, design, model, noise, readout, trim  # noqa: E402
+
+# Yield run
+INSTANCES = 2000
+YIELD_SEED = 20261225
+SEED_WORKERS = 3
+
+# Error sources of the breakdown, by deviation field
+SOURCES = {
+    "A1 offset": ["dvos1"],
+    "A2 offset": ["dvos2"],
+    "VBE copies (kv)": ["dkv"],
+    "PTAT copies (kp, kpp)": ["dkp", "dkpp"],
+    "PTAT branches A and B": ["drab"],
+    "pnps": ["dvbe1", "dvbe2"],
+    "resistors and divider": ["drt", "dr2", "dr3", "drp", "dfractions"],
+}
+
+
+def say(text):
+    """Print a progress line at once."""
+    print(text, flush=True)
+
+
+def reference_sweep(header, netlist, supply, folder):
+    """VREF of the whole reference at code 16 over the box temperatures, each point settled."""
+    deck = readout.write_deck(os.path.join(folder, "reference.sp"), "Konref reference over temperature",
+                              header, netlist, "circuit/konref.spice", supply)
+    with readout.Simulator(deck, folder, os.path.join(folder, "reference.log")) as simulator:
+        temperatures, vrefs = readout.read_sweep(simulator, design.MID_CODE, supply)
+    return np.array(temperatures), np.array(vrefs)
+
+
+def describe(p):
+    """Print the model's parameters at three temperatures."""
+    t27 = p.index(design.TRIM_TEMPERATURE)
+    state = {t: model.solve(p, p.index(t), design.MID_CODE) for t in (-40.0, 27.0, 125.0)}
+    for temperature, values in state.items():
+        t = p.index(temperature)
+        say(f"model: {temperature:+5.0f} C  IPTAT {values['iptat'][0] * 1e6:.4f} uA  IVBE {values['ivbe'][0] * 1e6:.4f} uA"
+            f"  VBE1 {values['vbe1'][0]:.5f} V  dVBE {values['dvbe'][0] * 1e3:.4f} mV"
+            f" (VT ln 8 {model.thermal_voltage(temperature) * np.log(8) * 1e3:.4f})"
+            f"  kp {p.gains['kp'][t]:.5f}  kv {p.gains['kv'][t]:.5f}  kpp {p.gains['kpp'][t]:.5f}"
+            f"  rab {p.gains['rab'][t]:.5f}  Vos1 {p.gains['vos1'][t] * 1e3:+.4f} mV  Vos2 {p.gains['vos2'][t] * 1e3:+.4f} mV")
+
+    # Fit each resistor's value and temperature coefficients at its operating current
+    for name, port, current in (("rt", "d", "iptat"), ("r2", "v", "ivbe"), ("r3", "vref", None), ("rp", "vptat", None)):
+        values = []
+        for t in range(len(p.temperatures)):
+            point = model.solve(p, t, design.MID_CODE)
+            if current is not None:
+                level = point[current]
+            elif name == "r3":
+                level = p.gains["kp"][t] * point["iptat"] + p.gains["kv"][t] * point["ivbe"]
+            else:
+                level = p.gains["kpp"][t] * point["iptat"]
+            values.append(float(p.resistor(name, port, t, level)[0]))
+        tc2, tc1, value = np.polyfit(p.temperatures - 27.0, np.array(values) / values[t27], 2)
+        label = {"rt": "RT || Rdiv", "r2": "R2", "r3": "R3", "rp": "Rp"}[name]
+        say(f"model: {label} {values[t27] / 1e3:.3f} kohm at 27 C, tc1 {tc1 * 1e6:.1f} ppm/C,"
+            f" tc2 {tc2 * 1e6:.3f} ppm/C2")
+
+
+def seed_run(header_text, netlist, supply, bias, folder, seed):
+    """One mismatch seed of every block at the seed temperatures."""
+    header = os.path.join(folder, "header.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(header, "w") as handle:
+        handle.write(blocks.mismatch_header(header_text, seed))
+    temperatures = blocks.SEED_TEMPERATURES
+    core = blocks.run_core(header, netlist, supply, os.path.join(folder, "core"), temperatures)
+    gains = blocks.run_mirror(header, netlist, supply, bias, os.path.join(folder, "mirror"), temperatures)
+    gains["vos1"] = blocks.run_a1(header, netlist, supply, bias, os.path.join(folder, "a1"), temperatures)
+    gains["vos2"] = blocks.run_a2(header, netlist, supply, bias, os.path.join(folder, "a2"), temperatures)
+    return model.Parameters(temperatures, blocks.CURRENTS, blocks.PORT_GAINS, core, core["fractions"], gains)
+
+
+def seed_deviations(nominal, sample):
+    """A seed's deviations from the nominal at its operating point, on the nominal's temperatures.
+
+    Each is read at the seed temperatures and carried over the sweep by the parabola through them.
+    """
+    fields = {name: [] for name in model.Deviations.FIELDS + ["dfractions"]}
+    for temperature in blocks.SEED_TEMPERATURES:
+        n, s = nominal.index(temperature), sample.index(temperature)
+        point = model.solve(nominal, n, design.MID_CODE)
+        iptat, ivbe = point["iptat"], point["ivbe"]
+        ia = nominal.gains["rab"][n] * iptat
+        output = nominal.gains["kp"][n] * iptat + nominal.gains["kv"][n] * ivbe
+        ptat = nominal.gains["kpp"][n] * iptat
+        fields["dvbe1"].append(sample.vbe("vbe1", s, ia) - nominal.vbe("vbe1", n, ia))
+        fields["dvbe2"].append(sample.vbe("vbe2", s, iptat) - nominal.vbe("vbe2", n, iptat))
+        for name, port, level in (("rt", "d", iptat), ("r2", "v", ivbe), ("r3", "vref", output), ("rp", "vptat", ptat)):
+            fields["d" + name].append(sample.resistor(name, port, s, level) / nominal.resistor(name, port, n, level) - 1)
+        fields["dfractions"].append(np.array([sample.fraction(s, code, iptat) / nominal.fraction(n, code, iptat) - 1
+                                              for code in range(design.CODES)])[:, 0])
+        for name in ("kp", "kv", "kpp", "rab"):
+            fields["d" + name].append(np.array([sample.gains[name][s] / nominal.gains[name][n] - 1]))
+        for name in ("vos1", "vos2"):
+            fields["d" + name].append(np.array([sample.gains[name][s] - nominal.gains[name][n]]))
+
+    # Carry each over the sweep temperatures
+    carried = {}
+    for name, values in fields.items():
+        values = np.array([np.atleast_1d(value) for value in values])
+        coefficients = np.polyfit(blocks.SEED_TEMPERATURES, values.reshape(len(blocks.SEED_TEMPERATURES), -1), 2)
+        curve = np.array([np.polyval(coefficients[:, column], nominal.temperatures)
+                          for column in range(coefficients.shape[1])])
+        carried[name] = curve.T if name == "dfractions" else curve[0]
+    return carried
+
+
+def yield_run(trim_set, supply_sets, deviations, count, fields=None):
+    """Trim count instances and return (yield %, codes, error, worst box) for some fields or all."""
+    generator = np.random.default_rng(YIELD_SEED)
+    drawn = {}
+    for block, values in deviations.items():
+        drawn.update(model.resample(values, count, generator))
+    if fields is not None:
+        drawn = {name: value for name, value in drawn.items() if name in fields}
+    dev = model.Deviations(count, len(trim_set.temperatures), **drawn)
+    codes, error, boxes = model.trimmed(trim_set, supply_sets, dev)
+    worst = np.max(np.array(list(boxes.values())), axis=0)
+    good = (codes >= 0) & (error <= model.TRIMMED_ERROR_LIMIT) & (worst <= model.BOX_LIMIT)
+    if fields is None:
+        untrimmed = model.readings(trim_set, dev)[0]
+        at_trim = boxes[readout.TRIM_SUPPLY]
+        say(f"model: untrimmed VREF at code 16: mean {np.mean(untrimmed):.5f} V, sigma {np.std(untrimmed) * 1e3:.2f} mV;"
+            f" codes {codes[codes >= 0].min()} to {codes.max()}")
+        say(f"model: box at {readout.TRIM_SUPPLY:g} V alone: mean {np.mean(at_trim):.2f}, sigma {np.std(at_trim):.2f},"
+            f" largest {np.max(at_trim):.2f} ppm/C, {100 * np.mean(at_trim > model.BOX_LIMIT):.2f} % over {model.BOX_LIMIT:g}")
+    return 100.0 * np.mean(good), codes, error, worst
+
+
+def spread(header, netlist, nominal, folder):
+    """Mismatch deviations of each block over the fixed seeds, grouped by block."""
+    t_index = [nominal.index(t) for t in blocks.SEED_TEMPERATURES]
+    bias = blocks.first_bias({name: value[t_index] for name, value in nominal.curves.items()} | {
+        "fractions": nominal.fractions[t_index]}, blocks.SEED_TEMPERATURES)
+    with open(header) as handle:
+        header_text = handle.read()
+    say(f"model: {blocks.SEEDS} mismatch seeds of every block at {readout.TRIM_SUPPLY:g} V,"
+        f" {', '.join(f'{t:g}' for t in blocks.SEED_TEMPERATURES)} C")
+
+    def one(seed):
+        sample = seed_run(header_text, netlist, readout.TRIM_SUPPLY, bias, os.path.join(folder, f"seed{seed}"), seed)
+        say(f"model: seed {seed} done")
+        return seed_deviations(nominal, sample)
+
+    with ThreadPoolExecutor(SEED_WORKERS) as pool:
+        samples = list(pool.map(one, range(1, blocks.SEEDS + 1)))
+    groups = {
+        "core": ["dvbe1", "dvbe2", "drt", "dr2", "dr3", "drp", "dfractions"],
+        "mirror": ["dkp", "dkv", "dkpp", "drab"],
+        "a1": ["dvos1"],
+        "a2": ["dvos2"],
+    }
+    t27 = nominal.index(design.TRIM_TEMPERATURE)
+    for name in model.Deviations.FIELDS:
+        values = np.array([sample[name][t27] for sample in samples])
+        scale, unit = (1e3, "mV") if name in ("dvbe1", "dvbe2", "dvos1", "dvos2") else (1e2, "%")
+        say(f"model: sigma of {name[1:]} at 27 C over {len(samples)} seeds {model.sigma(values) * scale:.4f} {unit}")
+    return {block: {name: np.array([sample[name] for sample in samples]) for name in names}
+            for block, names in groups.items()}
+
+
+def typical_runs(header, netlist, folder, nominal, core):
+    """At tt: the other supplies, the seeds, the yield and its breakdown, and the tap table."""
+    supply_sets = {readout.TRIM_SUPPLY: nominal}
+    for supply in model.BOX_SUPPLIES:
+        if supply not in supply_sets:
+            supply_sets[supply], _ = blocks.parameters(header, netlist, supply, os.path.join(folder, f"supply_{supply:g}"),
+                                                       core=core, progress=say)
+
+    # Print the tap table at 27 C for the Verilog view
+    vref, vbe, vptat = (float(value[0]) for value in model.readings(nominal))
+    say(f"model: reading vbe = {vbe:.6f}")
+    say(f"model: reading vptat = {vptat:.6f}")
+    for code, value in enumerate(model.tap_table(nominal)):
+        say(f"model: tap {code} = {value:.6f}")
+    code = trim.trim_code(vref, vbe, vptat)
+    say(f"model: nominal readings VREF {vref:.6f} V, code {code}")
+
+    # State the output noise from .noise of the whole reference, as the estimate it is
+    say("model: output noise, .noise of the whole reference at code 16, 3.3 V and 27 C")
+    result = noise.measure(header, netlist, os.path.join(folder, "noise"), readout.TRIM_SUPPLY,
+                           design.TRIM_TEMPERATURE, report=say)
+    say(f"model: noise estimate {result['density_10hz'] * 1e6:.2f} uV/sqrt(Hz) at 10 Hz,"
+        f" {result['density_1khz'] * 1e6:.3f} uV/sqrt(Hz) at 1 kHz, {result['rms_0p1_10hz'] * 1e6:.1f} uV rms"
+        " from 0.1 to 10 Hz (an estimate from .noise, with the switches' channel noise as 4kT gds)")
+
+    deviations = spread(header, netlist, nominal, os.path.join(folder, "seeds"))
+    say(f"model: yield over {INSTANCES} instances, trimmed at 27 C and 3.3 V, boxes at "
+        f"{', '.join(f'{s:g}' for s in model.BOX_SUPPLIES)} V")
+    percent, codes, error, worst = yield_run(nominal, supply_sets, deviations, INSTANCES)
+    refused = int(np.sum(codes < 0))
+    say(f"model: trim refused {refused} instances; trimmed error up to {np.max(error[codes >= 0]):.3f} mV,"
+        f" {np.sum(error > model.TRIMMED_ERROR_LIMIT)} over {model.TRIMMED_ERROR_LIMIT:g} mV")
+    say(f"model: worst box over the supplies: median {np.median(worst):.2f}, 95 % {np.percentile(worst, 95):.2f},"
+        f" 99 % {np.percentile(worst, 99):.2f}, largest {np.max(worst):.2f} ppm/C;"
+        f" {np.sum(worst > model.BOX_LIMIT)} over {model.BOX_LIMIT:g}")
+
+    # Break the box down by error source
+    nominal_box = max(float(model.box_ppm(p.temperatures, model.vref_curve(p, code))[0]) for p in supply_sets.values())
+    # Rank the sources by the rms of what each alone adds to the nominal box
+    say(f"model: breakdown, each source alone (nominal box {nominal_box:.2f} ppm/C at code {code})")
+    excess = {}
+    for source, fields in SOURCES.items():
+        share, _, _, alone = yield_run(nominal, supply_sets, deviations, INSTANCES, fields)
+        excess[source] = float(np.sqrt(np.mean((alone - nominal_box) ** 2)))
+        say(f"model:   {source:34s} box median {np.median(alone):6.2f}  95 % {np.percentile(alone, 95):6.2f}"
+            f"  largest {np.max(alone):6.2f} ppm/C  rms added {excess[source]:5.2f} ppm/C  yield {share:6.2f} %")
+    total = sum(value ** 2 for value in excess.values())
+    largest = max(excess, key=excess.get)
+    say(f"model: largest source {largest}, {100 * excess[largest] ** 2 / total:.0f} % of the summed squares")
+    return percent
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    start = time.time()
+
+    # Fit the model to the blocks and predict VREF at code 16
+    say(f"model: block runs at {corner}, {supply:g} V")
+    nominal, core = blocks.parameters(header, netlist, supply, os.path.join(folder, "blocks"), progress=say)
+    describe(nominal)
+    predicted = model.vref_curve(nominal, design.MID_CODE)
+
+    # Compare with the whole reference
+    say(f"model: whole reference over {blocks.TEMPERATURES[0]:g} to {blocks.TEMPERATURES[-1]:g} C at code 16 ({time.time() - start:.0f} s)")
+    temperatures, simulated = reference_sweep(header, netlist, supply, folder)
+    predicted = predicted[[nominal.index(temperature) for temperature in temperatures]]
+    difference = (predicted - simulated) * 1e3
+    for temperature, value, error in zip(temperatures[::3], simulated[::3], difference[::3]):
+        say(f"model: {temperature:+5.0f} C  reference {value:.6f} V  model {value + error / 1e3:.6f} V  difference {error:+.3f} mV")
+    agreement = float(np.max(np.abs(difference)))
+    worst = int(np.argmax(np.abs(difference)))
+    say(f"model: largest difference {difference[worst]:+.3f} mV at {temperatures[worst]:g} C")
+
+    percent = None
+    if corner == "tt":
+        percent = typical_runs(header, netlist, folder, nominal, core)
+    say(f"model: done in {time.time() - start:.0f} s")
+    print(f"agreement_mv = {agreement:.4f}")
+    if percent is not None:
+        print(f"yield_pct = {percent:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, model.ModelError, noise.NoiseError, readout.ReadoutError, trim.TrimError,
+            KeyError, ValueError) as error:
+        print(f"model: failed, {error}", file=sys.stderr)
+        sys.exit(1)
