@@ -32,7 +32,7 @@ reference: all
 	signoff sim $(CONFIG) supply --corner tt
 
 # Compare the behavioural view with the pin logic's truth table: ngspice, then Icarus
-TAPS ?= tests/cases/model_taps.txt
+TAPS ?= verilog/model_lines.txt
 verilog: models
 	$(PYTHON) verilog/truth_table.py build/verilog/truth_table.txt --log build/verilog/logic_table.log
 	iverilog -g2012 -Wall -I verilog -o build/verilog/konref_tb.vvp verilog/konref.sv verilog/konref_tb.sv

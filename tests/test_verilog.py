@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEW = ROOT / "verilog"
-TAPS = ROOT / "tests" / "cases" / "model_taps.txt"
+TAPS = ROOT / "verilog" / "model_lines.txt"
 FAULTS = sorted((ROOT / "tests" / "faults").glob("view_*.patch"))
 
 
@@ -116,9 +116,12 @@ def test_unknown_row_fails(tmp_path, table):
 
 
 def test_stale_tap_table_fails(tmp_path, table):
-    lines = TAPS.read_text().replace("model: tap 20 = 1.209058", "model: tap 20 = 1.209158")
+    # Move tap 20 by 0.1 mV in the lines, not in the view
+    text = TAPS.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("model: tap 20 = "))
+    value = float(line.split("=")[1])
     changed = tmp_path / "model_taps.txt"
-    changed.write_text(lines)
+    changed.write_text(text.replace(line, f"model: tap 20 = {value + 1e-4:.6f}"))
     code, output = run_bench(copy_view(tmp_path), table, changed)
     assert code != 0
-    assert "VREF = 1.209058000 V, expected 1.209158000 V" in output
+    assert f"VREF = {value:.9f} V, expected {value + 1e-4:.9f} V" in output
