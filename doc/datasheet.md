@@ -63,15 +63,15 @@ The figures come from the project's CI run of `make test` recorded in the README
 | A1 input offset, sigma of 30 samples | at most 1.2 mV | 0.32 mV | 0.44 mV | 0.34 mV | | 0.31 mV | |
 | Core loop phase margin, tester off and on | at least 45 deg | 55.7 deg | 55.7 deg | 57.6 deg | 57.6 deg | 55.1 deg | 55.1 deg |
 | VBE loop phase margin, tester off and on | at least 45 deg | 61.7 deg | 61.8 deg | 70.3 deg | 70.4 deg | 54.7 deg | 54.8 deg |
-| Model against the extracted output across temperature | at most 1.5 mV | not yet run | | | | | |
-| Model yield over 2,000 mismatch instances meeting both trimmed rows (stretch) | none | not yet run | | | | | |
+| Model against the extracted output across temperature | at most 1.5 mV | | 0.045 mV | | 0.155 mV | | 0.045 mV |
+| Model yield over 2,000 mismatch instances meeting both trimmed rows (stretch) | none | | 97.95 % | | | | |
 | Noise density at 10 Hz (estimate from .noise) | none | | 13.3 uV/sqrt(Hz) | | | | |
 | Noise density at 1 kHz (estimate from .noise) | none | | 1.48 uV/sqrt(Hz) | | | | |
 | Noise, 0.1 to 10 Hz (estimate from .noise) | none | | 89.7 uV rms | | | | |
 
 The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. Outside CI, `make crossings` reads a largest trim step of 3.008 mV at fast devices, 2.5 V and 27 C, from operating points that converged by gmin stepping. The same deck with every code solved by a transient reads 2.810 mV, and the case stays listed in `signoff/pending`.
 
-The model rows wait for the Python model of the output's errors and its 2,000-instance run, which are not built yet.
+The model's rows come from the bench `model` (`signoff sim signoff/konref.toml model --corner C`, run on 2026-12-25), which builds the model from block runs on the extracted core at each corner and compares it with the whole reference; they have no schematic figure. `doc/model.md` describes the model.
 
 ### Noise
 
@@ -87,8 +87,9 @@ A single trim at 27 C removes the PTAT errors and leaves every constant error as
 |---|---|---|---|---|---|
 | `doc/tc_mismatch_after.md` | schematic | 19.1 to 42.0 ppm/C | 29.0 ppm/C | 7.0 ppm/C | none |
 | `doc/tc_mismatch_extracted.md` | extracted core | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C), a listed miss |
+| model, 2,000 instances at 3.3 V (`doc/model.md`) | model of the extracted core | up to 77.9 ppm/C | 31.1 ppm/C | 10.2 ppm/C | 2.05 % |
 
-The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.39 mV of 1.200 V on the extracted core at tt (trimmed_output above).
+The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.39 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and the PTAT mirrors and A1's offset add the most to the box.
 
 ## Trim and test mode
 
@@ -104,6 +105,14 @@ A production tester trims each part at 27 C and 3.3 V, through the test pin and 
 The procedure holds each reading to its own window at 27 C (VREF 1.10 to 1.30 V, VBE 0.62 to 0.78 V, VPTAT 0.44 to 0.60 V), so two swapped readings are caught. It also requires VREF to agree with a VBE + VPTAT within 15 mV, where a = 2 R3/R2 = 0.9714. It then predicts VREF at every code from the tap table and returns the code nearest 1.200 V. A missing, garbled, out-of-window or inconsistent reading prints `trim error: ...` and exits with status 2, and the part must not be programmed. The readings of the nominal extracted core are VREF 1.1993 V, VBE 0.6966 V and VPTAT 0.5226 V, which give code 16.
 
 The tester's load (1 kohm into 100 pF) on node V or on VREF moves VREF by at most 0.011 mV 200 us after a selection, and the VBE loop keeps at least 54.7 degrees of margin with it.
+
+## Views for chip-level work
+
+| View | File | What it gives |
+|---|---|---|
+| Transistor netlist | `circuit/konref.spice` and its blocks | the macro as simulated here |
+| Behavioural SystemVerilog | `verilog/konref.sv` | the pin decoding as the transistor logic does it, VREF of each code and the test readings as reals from the model's tap table at 27 C and tt; no start-up time, no temperature or supply dependence |
+| Layout | `make layout` builds the core's GDS | the drawn core; the other blocks are not drawn |
 
 ## Curves
 

@@ -317,3 +317,23 @@ resistor's noise within 0.1 % of ngspice's own. The estimate now takes every con
 zero drain voltage (82 at this point) at 4kT gds |H|^2 in place of the kit's channel noise, which
 raises the density at 1 kHz from 1467 to 1475 nV/sqrt(Hz); the logic NMOS's negative noise was
 -5e-27 V^2/Hz at 1 kHz and moves nothing.
+
+## Model bench: mirror ratios that jittered and a second released state
+
+The first model runs (`benches/model.py` by hand on the tt header and the extracted cells) read kp
+jumping by about 0.1 % from one temperature to the next, which is 1 mV at VREF. The mirror run
+solved at ngspice's default reltol of 1e-3. At 1e-6 the core run is smooth, but some operating
+points of the mirror run and of A1's servo run are then not found at all (A1 above about 70 C:
+"Transient op failed, timestep too small"; the mirror at seed 6: gmin and source stepping failed
+and branch B read 17.5 nA). Both now solve at 1e-5, where every point is found and A1's offset
+reads the same to 0.01 uV.
+
+The first mismatch runs of the mirror read the VBE copies' ratio at 0.30 % sigma over 24 seeds,
+against 0.19 % over 100 seeds of `make error-budget`. Seeds 6, 9 and 14 held the start-up in a
+second released state (KICK 0.007 V instead of 0.031 V) in one of the run's two points, which moved
+the PG line's current by 0.5 % and kv by 0.6 %. The start-up only loads PG, VC and NBIAS with gates
+once released, so the mirror run leaves it out; the same seeds then read 0.205 %.
+
+`signoff sim signoff/konref.toml model --corner tt` first failed on a garbled row: ngspice writes
+its notes ("Starting dynamic gmin stepping") on stderr, which the block runner had merged into the
+printed rows on stdout. It now keeps the two apart and checks both for errors.
