@@ -46,6 +46,9 @@ setplot const
 let vref_code = vector(32)
 let a_least = 10
 let kick_most = -10
+let a_code = 0
+let kick_code = 0
+let vref_now = 0
 let code = 0
 
 * fall back on a 300 us transient where gmin and source stepping fail
@@ -60,10 +63,33 @@ while code < 32
   alter vtrim3 dc = supply_level*(floor(code/8) - 2*floor(code/16))
   alter vtrim4 dc = supply_level*floor(code/16)
   op
-  let vref_code[code] = v(vref)
-  let a_least = min(a_least, v(xdut.a))
-  let kick_most = max(kick_most, v(xdut.kick))
+  let vref_now = v(vref)
+  let vref_code[code] = vref_now
+  let a_code = v(xdut.a)
+  let kick_code = v(xdut.kick)
   destroy
+
+  * settle a code whose operating point is not the running state by a 100 us transient
+  * Under the HSPICE mode an operating point can end with the start-up half on, a state that
+  * the circuit never holds; the transient leaves it as the chip does.
+  if (vref_now < 1.1) | (vref_now > 1.3) | (a_code < 0.3) | (kick_code > 0.3)
+    echo "trimrange: code $&code operating point not running (VREF $&vref_now V, start-up gate $&kick_code V); settling by transient"
+    tran 200n 100u
+    let last = length(v(vref)) - 1
+    let vref_now = v(vref)[last]
+    let vref_code[code] = vref_now
+    let a_code = v(xdut.a)[last]
+    let kick_code = v(xdut.kick)[last]
+    meas tran vref_early find v(vref) at=80u
+    echo "trimrange: code $&code settled at VREF $&vref_now V, start-up gate $&kick_code V"
+    if abs(vref_now - vref_early) > 20e-6
+      let kick_code = 10
+      echo "trimrange: code $&code still moving after 100 us"
+    end
+    destroy
+  end
+  let a_least = min(a_least, a_code)
+  let kick_most = max(kick_most, kick_code)
   let code = code + 1
 end
 

@@ -21,7 +21,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | powerdown | `ipd_na` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV |
 | line | `reg_mv_per_v` | One transient with VDD at the corner's level for 200 us, then stepped from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
 | psrr | `psrr_db` | AC on the supply source, -20 log10 of VREF over VDD at 1 kHz |
-| trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop; the reach below and above code 16 and the largest step between adjacent codes |
+| trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
 | tc | `box_ppm` | Command bench `benches/tc.py`, one ngspice run a supply (below) |
 | model | `agreement_mv`, `yield_pct` | Command bench `benches/model.py`: block runs, the model, and the whole reference at code 16 from -40 to 125 C settled by transients as in tc; at tt also 24 mismatch seeds of every block, 2,000 trimmed instances and the `.noise` estimate (below) |

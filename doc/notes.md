@@ -337,3 +337,24 @@ once released, so the mirror run leaves it out; the same seeds then read 0.205 %
 `signoff sim signoff/konref.toml model --corner tt` first failed on a garbled row: ngspice writes
 its notes ("Starting dynamic gmin stepping") on stderr, which the block runner had merged into the
 printed rows on stdout. It now keeps the two apart and checks both for errors.
+
+## Pin logic's restoring inverters drove their own input pins
+
+The CI run of the model issue caught the planted fault `swapped_trim_bits` only because trimrange
+printed no figure: at every code whose TRIM1 and TRIM0 differ, the operating point held VREF at
+0.718 V with the start-up gate at 1.24 V, and a 1 ms transient from it stayed there. The node
+voltages showed T0 and T0B both low and T1 and T1B both high. In `konref_logic` the restoring
+inverters' outputs were named trim0 to trim4, sel0 and sel1, and SPICE names are not
+case-sensitive, so those nodes were the pins TRIM0 to TRIM4, SEL0 and SEL1 themselves. In the
+product each inverter drove its pin to the level that the pin already had, a hidden keeper that the
+1 kohm pin source overrode; under the fault each inverter drove the other bit's pin against its
+source, and the decoded lines lost their complements. The restored nodes are now named
+trim0_true to trim4_true, sel0_true and sel1_true. With the same patch, trimrange reads a largest
+step of 5.62 mV at tt (`signoff sim signoff/konref.toml trimrange --corner tt` on a patched copy),
+so the fault fails trim_step by its figure. The pin logic's truth table and the view's bench are
+unchanged (`make verilog`, 0 errors), and the logic block bench reads its thresholds at 0.48 and
+0.50 of VDD. A scan of every subcircuit for an inner node that matches a port in all but case
+found no other.
+
+trimrange now also settles a code whose operating point is not the running state by a 100 us
+transient, as the readout does, and refuses the figure only if that code still does not run.
