@@ -128,14 +128,7 @@ def psrr_curve(header, cells):
         "Vsupply supply 0 dc 3.3 ac 1\nRsupply supply vdd 10\n" + fixed_pins(3.3) + "\n"
         ".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)=1.8 v(xdut.vg)=1.8 v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)=0.52\n"
     )
-    control = [
-        "* fall back on a 300 us transient where gmin and source stepping fail",
-        "optran 1 1 1 100n 300u 0",
-        "op",
-        "let konref_vref = v(vref)",
-        "let konref_node_a = v(xdut.a)",
-        "let konref_kick = v(xdut.kick)",
-        "print konref_vref konref_node_a konref_kick",
+    control = noise.running_commands(design.TRIM_TEMPERATURE) + [
         "ac dec 10 1 10Meg",
         "let konref_psrr = -20*log10(mag(v(vref)/v(vdd)))",
         "wrdata psrr.txt konref_psrr",

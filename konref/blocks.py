@@ -35,6 +35,10 @@ ACTIVE_OPTIONS = ".options reltol=1e-5 vntol=1e-8 abstol=1e-14"
 SEEDS = 24
 SEED_TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 
+# Fallback of a self-biased run where gmin and source stepping fail
+# ngspice's own transient fallback runs only 10 us, which ends before the start-up has released.
+FALLBACK = "optran 1 1 1 100n 300u 0"
+
 # A resistor that is as good as open, in ohm
 OPEN_RESISTANCE = 1e15
 TAPS = " ".join(f"tap{code}" for code in range(design.CODES))
@@ -77,9 +81,36 @@ def testmux_lines():
     ]
 
 
+def loaded_lines(d="d"):
+    """The mirrors, the start-up and the test multiplexer around an amplifier's run."""
+    return [
+        f"Xmirror vdd 0 ena enb pg vg vc nbias a {d} vref vptat v konref_mirror",
+        "Xstartup vdd 0 ena enb pg vc nbias kick konref_startup",
+        *testmux_lines(),
+    ]
+
+
 def core_line(d="d", tap="tap", tail="tail1", drains="da dt"):
     """The core's instance, with its port nodes."""
     return (f"Xcore vdd 0 enb a {d} {tap} {tail} {drains} v vref vptat\n+ {TAPS} konref_core")
+
+
+def deck(title, header, netlist, options, supply, body, commands):
+    """A block run's deck: models, cells, the supply, the body, the enable lines and its commands."""
+    return "\n".join([
+        title,
+        f".include {os.path.abspath(header)}",
+        f".include {os.path.abspath(netlist)}",
+        options,
+        f"Vdd vdd 0 {supply:.6g}",
+        *body,
+        *enable_lines(supply),
+        ".control",
+        "set num_threads=1",
+        *commands,
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 def core_deck(header, netlist, supply, temperatures=TEMPERATURES):
@@ -97,29 +128,17 @@ def core_deck(header, netlist, supply, temperatures=TEMPERATURES):
         "destroy all"
         for index, temperature in enumerate(temperatures)
     )
-    return "\n".join([
-        "Konref core block run",
-        f".include {os.path.abspath(header)}",
-        f".include {os.path.abspath(netlist)}",
-        CORE_OPTIONS,
-        f"Vdd vdd 0 {supply:.6g}",
+    body = [
         core_line(tail="0", drains="0 0"),
         f"Xtrim vdd 0 t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tap\n+ {TAPS} konref_trim",
         *testmux_lines(),
-        *enable_lines(supply),
-        "",
         "* one forced current, copied into every port",
         "Iforce 0 force 1u",
         "Vforce force 0 0",
         gains,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        temperatures,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    return deck("Konref core block run", header, netlist, CORE_OPTIONS, supply, body,
+                ["set wr_singlescale", "set wr_vecnames", temperatures])
 
 
 def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
@@ -157,15 +176,8 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
             f'echo "mirror_ptat {index} $&irp $&ibp"',
             "destroy all",
         ]
-    return "\n".join([
-        "Konref mirror block run",
-        f".include {os.path.abspath(header)}",
-        f".include {os.path.abspath(netlist)}",
-        ACTIVE_OPTIONS,
-        f"Vdd vdd 0 {supply:.6g}",
+    body = [
         "Xmirror vdd 0 ena enb pg vg vc nbias a d vref vptat v konref_mirror",
-                *enable_lines(supply),
-        "",
         "* amplifier outputs as ideal sinks, outputs held",
         "Ipg pg 0 2u",
         "Ivg vg 0 2u",
@@ -174,16 +186,11 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         "Vr vref 0 1.2",
         "Vp vptat 0 0.5",
         "Vv v 0 0.7",
-        "",
         "* VG to VDD for the PTAT part alone",
         f"Rvgoff vg vdd {OPEN_RESISTANCE:g}",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 1.5:.6g} v(vc)={0.4 * supply - 0.8:.6g}",
-        ".control",
-        "set num_threads=1",
-        *points,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    return deck("Konref mirror block run", header, netlist, ACTIVE_OPTIONS, supply, body, points)
 
 
 def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
@@ -200,31 +207,17 @@ def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
             f'echo "a1_point {index} $&vos $&ib $&kick"',
             "destroy all",
         ]
-    return "\n".join([
-        "Konref A1 block run",
-        f".include {os.path.abspath(header)}",
-        f".include {os.path.abspath(netlist)}",
-        ACTIVE_OPTIONS,
-        f"Vdd vdd 0 {supply:.6g}",
+    body = [
         core_line(d="d"),
         "Vsense dm d 0",
         "Xea vdd 0 ena enb kick pg tail1 da dt pg konref_ea",
-        "Xmirror vdd 0 ena enb pg vg vc nbias a dm vref vptat v konref_mirror",
-        "Xstartup vdd 0 ena enb pg vc nbias kick konref_startup",
-        *testmux_lines(),
-        *enable_lines(supply),
-        "",
+        *loaded_lines("dm"),
         "* servo: the tap follows node A, off by what branch B misses its target (in uA) by",
         "Vtarget target 0 2",
         f"Btap tap 0 V = v(a) + {SERVO_RESISTANCE:g} * (i(vsense) - 1e-6 * v(target))",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 0.8:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 100n 300u 0",
-        *points,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    return deck("Konref A1 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [FALLBACK, *points])
 
 
 def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
@@ -241,29 +234,15 @@ def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
             f'echo "a2_point {index} $&vos $&na $&kick"',
             "destroy all",
         ]
-    return "\n".join([
-        "Konref A2 block run",
-        f".include {os.path.abspath(header)}",
-        f".include {os.path.abspath(netlist)}",
-        ACTIVE_OPTIONS,
-        f"Vdd vdd 0 {supply:.6g}",
+    body = [
         core_line(tap="0", tail="0", drains="0 0"),
         "Xvi vdd 0 ena enb kick pg a v vg konref_vi",
-        "Xmirror vdd 0 ena enb pg vg vc nbias a d vref vptat v konref_mirror",
-        "Xstartup vdd 0 ena enb pg vc nbias kick konref_startup",
-        *testmux_lines(),
-        *enable_lines(supply),
-        "",
+        *loaded_lines(),
         "* A1's output as an ideal sink",
         "Ipg pg 0 2u",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 1.5:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7 v(v)=0.7",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 100n 300u 0",
-        *points,
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    return deck("Konref A2 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [FALLBACK, *points])
 
 
 def run(text, folder, name):

@@ -89,7 +89,7 @@ A single trim at 27 C removes the PTAT errors and leaves every constant error as
 | `doc/tc_mismatch_extracted.md` | extracted core | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C), a listed miss |
 | model, 2,000 instances at 3.3 V (`doc/model.md`) | model of the extracted core | up to 77.9 ppm/C | 31.1 ppm/C | 10.2 ppm/C | 2.05 % |
 
-The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.39 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and the PTAT mirrors and A1's offset add the most to the box.
+The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.39 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and A1's offset adds the most to the box.
 
 ## Trim and test mode
 

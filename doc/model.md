@@ -49,9 +49,9 @@ The bench compares the model's VREF at code 16 with the whole reference's, each 
 |---|---|---|---|
 | tt | 3.3 V | 0.045 mV | -40 C |
 | ss_cold | 2.5 V | 0.155 mV | 120 C, where the reference's own settle reads 0.15 mV above its neighbours |
-| ff_hot | 4.0 V | 0.045 mV | -40 C |
+| ff_hot | 4.0 V | 0.045 mV | -35 C |
 
-These come from `signoff sim signoff/konref.toml model --corner C`, run on 2026-12-25; the locked row asks for at most 1.5 mV. Away from that one point the model follows the reference within 0.05 mV at every corner.
+These come from `signoff run signoff/konref.toml` in `.ci/run` on 2026-12-25, and `signoff sim signoff/konref.toml model --corner C` gave the same; the locked row asks for at most 1.5 mV. Away from that one point the model follows the reference within 0.05 mV at every corner.
 
 ## Noise
 
@@ -70,18 +70,19 @@ Each of 2,000 instances is trimmed by the product's trim procedure, `konref.trim
 | worst box over the three supplies | median 28.7, 95 % 51.6, 99 % 64.7, largest 78.2 ppm/C; 41 instances over 60 |
 | untrimmed VREF at code 16 | mean 1.19918 V, sigma 6.35 mV; codes 8 to 23 |
 
-Each source alone, the rest nominal (nominal box 25.05 ppm/C at code 16):
+Each source alone, the rest nominal (nominal box 25.05 ppm/C at code 16), from the bench's tt run in `.ci/run` on 2026-12-25:
 
 | Source | Sigma over 24 seeds at 27 C | Box median | Box 95 % | Largest | rms added to the box |
 |---|---|---|---|---|---|
 | A1 offset | 0.368 mV | 25.9 | 38.4 | 51.6 | 6.1 ppm/C |
 | A2 offset | 2.216 mV | 25.1 | 34.7 | 41.2 | 4.0 ppm/C |
 | VBE copies (kv) | 0.205 % | 25.0 | 33.2 | 42.0 | 4.3 ppm/C |
-| PTAT copies (kp, kpp) and branches A and B (rab) | 0.526 %, 0.527 %, 0.571 % | 25.1 | 40.1 | 52.5 | 6.4 ppm/C |
+| PTAT copies (kp, kpp) | 0.526 %, 0.527 % | 25.1 | 34.8 | 46.1 | 4.9 ppm/C |
+| PTAT branches A and B (rab) | 0.571 % | 25.0 | 29.8 | 34.8 | 3.2 ppm/C |
 | pnps | 0.070 mV (Q1), 0.018 mV (Q2) | 25.7 | 35.4 | 46.5 | 4.8 ppm/C |
 | resistors and divider | 0.15 % (RT'), 0.06 % (R2), 0.09 % (R3) | 25.8 | 30.3 | 37.1 | 2.7 ppm/C |
 
-The PTAT mirrors and A1's offset are the two largest sources, about level. A PTAT ratio error would trim out if it stayed PTAT, but a mirror's ratio error is its gm/I times its threshold mismatch, and gm/I changes with temperature, so part of it stays as tilt.
+A1's offset is the largest source, with 27 % of the summed squares of what each source adds, ahead of the PTAT copies, the pnps and the VBE copies. A PTAT ratio error would trim out if it stayed PTAT, but a mirror's ratio error is its gm/I times its threshold mismatch, and gm/I changes with temperature, so part of it stays as tilt.
 
 ## Against the transistor record
 
