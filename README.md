@@ -37,7 +37,7 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 
 ## Results
 
-Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF OPEN with only model_agreement open, and `.ci/run` on a clean clone runs the same. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run's netlist holds the extracted core; `signoff/pending` keeps that as a `tool:` row.
+Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run's netlist holds the extracted core; `signoff/pending` keeps that as a `tool:` row.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|

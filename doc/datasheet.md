@@ -39,7 +39,7 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-The figures come from the project's CI run of `make test` recorded in the README's results table: the extracted figure (ext) from `signoff run signoff/konref.toml`, which ended SIGNOFF OPEN with only model_agreement open, and the schematic figure (sch) from `signoff sim signoff/konref.toml BENCH --corner C --schematic`. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run simulates the extracted core, and `signoff/pending` keeps that as a `tool:` row.
+The figures come from the project's CI run of `make test` recorded in the README's results table: the extracted figure (ext) from `signoff run signoff/konref.toml`, which ended SIGNOFF PASS, and the schematic figure (sch) from `signoff sim signoff/konref.toml BENCH --corner C --schematic`. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run simulates the extracted core, and `signoff/pending` keeps that as a `tool:` row.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
