@@ -98,22 +98,36 @@ class Parameters:
         return int(found[0])
 
     # Device laws at one temperature, vectorised over currents
+    # np.interp would hold the end value beyond the run's range, so a point outside it fails.
+
+    def within(self, values, grid, what):
+        """Check that values lie on the run's grid."""
+        values = np.asarray(values)
+        low, high = grid[0] * (1 - 1e-9), grid[-1] * (1 + 1e-9)
+        if np.any(values < low) or np.any(values > high):
+            raise ModelError(f"{what} at {self.temperatures.size} temperatures runs outside the block run's range"
+                             f" {grid[0]:.4g} to {grid[-1]:.4g}")
+        return values
 
     def vbe(self, name, t, current):
         """VBE of Q1 (vbe1) or Q2 (vbe2) at a current, log-interpolated."""
+        current = self.within(current, self.currents, f"the current of {name}")
         return np.interp(np.log(current), np.log(self.currents), self.curves[name][t])
 
     def resistor(self, name, port, t, current):
         """A resistor's V / I at the current of its port."""
-        return np.interp(current, self.port_gains[port] * self.currents, self.curves[name][t])
+        grid = self.port_gains[port] * self.currents
+        return np.interp(self.within(current, grid, f"the current of {name}"), grid, self.curves[name][t])
 
     def port_current(self, name, port, t, voltage):
         """The current that gives a voltage across a resistor, inverting V = R(I) I."""
         grid = self.port_gains[port] * self.currents
-        return np.interp(voltage, self.curves[name][t] * grid, grid)
+        volts = self.curves[name][t] * grid
+        return np.interp(self.within(voltage, volts, f"the voltage across {name}"), volts, grid)
 
     def fraction(self, t, code, current):
         """Tap fraction f of a code at branch B's current."""
+        current = self.within(current, self.currents, "branch B's current")
         return np.interp(current, self.currents, self.fractions[t, :, code])
 
 
@@ -162,7 +176,7 @@ def solve_iptat(p, t, code, dev=None):
         return dvbe - vos1 - fraction * rt * current
 
     # Bisect on the core run's current range, where the curves are known
-    low = np.full(count, p.currents[0])
+    low = np.full(count, p.currents[0] / min(1.0, float(np.min(rab))))
     high = np.full(count, p.currents[-1] / max(1.0, float(np.max(rab))))
     if np.any(excess(low) <= 0) or np.any(excess(high) >= 0):
         raise ModelError(f"no PTAT current within the core run's range at {p.temperatures[t]:g} C, code {code}")

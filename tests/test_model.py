@@ -121,7 +121,13 @@ def test_swapped_pnps_have_no_ptat_current(first, second):
 def test_swapped_resistors_leave_the_output_window(first, second):
     p = ideal_parameters()
     p.curves[first], p.curves[second] = p.curves[second].copy(), p.curves[first].copy()
-    vref = model.solve(p, 1, design.MID_CODE)["vref"][0]
+
+    # Either the swap takes a port off the run's range or the output off its window
+    try:
+        vref = model.solve(p, 1, design.MID_CODE)["vref"][0]
+    except model.ModelError as error:
+        assert "outside the block run's range" in str(error)
+        return
     assert not 1.1 < vref < 1.3
 
 
@@ -260,3 +266,11 @@ def test_mismatch_header_turns_the_switch_on():
 def test_mismatch_header_without_the_switch_fails():
     with pytest.raises(blocks.BlockError, match="MC_MM_SWITCH"):
         blocks.mismatch_header("* tt\n.temp 27\n", 3)
+
+
+def test_point_outside_the_run_fails():
+    p = ideal_parameters()
+    with pytest.raises(model.ModelError, match="outside the block run's range"):
+        p.resistor("r3", "vref", 1, 50e-6)
+    with pytest.raises(model.ModelError, match="outside the block run's range"):
+        p.port_current("r2", "v", 1, 2.0)

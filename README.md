@@ -43,15 +43,15 @@ Each row has two figures at each corner. The schematic figure (sch) comes from `
 |---|---|---|---|---|---|---|---|
 | function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | 1.1993 V | | | | |
 | function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1993 V | 1.1961 V | 1.1961 V | 1.1956 V | 1.1956 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.44 mV | 1.39 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.36 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.8 ppm/C |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.44 mV | 1.41 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.35 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.6 ppm/C |
 | trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 24.6 ppm/C | 24.6 ppm/C | | | | |
 | line_regulation | at most 2 mV/V | 0.029 mV/V | 0.029 mV/V | 0.035 mV/V | 0.035 mV/V | 0.059 mV/V | 0.059 mV/V |
 | psrr_1khz | at least 50 dB | 67.0 dB | 67.0 dB | 65.6 dB | 65.6 dB | 65.3 dB | 65.3 dB |
-| supply_current | at most 40 uA | 29.4 uA | 29.4 uA | | | | |
-| powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 2.2 nA | 1.6 nA | 1.6 nA | 3.1 nA | 3.1 nA |
-| test_mode_shift | at most 0.5 mV | 0.004 mV | 0.004 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
-| startup_enable | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.9 us |
+| supply_current | at most 40 uA | 29.4 uA | 29.5 uA | | | | |
+| powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 2.3 nA | 1.6 nA | 1.7 nA | 3.1 nA | 3.2 nA |
+| test_mode_shift | at most 0.5 mV | 0.004 mV | 0.003 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
+| startup_enable | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.7 us |
 | startup_ramp | at most 50 us | 29.9 us | 29.3 us | 37.8 us | 37.9 us | 28.4 us | 29.2 us |
 | startup_release | at most 100 nA | 38.2 nA | 38.2 nA | 18.4 nA | 18.4 nA | 53.6 nA | 53.6 nA |
 | startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | | | 87.6 nA | 87.6 nA |

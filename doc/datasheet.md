@@ -39,21 +39,21 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-The figures come from the project's CI run of `make test` recorded in the README's results table: the extracted figure (ext) from `signoff run signoff/konref.toml`, which ended SIGNOFF PASS, and the schematic figure (sch) from `signoff sim signoff/konref.toml BENCH --corner C --schematic`. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run simulates the extracted core, and `signoff/pending` keeps that as a `tool:` row.
+The figures come from the project's CI run of `make test` recorded in the README's results table: the extracted figure (ext) from `signoff run signoff/konref.toml`, which ended SIGNOFF PASS, and the schematic figure (sch) from `signoff sim signoff/konref.toml BENCH --corner C --schematic`. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`). A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run simulates the extracted core, and `signoff/pending` keeps that as a `tool:` row.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
 | VREF at code 16, typical | 1.18 to 1.22 V | 1.1993 V | 1.1993 V | | | | |
 | VREF at code 16, corners | 1.16 to 1.24 V | 1.1993 V | 1.1993 V | 1.1961 V | 1.1961 V | 1.1956 V | 1.1956 V |
-| Output after trim at 27 C and 3.3 V, 30 mismatch samples | at most 4 mV from 1.200 V | 1.44 mV | 1.39 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.36 mV |
-| Box temperature coefficient after trim, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.8 ppm/C |
+| Output after trim at 27 C and 3.3 V, 30 mismatch samples | at most 4 mV from 1.200 V | 1.44 mV | 1.41 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.35 mV |
+| Box temperature coefficient after trim, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.6 ppm/C |
 | Box temperature coefficient after trim, 3.3 V (stretch) | at most 30 ppm/C | 24.6 ppm/C | 24.6 ppm/C | | | | |
 | Line regulation, 2.5 to 4.0 V | at most 2 mV/V | 0.029 mV/V | 0.029 mV/V | 0.035 mV/V | 0.035 mV/V | 0.059 mV/V | 0.059 mV/V |
 | PSRR at 1 kHz, 10 pF on VREF | at least 50 dB | 67.0 dB | 67.0 dB | 65.6 dB | 65.6 dB | 65.3 dB | 65.3 dB |
-| Supply current, 3.3 V, 27 C | at most 40 uA | 29.4 uA | 29.4 uA | | | | |
-| Power-down current, 125 C (stretch) | at most 100 nA | 2.2 nA | 2.2 nA | 1.6 nA | 1.6 nA | 3.1 nA | 3.1 nA |
-| Output shift 200 us after a test selection | at most 0.5 mV | 0.004 mV | 0.004 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
-| Start-up after EN, to within 1 mV | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.9 us |
+| Supply current, 3.3 V, 27 C | at most 40 uA | 29.4 uA | 29.5 uA | | | | |
+| Power-down current, 125 C (stretch) | at most 100 nA | 2.2 nA | 2.3 nA | 1.6 nA | 1.7 nA | 3.1 nA | 3.2 nA |
+| Output shift 200 us after a test selection | at most 0.5 mV | 0.004 mV | 0.003 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
+| Start-up after EN, to within 1 mV | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.7 us |
 | Start-up after a 10 us supply ramp, to within 1 mV | at most 50 us | 29.9 us | 29.3 us | 37.8 us | 37.9 us | 28.4 us | 29.2 us |
 | Start-up circuit current once running | at most 100 nA | 38.2 nA | 38.2 nA | 18.4 nA | 18.4 nA | 53.6 nA | 53.6 nA |
 | Start-up circuit current, ff devices at -40 C and 4.0 V | at most 100 nA | | | | | 87.6 nA | 87.6 nA |
@@ -89,7 +89,7 @@ A single trim at 27 C removes the PTAT errors and leaves every constant error as
 | `doc/tc_mismatch_extracted.md` | extracted core | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C), a listed miss |
 | model, 2,000 instances at 3.3 V (`doc/model.md`) | model of the extracted core | up to 77.9 ppm/C | 31.1 ppm/C | 10.2 ppm/C | 2.05 % |
 
-The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.39 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and A1's offset adds the most to the box.
+The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.41 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and A1's offset adds the most to the box.
 
 ## Trim and test mode
 
