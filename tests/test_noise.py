@@ -11,18 +11,85 @@ from konref import models, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-SPECTRA = CASES / "noise_spectra.raw"
 LISTING = (CASES / "noise_listing.txt").read_text()
 
 TRIM_SWITCH = "m.xdut.xtrim.xn_1.msky130_fd_pr__nfet_g5v0d10v5"
 LOGIC_SWITCH = "m.xdut.xlogic.xn_2.msky130_fd_pr__nfet_g5v0d10v5"
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 
+# A small ASCII rawfile of .noise, typed for these tests: three points, a switch of the trim tree,
+# a logic NMOS whose channel noise reads nan, and one poly resistor
+SPECTRA_TEXT = """Title: Konref noise case
+Date: typed by hand
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 12
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_spectrum\tvoltage-density
+\t3\tonoise.m.xdut.xtrim.xn_1.msky130_fd_pr__nfet_g5v0d10v5\tvoltage-density
+\t4\tonoise.m.xdut.xtrim.xn_1.msky130_fd_pr__nfet_g5v0d10v5.1overf\tvoltage-density
+\t5\tonoise.m.xdut.xtrim.xn_1.msky130_fd_pr__nfet_g5v0d10v5.id\tvoltage-density
+\t6\tonoise.m.xdut.xlogic.xn_2.msky130_fd_pr__nfet_g5v0d10v5\tvoltage-density
+\t7\tonoise.m.xdut.xlogic.xn_2.msky130_fd_pr__nfet_g5v0d10v5.1overf\tvoltage-density
+\t8\tonoise.m.xdut.xlogic.xn_2.msky130_fd_pr__nfet_g5v0d10v5.id\tvoltage-density
+\t9\tonoise_r.xdut.xcore.x0.x0.rbody\tvoltage-density
+\t10\tonoise_r.xdut.xcore.x0.x0.rbody_1overf\tvoltage-density
+\t11\tonoise_r.xdut.xcore.x0.x0.rbody_thermal\tvoltage-density
+Values:
+ 0\t1.0000000000000001e-01
+\t1.0000000000000000e+00
+\t2.0002497344081815e-06
+\t2.0000249998437520e-06
+\t1.9999999999999999e-06
+\t1.0000000000000000e-08
+\tnan
+\t0.0000000000000000e+00
+\tnan
+\t2.9999999999999997e-08
+\t0.0000000000000000e+00
+\t2.9999999999999997e-08
+ 1\t1.0000000000000000e+01
+\t1.0000000000000000e+00
+\t2.0248209797411720e-07
+\t2.0024984394500787e-07
+\t1.9999999999999999e-07
+\t1.0000000000000000e-08
+\tnan
+\t0.0000000000000000e+00
+\tnan
+\t2.9999999999999997e-08
+\t0.0000000000000000e+00
+\t2.9999999999999997e-08
+ 2\t1.0000000000000000e+03
+\t1.0000000000000000e+00
+\t3.7403208418530091e-08
+\t2.2360679774997898e-08
+\t2.0000000000000000e-08
+\t1.0000000000000000e-08
+\tnan
+\t0.0000000000000000e+00
+\tnan
+\t2.9999999999999997e-08
+\t0.0000000000000000e+00
+\t2.9999999999999997e-08
+"""
+
+
+@pytest.fixture(scope="module")
+def spectra(tmp_path_factory):
+    """The typed rawfile, written where read_raw can open it."""
+    path = tmp_path_factory.mktemp("noise") / "noise_spectra.raw"
+    path.write_text(SPECTRA_TEXT)
+    return path
+
 
 # Rawfile
 
-def test_raw_values_and_names():
-    names, values = noise.read_raw(SPECTRA)
+def test_raw_values_and_names(spectra):
+    names, values = noise.read_raw(spectra)
     print(f"raw: {len(names)} vectors, {len(values)} points")
     assert names[0] == "frequency" and len(names) == 12
     assert values[:, 0].tolist() == [0.1, 10.0, 1000.0]
@@ -41,9 +108,9 @@ def test_raw_values_and_names():
         lambda text: text.replace(" 1\t1.0000000000000000e+01", " 2\t1.0000000000000000e+01"),
     ],
 )
-def test_garbled_raw_raises(tmp_path, edit):
+def test_garbled_raw_raises(tmp_path, spectra, edit):
     path = tmp_path / "garbled.raw"
-    path.write_text(edit(SPECTRA.read_text()))
+    path.write_text(edit(spectra.read_text()))
     with pytest.raises(noise.NoiseError):
         noise.read_raw(path)
 
@@ -55,16 +122,16 @@ def test_missing_raw_raises(tmp_path):
 
 # Contributions
 
-def test_tree_splits_devices_from_sources():
-    names, _ = noise.read_raw(SPECTRA)
+def test_tree_splits_devices_from_sources(spectra):
+    names, _ = noise.read_raw(spectra)
     leaves, parents = noise.contribution_tree(names)
     assert set(parents) == {"onoise." + TRIM_SWITCH, "onoise." + LOGIC_SWITCH, "onoise_r.xdut.xcore.x0.x0.rbody"}
     assert len(leaves) == 6 and "onoise_spectrum" not in leaves
     assert "onoise_r.xdut.xcore.x0.x0.rbody_thermal" in leaves
 
 
-def test_tree_check_catches_a_wrong_parent():
-    names, values = noise.read_raw(SPECTRA)
+def test_tree_check_catches_a_wrong_parent(spectra):
+    names, values = noise.read_raw(spectra)
     _, parents = noise.contribution_tree(names)
     noise.check_tree(names, values, parents)
     values[1, names.index("onoise." + TRIM_SWITCH)] *= 2
@@ -72,8 +139,8 @@ def test_tree_check_catches_a_wrong_parent():
         noise.check_tree(names, values, parents)
 
 
-def corrected(order):
-    names, values = noise.read_raw(SPECTRA)
+def corrected(spectra, order):
+    names, values = noise.read_raw(spectra)
     switches = {TRIM_SWITCH: ("xdut.tap16", "xdut.xtrim.level1_8"), LOGIC_SWITCH: ("xdut.enb", "0")}
     switches = {device: switches[device] for device in order}
     transfers = {TRIM_SWITCH: np.full(3, 3e4), LOGIC_SWITCH: np.full(3, 2e-3)}
@@ -82,8 +149,8 @@ def corrected(order):
 
 
 @pytest.mark.parametrize("order", [[TRIM_SWITCH, LOGIC_SWITCH], [LOGIC_SWITCH, TRIM_SWITCH]])
-def test_switch_noise_replaced_by_4kt_gds(order):
-    total, kit, negative, estimate = corrected(order)
+def test_switch_noise_replaced_by_4kt_gds(spectra, order):
+    total, kit, negative, estimate = corrected(spectra, order)
     expected_estimate = FOUR_KT * (4e-4 * 9e8 + 5e-4 * 4e-6)
     print(f"switch estimate {estimate[1]:.4e} V^2/Hz, expected {expected_estimate:.4e}")
     assert estimate == pytest.approx(np.full(3, expected_estimate), rel=1e-4)
@@ -92,15 +159,15 @@ def test_switch_noise_replaced_by_4kt_gds(order):
     assert kit[2] == pytest.approx(4e-16 + 1e-16 + 9e-16 - 1e-18, rel=1e-9)
 
 
-def test_negative_source_off_the_switch_list_raises():
-    names, values = noise.read_raw(SPECTRA)
+def test_negative_source_off_the_switch_list_raises(spectra):
+    names, values = noise.read_raw(spectra)
     switches = {TRIM_SWITCH: ("xdut.tap16", "xdut.xtrim.level1_8")}
     with pytest.raises(noise.NoiseError):
         noise.corrected_power(names, values, switches, {TRIM_SWITCH: np.ones(3)}, {TRIM_SWITCH: 1e-4}, 27.0)
 
 
-def test_switch_without_channel_noise_raises():
-    names, values = noise.read_raw(SPECTRA)
+def test_switch_without_channel_noise_raises(spectra):
+    names, values = noise.read_raw(spectra)
     device = "m.xdut.xea.xsw.msky130_fd_pr__pfet_g5v0d10v5"
     switches = {device: ("a", "b"), LOGIC_SWITCH: ("xdut.enb", "0")}
     transfers = {device: np.ones(3), LOGIC_SWITCH: np.ones(3)}
