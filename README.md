@@ -86,7 +86,7 @@ The netlists differ in the order of their devices, so the same seed draws anothe
 
     f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   IVBE = (VBE1 + Vos2) / R2,   VREF = R3 (kp IPTAT + kv IVBE)
 
-with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors and the divider's fractions, the mirrors for kp, kv and the branch ratio, and each amplifier in its own run for its offset. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C with the whole reference's (0.045, 0.155 and 0.045 mV at tt, ss_cold and ff_hot, against 1.5 mV). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the product's trim procedure and prints their yield (97.95 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 13.3 uV/sqrt(Hz) at 10 Hz, 1.48 uV/sqrt(Hz) at 1 kHz, 89.7 uV rms from 0.1 to 10 Hz). `doc/model.md` has the equations, the parameters, the breakdown and the comparison with the 30-seed transistor record. The bench takes about 5 minutes at tt and 3 at the other corners.
+with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors and the divider's fractions, the mirrors for kp, kv and the branch ratio, and each amplifier in its own run for its offset. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C with the whole reference's (0.045, 0.155 and 0.045 mV at tt, ss_cold and ff_hot in the CI run of 2026-12-25, against 1.5 mV). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the product's trim procedure and prints their yield (97.95 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 13.3 uV/sqrt(Hz) at 10 Hz, 1.48 uV/sqrt(Hz) at 1 kHz, 89.7 uV rms from 0.1 to 10 Hz). `doc/model.md` has the equations, the parameters, the breakdown and the comparison with the 30-seed transistor record. The bench takes about 5 minutes at tt and 3 at the other corners.
 
 The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the model's mirror run then reads kv of 1.0 instead of 2.0, and function_typical fails.
 

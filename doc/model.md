@@ -55,13 +55,15 @@ These come from `signoff run signoff/konref.toml` in `.ci/run` on 2026-12-25, an
 
 ## Noise
 
-At tt the bench states the output noise from `.noise` of the whole reference at code 16, 3.3 V and 27 C (`konref/noise.py`), as an estimate: 13.3 uV/sqrt(Hz) at 10 Hz, 1.48 uV/sqrt(Hz) at 1 kHz and 89.7 uV rms from 0.1 to 10 Hz. The pnps' flicker noise sets it. The run checks that one res_high_po segment makes 4kTR, and takes each MOS that conducts at zero drain voltage at 4kT gds, since the kit gives those switches a channel noise that is negative or 29 times low. The datasheet gives the details.
+At tt the bench states the output noise from `.noise` of the whole reference at code 16, 3.3 V and 27 C (`konref/noise.py`), as an estimate; its tt run in `.ci/run` on 2026-12-25 gave 13.3 uV/sqrt(Hz) at 10 Hz, 1.48 uV/sqrt(Hz) at 1 kHz and 89.7 uV rms from 0.1 to 10 Hz. The pnps' flicker noise sets it. The run checks that one res_high_po segment makes 4kTR, and takes each MOS that conducts at zero drain voltage at 4kT gds, since the kit gives those switches a channel noise that is negative or 29 times low. The datasheet gives the details.
 
 ## Yield
 
 The bench runs every block again over the fixed seeds 1 to 24 with the kit's mismatch on, at tt, 3.3 V and -40, 27 and 125 C, and takes each seed's deviation from the nominal at the nominal operating point: Q1's and Q2's VBE, RT', R2, R3, Rp and every tap fraction from the core run, kp, kv, kpp and rab from the mirror run, and the two offsets. A parabola through the three temperatures carries each deviation over the sweep. An instance draws, for each block, a normal mix of its seeds' deviations (the sum of w_s d_s over the root of the seed count, w_s standard normal), which keeps each block's spread and the correlations between its parameters and temperatures; the blocks are drawn independently.
 
 Each of 2,000 instances is trimmed by the product's trim procedure, `konref.trim.trim_code`, from its own modelled readings at 27 C and 3.3 V, and counts if its trimmed VREF is within 4 mV of 1.200 V and its box from -40 to 125 C is at most 60 ppm/C at 2.5, 3.3 and 4.0 V.
+
+From the bench's tt run in `.ci/run` on 2026-12-25:
 
 | Figure | Model, 2,000 instances |
 |---|---|
