@@ -12,7 +12,7 @@ Xlogic VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL1 SEL0 ENA ENB T4 T3 T2 T1 T0
 + S1 S1B S2 S2B S3 S3B SOFF konref_logic
 
 * bandgap core with A1's input pair
-Xcore VDD VSS ENB A D TAP TAIL1 DA DT V VREF VPTAT
+Xcore VDD VSS ENB A D TAP TAIL1 DA DT V F VREF MID VPTAT
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_core
 
@@ -26,7 +26,7 @@ Xea VDD VSS ENA ENB KICK PG TAIL1 DA DT AOUT konref_ea
 Xvi VDD VSS ENA ENB KICK PG A V VOUT konref_vi
 
 * mirrors, and start-up with its supply, PG and VC pins split
-Xmirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V konref_mirror
+Xmirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V F konref_mirror
 Xstartup STARTUP_VDD VSS ENA ENB STARTUP_PG STARTUP_VC NBIAS KICK konref_startup
 
 * test multiplexer

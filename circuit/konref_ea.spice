@@ -14,13 +14,17 @@ XTAIL TAIL1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8
 XRF PG TG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm, narrow for area; its value is not critical
 XCF TG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, corner near 50 kHz, at the crossover
 
-* NMOS mirror load, 8/40 as two 8/20 in series (the kit's longest bin is 20 um)
-* 320 um2 halves the load's offset; W/L stays 0.2, because a longer load leaves the pair
-* in triode at 125 C.
-XLA1 DA DA LA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLA2 LA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLT1 DT DA LT VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLT2 LT DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS mirror load, 16/80 as four 16/20 in series (the kit's longest bin is 20 um)
+* 1280 um2 a side keeps the load's share of the offset under 0.1 mV at the input. W/L stays 0.2,
+* because a longer load leaves the pair in triode at 125 C.
+XLA1 DA DA LA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA2 LA1 DA LA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA3 LA2 DA LA3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA4 LA3 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT1 DT DA LT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT2 LT1 DA LT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT3 LT2 DA LT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT4 LT3 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output device, two load stacks to sink the PG master's current at zero offset
 XO1A AOUT DT O1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,6 +1,6 @@
 * Konref cascoded current mirrors
 
-.subckt konref_mirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V
+.subckt konref_mirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V F
 
 * The PTAT copies into VREF and VPTAT are 10/20 PMOS units with 8/4 cascodes. At gm/I near 4,
 * 200 um2 gives about 0.27 % current sigma a unit, so that VREF agrees with its test readings.
@@ -53,6 +53,15 @@ XMQ1C VREF VC NQ1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16
 XMQ2  NQ2 VG NQ2S VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ2S NQ2S VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ2C VREF VC NQ2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* flat current IF into Q3: one PTAT and one VBE copy, half the output leg
+* IF only sets Q3's VBE through a logarithm, and its mismatch is PTAT, which the trim removes,
+* so both copies are the masters' small sizes and keep the gate lines light.
+XMF   NF PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC  F VC NF VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFV  NFV VG NFVS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFVS NFVS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFVC F VC NFV VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias: PTAT copy into an NMOS diode, copied into a weak PMOS diode
 XMN  NN PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

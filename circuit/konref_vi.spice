@@ -6,14 +6,35 @@
 XTAIL TAIL2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own n-well tied to the tail
-* 10/20 a side keeps node V light. The pair gives 1.2 mV sigma and A2 with its load about 1.8 mV,
-* which VREF sees once, so it leaves about 5 ppm/C after trim against A1's 13.
-XPA DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPV DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Eight 20/15 units a side, as A1's first pair. With R4 on node V the offset reaches E about five
+* times, so the pair is held near 0.35 mV sigma. Node V now sees R2 in parallel with R4, so the
+* larger gate is a light load.
+XPA1 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA2 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA3 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA4 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA5 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA6 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA7 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPA8 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV1 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV2 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV3 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV4 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV5 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV6 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV7 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPV8 DT2 V TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* NMOS mirror load
-XLA DA2 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLT DT2 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS mirror load, 16/80 as four 16/20 in series, as A1's load
+XLA1 DA2 DA2 LA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA2 LA1 DA2 LA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA3 LA2 DA2 LA3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLA4 LA3 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT1 DT2 DA2 LT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT2 LT1 DA2 LT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT3 LT2 DA2 LT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XLT4 LT3 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output device sinking the VG master
 XO1 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -9,8 +9,8 @@ KP = 2
 KV = 2
 
 # PTAT trim
-F16 = 0.90
-STEP = 0.0051
+F16 = 0.9067
+STEP = 0.0043
 MID_CODE = 16
 CODES = 32
 
@@ -19,23 +19,23 @@ CODES = 32
 UNIT = 8501.0
 
 # Core resistors in whole units, so that R3/R2 and R3/RT are drawn ratios
-RT_UNITS = 4
-R3_UNITS = 16
-RP_UNITS = 32
+RT_UNITS = 5
+R3_UNITS = 18
+RP_UNITS = 36
 
-# R2 keeps a = 2 x 136/280: 32 units and one shorter segment
-# A 33rd whole unit (a = 32/33) lowered VREF at code 16 by 0.8 mV and raised the trimmed box at tt
-# and 3.3 V from 26.3 to 32.3 ppm/C, since the trim turns that constant error into tilt.
-R2_WHOLE_UNITS = 32
+# R2 and R4 are whole units and one shorter segment each, in units of the drawn unit
+R2_UNITS = 33.152
+R4_UNITS = 7.463
 
 # Divider units below the last tap
 # Rdiv is set so that the part below tap 31 is whole units too; RT || Rdiv stays near 31.4 kohm.
-DIVIDER_BOTTOM_UNITS = 40
+DIVIDER_BOTTOM_UNITS = 17
 
 # Core resistors in ohm
 RT = RT_UNITS * UNIT
 R3 = R3_UNITS * UNIT
-R2 = R3 * 280.0 / 136.0
+R2 = R2_UNITS * UNIT
+R4 = R4_UNITS * UNIT
 RP = RP_UNITS * UNIT
 RDIV = DIVIDER_BOTTOM_UNITS * UNIT * (1.0 + STEP * (CODES - 1 - MID_CODE)) / F16
 
