@@ -35,8 +35,13 @@ XO2B O2 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.5
 * Miller compensation with supply-ripple cancellation
 * AOUT is the PG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT. XCN injects
 * the same current into the load's diode side, and the mirror takes it back out of DT.
-XCM DT AOUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, crossover near 45 kHz, below the pole of the wide pair on the tap
-XCN VDD DA sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; cancelling capacitor, equal to XCM
+* The larger load puts its mirror pole near 100 kHz, so XRZ, about 2/gm of the output device,
+* turns the Miller zero into a left-half-plane one that gives back its phase. XRN equals XRZ, so
+* the two branches keep the same phase at 1 kHz and the cancellation holds.
+XCM DT CM sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, crossover near 60 kHz, below the pole of the wider pair on the tap
+XRZ CM AOUT VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; about 150 kohm, 2/gm of the output device
+XCN VDD CN sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; cancelling capacitor, equal to XCM
+XRN CN DA VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; equal to XRZ
 
 * tail gate kick
 * Without it the filter holds the tail off for the first 15 us, and XCF doubles the charge that
@@ -51,6 +56,12 @@ XINT TG KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 * While KICK is high this follower lifts DT to about a threshold, so the output device is ready
 * when the core current arrives; the stage then slews only the last few hundred millivolts.
 XPRE VDD KICK DT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up precharge of the load's diode side
+* The load's 1280 um2 gates and XCN hold DA near 0 V for about 15 us after the core turns on,
+* the mirror is off meanwhile, and the output device pulls PG far down: VREF overshot to 1.7 V.
+* A second follower lifts DA with DT while KICK is high, as A2's XPRA does.
+XPRA VDD KICK DA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down clamps
 XPD1 DT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

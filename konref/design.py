@@ -9,8 +9,8 @@ KP = 2
 KV = 2
 
 # PTAT trim
-F16 = 0.9067
-STEP = 0.0043
+F16 = 0.9059
+STEP = 0.00454
 MID_CODE = 16
 CODES = 32
 
@@ -44,6 +44,10 @@ RES_WIDTH = 1.41
 
 # Derived ratios
 A = KV * R3 / R2
+B = KV * R3 / R4
+
+# R4 term of VREF at code 16 and 27 C, VREF - (A VBE + VPTAT), in V; the mean of the 30 seeds of the schematic at tt
+R4_TERM = -0.0926
 
 # Thermal voltage at the trim temperature
 TRIM_TEMPERATURE = 27.0

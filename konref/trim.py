@@ -17,8 +17,11 @@ WINDOWS = {
     "vptat": (0.44, 0.60),
 }
 
-# Largest disagreement with VREF = a VBE + VPTAT, in V
+# Largest disagreement with VREF = a VBE + VPTAT + the design's R4 term, in V
 CONSISTENCY_LIMIT = 0.015
+
+# Fixed-point passes of the R4 term's prediction
+R4_PASSES = 20
 
 
 class TrimError(ValueError):
@@ -49,33 +52,49 @@ def check_readings(vref, vbe, vptat):
     vptat = check_reading("vptat", vptat)
 
     # Check that the readings agree
-    residual = vref - (design.A * vbe + vptat)
+    expected = design.A * vbe + vptat + design.R4_TERM
+    residual = vref - expected
     if abs(residual) > CONSISTENCY_LIMIT:
         raise TrimError(
-            f"vref reading {vref:.4f} V disagrees with a vbe + vptat = {design.A * vbe + vptat:.4f} V"
+            f"vref reading {vref:.4f} V disagrees with a vbe + vptat + R4 term = {expected:.4f} V"
             f" by {residual * 1e3:+.1f} mV (limit {CONSISTENCY_LIMIT * 1e3:.0f} mV)"
         )
     return vref, vbe, vptat
 
 
-def prediction(vref, vptat, code):
-    """Predicted VREF at code from checked code-16 readings."""
-    ratio = design.current_ratio(code)
+def prediction(vref, vbe, vptat, code):
+    """Predicted VREF at code from checked code-16 readings.
 
-    # VBE1 follows the PTAT current as VT ln g
-    return vref + vptat * (ratio - 1.0) + design.A * design.THERMAL_VOLTAGE * math.log(ratio)
+    VREF = 2 R3 (IPTAT + VBE1 / R2 + I4), with I4 = VT ln(IPTAT / I3) / R4 through Q3. The code
+    scales IPTAT by g, VBE1 moves by VT ln g, and Q3's current I3 = VREF / 2 R3 + I4 follows the
+    output, so the R4 term is solved by fixed-point passes from its code-16 value.
+    """
+    ratio = design.current_ratio(code)
+    thermal = design.THERMAL_VOLTAGE
+
+    # Take the R4 term at code 16 from the readings
+    term16 = vref - design.A * vbe - vptat
+    if vref + term16 <= 0:
+        raise TrimError(f"readings leave Q3 no current (vref {vref:.4f} V, R4 term {term16 * 1e3:+.1f} mV)")
+
+    # Solve the R4 term at the code
+    term = term16
+    for _ in range(R4_PASSES):
+        predicted = vref + vptat * (ratio - 1.0) + design.A * thermal * math.log(ratio) + term - term16
+        term = term16 + design.B * thermal * (math.log(ratio) - math.log((predicted + term) / (vref + term16)))
+    return vref + vptat * (ratio - 1.0) + design.A * thermal * math.log(ratio) + term - term16
 
 
 def predicted_vref(vref, vbe, vptat, code):
     """Predicted VREF in V at code, from the 27 C readings at code 16."""
     vref, vbe, vptat = check_readings(vref, vbe, vptat)
-    return prediction(vref, vptat, design.check_code(code))
+    return prediction(vref, vbe, vptat, design.check_code(code))
 
 
 def trim_code(vref, vbe, vptat):
     """Code 0 to 31 whose predicted VREF is nearest 1.200 V."""
     vref, vbe, vptat = check_readings(vref, vbe, vptat)
-    errors = [abs(prediction(vref, vptat, code) - TARGET) for code in range(design.CODES)]
+    errors = [abs(prediction(vref, vbe, vptat, code) - TARGET) for code in range(design.CODES)]
     return min(range(design.CODES), key=errors.__getitem__)
 
 
