@@ -36,31 +36,32 @@ XMVG  NVG VG NVGS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.
 XMVGS NVGS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVGC VG  VC NVG VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBE copies: each unit is two 10/20 in series, 10/40 at gm/I near 3
-* The ratio into VREF against into R2 is a constant error, which the trim turns into tilt.
-* Overdrive does more than area here: 400 um2 a unit at the lower gm/I gives about 0.23 %
-* ratio sigma, while the VG line carries only twice the first cut's gate area.
+* VBE copies: each unit is four 20/20 in series, 20/80 at gm/I near 3 (the kit's longest bin is 20 um)
+* The ratio into VREF against into R2 acts on the bandgap voltage as a constant error, which the
+* trim turns into tilt. A lower gm/I would leave the copies no drain voltage at ss, -40 C and
+* 2.5 V, so area does it: 1600 um2 a unit gives about 0.12 % ratio sigma, against 0.23 % at 400.
 
 * PV into R2
-XMV  NV VG NVS VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMVS NVS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV_1 NV VG NV1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV_2 NV1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMVC V  VC NV  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VBE into VREF, kv = 2 as two units
-XMQ1  NQ1 VG NQ1S VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMQ1S NQ1S VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ1_1 NQ1 VG NQ11 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ1_2 NQ11 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ1C VREF VC NQ1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQ2  NQ2 VG NQ2S VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMQ2S NQ2S VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ2_1 NQ2 VG NQ21 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ2_2 NQ21 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMQ2C VREF VC NQ2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * flat current IF into Q3: one PTAT and one VBE copy, half the output leg
-* IF only sets Q3's VBE through a logarithm, and its mismatch is PTAT, which the trim removes,
-* so both copies are the masters' small sizes and keep the gate lines light.
-XMF   NF PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IF sets Q3's VBE through a logarithm, so its ratio error reaches VREF as b VT times it. That is
+* PTAT only while the error holds still over temperature, which a small copy's does not, so both
+* copies are full units like those into VREF.
+XMF   NF PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFC  F VC NF VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFV  NFV VG NFVS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFVS NFVS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFV_1 NFV VG NFV1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMFV_2 NFV1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFVC F VC NFV VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias: PTAT copy into an NMOS diode, copied into a weak PMOS diode

@@ -6,9 +6,9 @@
 XTAIL TAIL2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own n-well tied to the tail
-* Eight 20/15 units a side, as A1's first pair. With R4 on node V the offset reaches E about five
-* times, so the pair is held near 0.35 mV sigma. Node V now sees R2 in parallel with R4, so the
-* larger gate is a light load.
+* Eight 20/15 units a side, as A1's first pair, about 0.34 mV sigma with the load. With R4 on
+* node V the offset reaches E about five times. Sixteen units a side gave 0.24 mV but slowed A2's
+* start-up at ss, -40 C, 2.5 V to 67 us, since its load's diode side could not follow.
 XPA1 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPA2 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPA3 DA2 A TAIL2 TAIL2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -46,9 +46,9 @@ XO2 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.
 * The second stage's gain is only about 1.6, so the Miller zero gm/Cm would sit just above
 * crossover; XRZ, about 2/gm of XO1 and XO2, moves it into the left half plane. XRN equals XRZ, so
 * the two branches keep the same phase at 1 kHz and the cancellation holds.
-XCM DT2 CM sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; Miller capacitor, about 3.2 pF
+XCM DT2 CM sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; Miller capacitor, about 4.2 pF, for the IF copy on VG
 XRZ CM VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; about 150 kohm, 2/gm of the output device
-XCN VDD CN sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; cancelling capacitor, equal to XCM
+XCN VDD CN sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; cancelling capacitor, equal to XCM
 XRN CN DA2 VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; equal to XRZ
 
 * start-up precharge of the first-stage output

@@ -55,8 +55,11 @@ def chain_from_bottom(rows):
 # Check the design module
 def test_ratios():
     assert design.A == pytest.approx(design.KV * design.R3 / design.R2)
-    assert 0.95 < design.A < 1.0
+    assert 1.05 < design.A < 1.12
+    assert design.B == pytest.approx(design.KV * design.R3 / design.R4)
+    assert 4.0 < design.B < 5.5
     assert design.RP == pytest.approx(design.KP * design.R3)
+    assert design.R3_UNITS % 2 == 0, "R3's halves must be whole units"
 
 
 def test_thermal_voltage():
@@ -199,7 +202,8 @@ def test_divider_operating_point(tmp_path):
 
     across = values["across"]
     print(f"{across * 1e3:.4f} mV across, {across / values['current'] / 1e3:.3f} kohm at 27 C")
-    assert across == pytest.approx(0.060, rel=1e-3)
+    # Expect 60 mV shared with the two 100 ohm source resistors
+    assert across == pytest.approx(0.060 * design.RDIV / (design.RDIV + 200.0), rel=1e-3)
 
     # Expect the body's temperature coefficient to move the total by well under 0.5 % at 27 C
     assert across / values["current"] == pytest.approx(design.RDIV, rel=5e-3)

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KNOWN = json.loads((ROOT / "tests" / "cases" / "trim_known.json").read_text())["cases"]
 
 # Consistent readings that trim to code 20
-GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.520}
+GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.5226}
 
 
 @pytest.mark.parametrize("case", KNOWN, ids=[case["name"] for case in KNOWN])
@@ -107,16 +107,24 @@ def test_garbled_reading_raises(name, value, message):
         trim.predicted_vref(**readings, code=16)
 
 
-@pytest.mark.parametrize("vref", [1.2151, 1.1649], ids=["high by 15.1 mV", "low by 15.1 mV"])
+@pytest.mark.parametrize("vref", [1.2052, 1.1750], ids=["high by 15.1 mV", "low by 15.1 mV"])
 def test_inconsistent_readings_raise(vref):
-    # a VBE + VPTAT is 1.200000 V here
+    # a VBE + VPTAT + the R4 term is 1.190135 V here
     with pytest.raises(trim.TrimError, match="disagrees"):
-        trim.trim_code(vref, 0.700, 0.520)
+        trim.trim_code(vref, 0.700, 0.5226)
 
 
-@pytest.mark.parametrize("vref", [1.2149, 1.1851])
+@pytest.mark.parametrize("vref", [1.2050, 1.1753])
 def test_nearly_inconsistent_readings_pass(vref):
-    assert 0 <= trim.trim_code(vref, 0.700, 0.520) < design.CODES
+    assert 0 <= trim.trim_code(vref, 0.700, 0.5226) < design.CODES
+
+
+def test_r4_term_moves_the_end_codes():
+    # Leaving the R4 term's change out would move code 0 by about 4 mV
+    low = trim.predicted_vref(**GOOD, code=0)
+    plain = GOOD["vref"] + GOOD["vptat"] * (design.current_ratio(0) - 1) + design.A * design.THERMAL_VOLTAGE * math.log(design.current_ratio(0))
+    print(f"code 0: {low:.6f} V with the R4 term, {plain:.6f} V without")
+    assert 3.5e-3 < plain - low < 4.5e-3
 
 
 def test_trim_error_is_a_value_error():
@@ -136,11 +144,11 @@ def run_command(*arguments):
 
 
 def test_command_prints_code():
-    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.52")
+    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.5226")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "code = 20"
-    assert lines[1] == "predicted vref = 1.2011 V"
+    assert lines[1] == "predicted vref = 1.2009 V"
 
 
 @pytest.mark.parametrize(
