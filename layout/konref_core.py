@@ -8,6 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import metal  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
 OUTPUT = ROOT / "build" / "gds" / "konref_core.gds"
@@ -18,10 +21,8 @@ KIT_GDS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_pr" / "gds" / "sky130_f
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 
-# A1 input pair: units a side and unit size in um; keep equal to circuit/konref_core.spice
-PAIR_UNITS = 8
-PAIR_WIDTH = 20.0
-PAIR_LENGTH = 15.0
+# A1 input pair: rows of units; the units a side and their size come from the netlist
+PAIR_ROWS = 4
 
 # Power-down NMOS size in um
 PULLDOWN_WIDTH = 0.42
@@ -56,10 +57,44 @@ GRID = 0.005
 WIRE = 0.32
 TRACK_PITCH = 0.7
 
+# Cut arrays: cut size, spacing and the metal's enclosure on every side
+CUTS = {"via1": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085)}
+
 # Resistor array pitch: 1.41 um strips with the generator's 0.48 um poly gap
 STRIP_PITCH = 1.89
 STRIP_WIDTH = 1.41
 ARRAY_DUMMIES = 2
+
+# Resistor wiring: stubs as wide as the heads, wide exit columns, tracks apart by more than met2.2
+STUB_WIDTH = 1.31
+COLUMN_WIDTH = 1.5
+COLUMN_PITCH = 2.3
+TRACK_GAP = 0.3
+
+# Widest track; the divider's top part sits at the row's centre, so both its exits cross half the row
+TRACK_LIMIT = 2.5
+TOP_PART_TRACK = 2.0
+
+# Kinds of the resistor row in track order (nearest the heads on top), with the nets at the row's
+# left and right ends and the side on which the right end leaves
+KINDS = ["RT", "R3_upper", "R3_lower", "R4", "R2", "RP", "divider_bottom", "divider_top"]
+ENDS = {
+    "RT": ("B", "D", "top"),
+    "R3_upper": ("VREF", "MID", "top"),
+    "R3_lower": ("VSS", "MID", "top"),
+    "R4": ("F", "V", "bottom"),
+    "R2": ("VSS", "V", "bottom"),
+    "RP": ("VSS", "VPTAT", "bottom"),
+    "divider_bottom": ("B", "TAP31", "top"),
+    "divider_top": ("TAP0", "D", "top"),
+}
+# Kinds whose odd strip goes into the row's centre, in pairs of partners after the first
+CENTRE_ORDER = ["divider_top", "RT", "divider_bottom", "R3_upper", "R3_lower", "R4", "R2", "RP"]
+LEFT_COLUMNS = ["VSS", "B", "VREF", "TAP0", "F"]
+RIGHT_COLUMNS = ["VSS", "TAP31", "D", "MID", "V", "VPTAT"]
+
+# Sensed tap at which the series metal is reported
+MID_CODE = 16
 
 
 def snap(value):
@@ -68,13 +103,22 @@ def snap(value):
 
 
 class Drawing:
-    """Top cell with helpers for rectangles, contacts and labels, in um."""
+    """Top cell with helpers for rectangles, contacts and labels, in um.
+
+    Wires and cut arrays given a path add their resistance to self.metal[path].
+    """
 
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
         self.label_index = {name: layout.layer(*pair) for name, pair in LABELS.items()}
+        self.metal = {}
+
+    def account(self, path, ohms):
+        """Add series metal to a path."""
+        if path:
+            self.metal[path] = self.metal.get(path, 0.0) + ohms
 
     def rect(self, layer, x1, y1, x2, y2):
         """Draw a rectangle given two corners."""
@@ -87,7 +131,7 @@ class Drawing:
         half = size / 2
         self.rect(layer, x - half, y - half, x + half, y + half)
 
-    def wire(self, layer, x1, y1, x2, y2, width=WIRE):
+    def wire(self, layer, x1, y1, x2, y2, width=WIRE, path=None):
         """Draw a straight horizontal or vertical wire between two centre points."""
         half = width / 2
         if abs(y1 - y2) < 1e-6:
@@ -96,6 +140,23 @@ class Drawing:
             self.rect(layer, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
         else:
             raise ValueError(f"wire from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+        self.account(path, metal.wire_resistance(layer, abs(x2 - x1) + abs(y2 - y1), width))
+
+    def cuts(self, cut, x, y, width, height, path=None):
+        """Fill a box centred on a point with an array of cuts and cover it with both metals."""
+        size, space, enclosure = CUTS[cut]
+        pitch = size + space
+        across = int((width - 2 * enclosure + space) / pitch + 1e-6)
+        up = int((height - 2 * enclosure + space) / pitch + 1e-6)
+        if across < 1 or up < 1:
+            raise ValueError(f"{cut} box of {width} x {height} um holds no cut")
+        lower, upper = {"via1": ("met1", "met2"), "via2": ("met2", "met3")}[cut]
+        self.rect(lower, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.rect(upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for column in range(across):
+            for row in range(up):
+                self.square(cut, x + (column - (across - 1) / 2) * pitch, y + (row - (up - 1) / 2) * pitch, size)
+        self.account(path, metal.cut_resistance(cut, across * up))
 
     def via1(self, x, y):
         """Place a met1 to met2 via with its pads."""
@@ -135,46 +196,93 @@ def boxes(layout, cell, layer):
     return sorted(found, key=lambda box: (box.bottom, box.left))
 
 
-# Read the resistor segments from the schematics
+# Read the devices from the schematics
 
 
-def resistor_lengths(path, pattern):
-    """Map instance name to length for res_high_po lines whose name matches pattern."""
-    lengths = {}
+def resistors(path):
+    """Instance name, end nodes and length of each res_high_po line of a netlist."""
+    found = []
     for line in path.read_text().splitlines():
         match = re.match(r"^(\S+) (\S+) (\S+) (\S+) sky130_fd_pr__res_high_po w=(\S+) l=(\S+)", line)
-        if match and re.match(pattern, match.group(1), re.IGNORECASE):
+        if match:
             if abs(float(match.group(5)) - STRIP_WIDTH) > 1e-6:
                 raise ValueError(f"{match.group(1)} is not {STRIP_WIDTH} um wide")
-            lengths[match.group(1)] = float(match.group(6))
-    return lengths
+            found.append((match.group(1), match.group(2).upper(), match.group(3).upper(), float(match.group(6))))
+    return found
+
+
+def chain(segments_found, start, stop):
+    """Lengths of a series chain of segments from node start to node stop, in order."""
+    remaining = list(segments_found)
+    node, lengths = start, []
+    while node != stop:
+        step = [segment for segment in remaining if node in segment[1:3]]
+        if len(step) != 1:
+            raise ValueError(f"no single segment leaves node {node} towards {stop}")
+        name, first, second, length = step[0]
+        remaining.remove(step[0])
+        node = second if first == node else first
+        lengths.append(length)
+    return lengths, remaining
 
 
 def segments():
-    """Segment lengths of each resistor kind of the unit row, the divider's steps and the unit, from the schematics.
+    """Segment lengths of each kind of the resistor row, the divider's steps and the unit, from the schematics.
 
-    The kinds are RT, R2, R3 and RP from the core and DB and DT, the divider's parts below tap 31
-    and above tap 0. Segments that differ from the unit go to the middle of their kind's list.
+    R3 is split at MID into its upper half (VREF to MID) and its lower half (MID to VSS).
+    Segments that differ from the unit go to the middle of their kind's list.
     """
-    core = resistor_lengths(CORE_NETLIST, r"X(RT|R2|R3|RP)_")
-    divider = resistor_lengths(DIVIDER_NETLIST, r"x(bottom|step|top)")
+    core = resistors(CORE_NETLIST)
+    divider = resistors(DIVIDER_NETLIST)
+
+    # Follow each chain between its end nodes
+    groups = {}
+    for segment in core:
+        match = re.match(r"X(RT|R2|R3|R4|RP)_", segment[0], re.IGNORECASE)
+        if not match:
+            raise ValueError(f"{segment[0]} belongs to no resistor of the row")
+        groups.setdefault(match.group(1).upper(), []).append(segment)
     kinds = {}
-    for name, length in core.items():
-        kinds.setdefault(name.split("_")[0].upper()[1:], []).append(length)
-    kinds["DB"] = [length for name, length in divider.items() if name.startswith("xbottom")]
-    kinds["DT"] = [length for name, length in divider.items() if name.startswith("xtop")]
+    for name, group, start, stop in [("RT", "RT", "B", "D"), ("R2", "R2", "V", "VSS"), ("R4", "R4", "V", "F"),
+                                     ("RP", "RP", "VPTAT", "VSS")]:
+        kinds[name], left = chain(groups[group], start, stop)
+        if left:
+            raise ValueError(f"{group} has segments off its chain from {start} to {stop}")
+    kinds["R3_upper"], left = chain(groups["R3"], "VREF", "MID")
+    kinds["R3_lower"], left = chain(left, "MID", "VSS")
+    if left:
+        raise ValueError("R3 has segments off its chain from VREF through MID to VSS")
+    bottom = [segment for segment in divider if segment[0].startswith("xbottom")]
+    top = [segment for segment in divider if segment[0].startswith("xtop")]
+    kinds["divider_bottom"], left = chain(bottom, "BOTTOM", "TAP31")
+    kinds["divider_top"], left = chain(top, "TAP0", "TOP")
+    lengths = {segment[0]: segment[3] for segment in divider}
+    steps = [lengths[f"xstep{code}"] for code in range(31)]
 
     # Take the unit as the commonest length, which the divider's bottom parts must share
     every = [length for lengths in kinds.values() for length in lengths]
     unit = max(set(every), key=every.count)
-    if set(kinds["DB"]) != {unit}:
+    if set(kinds["divider_bottom"]) != {unit}:
         raise ValueError("the divider's bottom parts must be unit segments")
     for kind, lengths in kinds.items():
         whole = [length for length in lengths if length == unit]
         other = [length for length in lengths if length != unit]
         kinds[kind] = whole[: len(whole) // 2] + other + whole[len(whole) // 2:]
-    steps = [divider[f"xstep{code}"] for code in range(31)]
     return kinds, steps, unit
+
+
+def pair_units():
+    """Units a side of A1's pair and their width and length in um, from the core's netlist."""
+    sides = {"A": [], "T": []}
+    for line in CORE_NETLIST.read_text().splitlines():
+        match = re.match(r"^XP([AT])\d+ \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_g5v0d10v5 w=(\S+) l=(\S+)", line, re.IGNORECASE)
+        if match:
+            sides[match.group(1).upper()].append((float(match.group(2)), float(match.group(3))))
+    sizes = set(sides["A"]) | set(sides["T"])
+    if not sides["A"] or len(sides["A"]) != len(sides["T"]) or len(sizes) != 1:
+        raise ValueError(f"A1's pair needs equal units on both sides, found {len(sides['A'])} and {len(sides['T'])} of {sizes}")
+    width, length = sizes.pop()
+    return len(sides["A"]), width, length
 
 
 # Make the device cells with Magic
@@ -258,6 +366,23 @@ def interleave(counts, order):
     return [kind for _, _, kind in sorted(keyed)]
 
 
+def symmetric_row(counts):
+    """Row order in which each kind's strips mirror about the row's centre.
+
+    Each kind's pairs of strips are interleaved over the left half and mirrored into the right.
+    A kind with an odd count keeps one strip for a block at the centre, filled from the middle
+    outwards in CENTRE_ORDER, so that partners sit on either side of it.
+    """
+    odd = [kind for kind in CENTRE_ORDER if counts[kind] % 2]
+    total = sum(counts.values())
+    start = (total - len(odd)) // 2
+    middle = (total - 1) / 2
+    block = sorted(range(start, start + len(odd)), key=lambda index: (abs(index - middle), index))
+    centre = dict(zip(block, odd))
+    half = interleave({kind: counts[kind] // 2 for kind in KINDS}, KINDS)
+    return half + [centre[index] for index in range(start, start + len(odd))] + list(reversed(half))
+
+
 def tap_ring(drawing, left, bottom, right, top, kind, width=0.5):
     """Draw a tap ring (kind "n" or "p") whose outer edge is the given box; return its li boxes."""
     implant = "nsdm" if kind == "n" else "psdm"
@@ -301,10 +426,19 @@ def tap_strip(drawing, left, right, y, kind, width=0.5):
         x += 0.6
 
 
+PNP_PITCH = 6.44
+PNP_SIZE = 6.7
+Q3_PLACE = (4, 1)
+
+
 def draw_pnp_array(drawing, pnp, x0, y0):
-    """Draw the 5x5 pnp array; return the centres of Q1's pad, a Q2 pad and a dummy pad."""
-    pitch = 6.44
-    size = 6.7
+    """Draw the 5x5 pnp array; return the centres of the pads of Q1, a Q2 unit, Q3 and a corner dummy.
+
+    Q1 sits at the centre, Q2's eight units around it and Q3 in the outer ring at column 4, row 1;
+    the other fifteen outer places are dummies.
+    """
+    pitch = PNP_PITCH
+    size = PNP_SIZE
     pad = 3.05
     centre = size / 2
 
@@ -332,8 +466,8 @@ def draw_pnp_array(drawing, pnp, x0, y0):
         xb, yb = pad_centre(*high)
         drawing.wire("met1", xa, ya, xb, yb, width=1.0)
 
-    # Tie the dummy ring's emitters to the collectors with a met1 frame
-    for low, high in [((0, 0), (4, 0)), ((0, 4), (4, 4)), ((0, 0), (0, 4)), ((4, 0), (4, 4))]:
+    # Tie the dummies' emitters to the collectors with a met1 frame, open at Q3
+    for low, high in [((0, 0), (4, 0)), ((0, 4), (4, 4)), ((0, 0), (0, 4)), ((4, 2), (4, 4))]:
         xa, ya = pad_centre(*low)
         xb, yb = pad_centre(*high)
         drawing.wire("met1", xa, ya, xb, yb, width=pad)
@@ -352,30 +486,74 @@ def draw_pnp_array(drawing, pnp, x0, y0):
     gap_low = size - 1.305 + 0.2
     gap_high = pitch + 1.305 - 0.2
     for step in range(4):
-        for offset in (0.0, 4 * pitch):
-            # Along the left and right columns
+        for column, offset in ((0, 0.0), (4, 4 * pitch)):
+            # Along the left and right columns, where the frame runs
+            if column == 4 and step < Q3_PLACE[1] + 1:
+                continue
             contact_grid(x0 + offset + centre - pad / 2 + 0.25, x0 + offset + centre + pad / 2 - 0.2,
                          y0 + step * pitch + gap_low, y0 + step * pitch + gap_high)
+        for offset in (0.0, 4 * pitch):
             # Along the bottom and top rows
             contact_grid(x0 + step * pitch + gap_low, x0 + step * pitch + gap_high,
                          y0 + offset + centre - pad / 2 + 0.25, y0 + offset + centre + pad / 2 - 0.2)
-    return pad_centre(2, 2), pad_centre(3, 2), pad_centre(4, 4)
+    return pad_centre(2, 2), pad_centre(3, 2), pad_centre(*Q3_PLACE), pad_centre(0, 0)
 
 
-def draw_resistor_row(drawing, cells, segments_by_kind, unit, x0, y0):
-    """Draw the interdigitated unit row; return the exit points of its nets.
+def start_side(count, right_side):
+    """Side of a chain's first free head so that its last free head is on right_side."""
+    other = "bottom" if right_side == "top" else "top"
+    return right_side if count % 2 == 0 else other
 
-    Each kind is a series chain that snakes through its strips: link k joins strip k to k + 1
-    at the top when k is even and at the bottom when it is odd, on the kind's own met2 track.
-    The first strip's bottom head leaves to the left, the last strip's free head to the right.
+
+def track_widths(resistance_by_kind):
+    """Track width of each kind, so that its tracks' metal is the same fraction of it as R2's at WIRE.
+
+    Every kind's links and exits run about one row's length in all, so the width goes as one
+    over the kind's resistance. The divider's parts are set against the part below the sensed
+    tap, except its top part, whose exits each cross half the row.
     """
-    order = ["R2", "RP", "R3", "RT", "DB", "DT"]
-    kinds = interleave({kind: len(segments_by_kind[kind]) for kind in order}, order)
+    reference = resistance_by_kind["R2"]
+    widths = {}
+    for kind, ohms in resistance_by_kind.items():
+        widths[kind] = min(TRACK_LIMIT, max(WIRE, snap(WIRE * reference / ohms)))
+    widths["divider_top"] = TOP_PART_TRACK
+    return widths
+
+
+def track_heights(widths, start, direction):
+    """Centre heights of the kinds' tracks stacked from start in direction (+1 up, -1 down)."""
+    order = KINDS if direction > 0 else list(reversed(KINDS))
+    heights = {}
+    edge = start
+    for kind in order:
+        heights[kind] = snap(edge + direction * widths[kind] / 2)
+        edge += direction * (widths[kind] + TRACK_GAP)
+    return heights, edge
+
+
+def draw_resistor_row(drawing, cells, segments_by_kind, unit, widths, x0, y0):
+    """Draw the interdigitated row and wire each kind as a chain; return the row's ends.
+
+    Each kind snakes through its strips on its own met2 tracks, one above and one below the
+    row, stacked in opposite orders so that every kind's links average the same stub length.
+    Its first strip's free head leaves to the left column of its first net, its last strip's
+    to the right column of its last net, on the side that ENDS names. Returns the columns' x,
+    the landings as (side, net) to [(kind, y)], the tracks' heights, the stacks' outer edges
+    and the row's top.
+    """
+    counts = {kind: len(segments_by_kind[kind]) for kind in KINDS}
+    kinds = symmetric_row(counts)
+
+    # Report each chain's centroid against the row's centre
+    middle = (len(kinds) - 1) / 2
+    for kind in KINDS:
+        places = [index for index, name in enumerate(kinds) if name == kind]
+        print(f"row: {kind} {len(places)} strips, centroid {sum(places) / len(places) - middle:+.3f} strips from the centre")
     kinds = ["dummy"] * ARRAY_DUMMIES + kinds + ["dummy"] * ARRAY_DUMMIES
 
     # Place the strips, each kind's segments in its own order
     strips = []
-    taken = {kind: 0 for kind in order}
+    taken = {kind: 0 for kind in KINDS}
     for index, kind in enumerate(kinds):
         if kind == "dummy":
             length = unit
@@ -386,60 +564,59 @@ def draw_resistor_row(drawing, cells, segments_by_kind, unit, x0, y0):
     cover(drawing, "rpm", [strip.bottom_head for strip in strips] + [strip.top_head for strip in strips], 0.3)
     cover(drawing, "psdm", [strip.bottom_head for strip in strips] + [strip.top_head for strip in strips], 0.21)
     head_top = max(strip.top_head.top for strip in strips)
+    head_bottom = min(strip.bottom_head.bottom for strip in strips)
 
-    # Track heights, one a kind on each side
-    bottom_track = {kind: y0 - 1.3 - rank * TRACK_PITCH for rank, kind in enumerate(order)}
-    top_track = {kind: head_top + 1.3 + rank * TRACK_PITCH for rank, kind in enumerate(order)}
+    # Stack the tracks: the first kind nearest the heads on top, farthest below
+    top_track, top_edge = track_heights(widths, head_top + 0.6, +1)
+    bottom_track, bottom_edge = track_heights(widths, head_bottom - 0.6, -1)
+    tracks = {"top": top_track, "bottom": bottom_track}
 
-    def stub(strip, side, y):
-        """Run a met1 stub from a head to a track height and drop a via."""
+    def stub(strip, side, kind):
+        """Run a met1 stub from a head to the kind's track and land it with a row of vias."""
+        y = tracks[side][kind]
         if side == "bottom":
-            drawing.wire("met1", strip.x, strip.bottom_head.bottom + 0.2, strip.x, y)
+            edge = strip.bottom_head.bottom
+            drawing.wire("met1", strip.x, edge + 0.2, strip.x, y, width=STUB_WIDTH)
         else:
-            drawing.wire("met1", strip.x, strip.top_head.top - 0.2, strip.x, y)
-        drawing.via1(strip.x, y)
+            edge = strip.top_head.top
+            drawing.wire("met1", strip.x, edge - 0.2, strip.x, y, width=STUB_WIDTH)
+        drawing.account(kind, metal.wire_resistance("met1", abs(edge - y), STUB_WIDTH))
+        drawing.cuts("via1", strip.x, y, STUB_WIDTH, WIRE, path=kind)
+        return y
 
-    # Exit columns beside the row
+    # Place the exit columns beside the row, the VSS columns nearest
     left = x0 - 1.5
     right = x0 + (len(kinds) - 1) * STRIP_PITCH + STRIP_WIDTH + 1.5
-    exits = {
-        "left": {"VSS": left, "B": left - 1.0, "TAP0": left - 2.0},
-        "right": {"VSS": right, "TAP31": right + 1.0, "D": right + 2.0, "V": right + 3.0, "VREF": right + 4.0, "VPTAT": right + 5.0},
+    columns = {
+        "left": {net: left - index * COLUMN_PITCH for index, net in enumerate(LEFT_COLUMNS)},
+        "right": {net: right + index * COLUMN_PITCH for index, net in enumerate(RIGHT_COLUMNS)},
     }
-    first_net = {"R2": "VSS", "RP": "VSS", "R3": "VSS", "RT": "B", "DB": "B", "DT": "TAP0"}
-    last_net = {"R2": "V", "RP": "VPTAT", "R3": "VREF", "RT": "D", "DB": "TAP31", "DT": "D"}
-    reach = {}
+    landings = {}
 
     # Wire each kind's chain
-    for kind in order:
+    for kind in KINDS:
         own = [strip for strip, name in zip(strips, kinds) if name == kind]
+        first_net, last_net, right_side = ENDS[kind]
+        first_side = start_side(len(own), right_side)
+        other = "bottom" if first_side == "top" else "top"
         for link in range(len(own) - 1):
-            side = "top" if link % 2 == 0 else "bottom"
-            y = top_track[kind] if side == "top" else bottom_track[kind]
-            stub(own[link], side, y)
-            stub(own[link + 1], side, y)
-            drawing.wire("met2", own[link].x, y, own[link + 1].x, y)
+            side = other if link % 2 == 0 else first_side
+            y = stub(own[link], side, kind)
+            stub(own[link + 1], side, kind)
+            drawing.wire("met2", own[link].x, y, own[link + 1].x, y, width=widths[kind], path=kind)
 
-        # Take the first head to the left
-        y = bottom_track[kind]
-        stub(own[0], "bottom", y)
-        x = exits["left"][first_net[kind]]
-        drawing.wire("met2", x, y, own[0].x, y)
-        drawing.via1(x, y)
-        reach.setdefault(("left", first_net[kind]), []).append(y)
-
-        # Take the last free head to the right
-        side = "bottom" if len(own) % 2 == 0 else "top"
-        y = bottom_track[kind] if side == "bottom" else top_track[kind]
-        stub(own[-1], side, y)
-        x = exits["right"][last_net[kind]]
-        drawing.wire("met2", own[-1].x, y, x, y)
-        drawing.via1(x, y)
-        reach.setdefault(("right", last_net[kind]), []).append(y)
+        # Take the first free head to the left and the last to the right
+        for strip, side, end, net in ((own[0], first_side, "left", first_net), (own[-1], right_side, "right", last_net)):
+            y = stub(strip, side, kind)
+            x = columns[end][net]
+            drawing.wire("met2", strip.x, y, x, y, width=widths[kind], path=kind)
+            drawing.cuts("via1", x, y, COLUMN_WIDTH, widths[kind], path=kind)
+            landings.setdefault((end, net), []).append((kind, y))
 
     # Tie the dummies' heads to the VSS columns at both ends
     dummies = [strip for strip, name in zip(strips, kinds) if name == "dummy"]
-    for group, x in ((dummies[:ARRAY_DUMMIES], left), (dummies[ARRAY_DUMMIES:], right)):
+    for group, end in ((dummies[:ARRAY_DUMMIES], "left"), (dummies[ARRAY_DUMMIES:], "right")):
+        x = columns[end]["VSS"]
         for head in ("bottom_head", "top_head"):
             boxes_list = [getattr(strip, head) for strip in group]
             low = min(box.bottom for box in boxes_list)
@@ -447,15 +624,16 @@ def draw_resistor_row(drawing, cells, segments_by_kind, unit, x0, y0):
             x_low = min(min(box.left for box in boxes_list), x)
             x_high = max(max(box.right for box in boxes_list), x)
             drawing.rect("met1", x_low, low, x_high, high)
-        reach.setdefault(("left" if x == left else "right", "VSS"), []).extend([y0 + 1.0, head_top - 1.0])
-    return exits, reach, head_top
+            landings.setdefault((end, "VSS"), []).append(("dummy", (low + high) / 2))
+    return columns, landings, tracks, (bottom_edge, top_edge), head_top
 
 
 def draw_step_row(drawing, cells, steps, dummy_length, x0, y0):
     """Draw the divider's graded steps in one row, code 0 at the left; return the strips.
 
     Neighbouring strips are joined head to head in met1; the node between step k - 1 and
-    step k is TAPk, labelled on its bridge.
+    step k is TAPk, labelled on its bridge. Each bridge's metal goes to the divider's part
+    below or above the sensed tap.
     """
     lengths = [dummy_length] + list(steps) + [dummy_length]
     strips = [place_strip(drawing, cells[length], x0 + index * STRIP_PITCH, y0) for index, length in enumerate(lengths)]
@@ -473,7 +651,11 @@ def draw_step_row(drawing, cells, steps, dummy_length, x0, y0):
         bottom = max(left_head.bottom, right_head.bottom)
         top = min(left_head.top, right_head.top)
         drawing.rect("met1", left_head.left, bottom, right_head.right, top)
-        drawing.label("met1", (left_head.right + right_head.left) / 2, (bottom + top) / 2, f"TAP{code + 1}")
+        node = code + 1
+        if node != MID_CODE:
+            part = "divider_below" if node > MID_CODE else "divider_above"
+            drawing.account(part, metal.wire_resistance("met1", high.x - low.x, top - bottom))
+        drawing.label("met1", (left_head.right + right_head.left) / 2, (bottom + top) / 2, f"TAP{node}")
     return strips
 
 
@@ -485,14 +667,28 @@ def unit_parts(layout, cell):
     return gate, left, right
 
 
-def pair_rows(units):
-    """Unit order of the pair's two rows, A and T for the two gates, with a dummy D at each end."""
-    first = ["A" if index % 4 in (0, 3) else "T" for index in range(units)]
+def pair_rows(units, rows):
+    """Unit order of the pair's rows, A and T for the two gates, with a dummy D at each end.
+
+    Each row holds A T T A groups, and the outer rows are the inner rows crossed, so that each
+    side's centroid is the pair's centre in x and in y.
+    """
+    across = 2 * units // rows
+    if 2 * units % rows or across % 4:
+        raise ValueError(f"{units} units a side do not fill {rows} rows of A T T A groups")
+    first = ["A" if index % 4 in (0, 3) else "T" for index in range(across)]
     second = ["T" if name == "A" else "A" for name in first]
-    return [["D"] + first + ["D"], ["D"] + second + ["D"]]
+    order = [first if row % 4 in (0, 3) else second for row in range(rows)]
+    return [["D"] + names + ["D"] for names in order]
 
 
-def draw_pair(drawing, cell, x0, y0):
+def pair_headroom(layout, cell):
+    """Height of the pair's outer ring above its top row's origin, as draw_pair draws it."""
+    gate = unit_parts(layout, cell)[0]
+    return gate.top + 0.8 + TRACK_PITCH + 1.0 + 0.5 + 0.6 + 1.5
+
+
+def draw_pair(drawing, cell, units, x0, y0):
     """Draw A1's input pair with gates on top of each row; return its outer box and net columns.
 
     Below each row run met2 tracks for TAIL1, DA and DT, above it tracks for A and TAP. Columns
@@ -502,9 +698,9 @@ def draw_pair(drawing, cell, x0, y0):
     gate, source, drain = unit_parts(layout, cell)
     nwell = boxes(layout, cell, "nwell")[0]
 
-    # Leave 0.96 um between the units' diffusions, so that the pair fits beside the step row
+    # Leave 0.96 um between the units' diffusions
     pitch = nwell.width() + 0.6
-    rows = pair_rows(PAIR_UNITS)
+    rows = pair_rows(units, PAIR_ROWS)
     row_pitch = nwell.height() + 5.0
     width = (len(rows[0]) - 1) * pitch + nwell.width()
     columns = {"A": x0 - 3.0, "TAIL1": x0 - 2.0, "TAP": x0 + width + 2.0, "DA": x0 + width + 3.0, "DT": x0 + width + 4.0}
@@ -566,11 +762,14 @@ def draw_pair(drawing, cell, x0, y0):
     ring = (left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
     tap_ring(drawing, *ring, "n")
 
-    # Run an n+ tap across the gap between the rows: 20 um units put the rows' middles beyond
+    # Run an n+ tap across each gap between rows: 20 um units put the rows' middles beyond
     # the 15 um that latch-up rule LU.3 allows from p+ diffusion to the ring alone
-    lower_gate_track = y0 - row_pitch + gate.top + 0.8 + TRACK_PITCH
-    upper_drain_track = y0 + source.bottom - 0.8 - 2 * TRACK_PITCH
-    tap_strip(drawing, ring[0], ring[2], (lower_gate_track + upper_drain_track) / 2, "n")
+    for row in range(len(rows) - 1):
+        lower_gate_track = y0 - (row + 1) * row_pitch + gate.top + 0.8 + TRACK_PITCH
+        upper_drain_track = y0 - row * row_pitch + source.bottom - 0.8 - 2 * TRACK_PITCH
+        # Keep the strip's centre on a 0.01 um grid, so that its 0.17 um contacts stay whole
+        middle = round((lower_gate_track + upper_drain_track) / 2, 2)
+        tap_strip(drawing, ring[0], ring[2], middle, "n")
     well = (ring[0] - 0.6, ring[1] - 0.6, ring[2] + 0.6, ring[3] + 0.6)
     drawing.rect("nwell", *well)
     drawing.rect("hvi", *well)
@@ -615,16 +814,72 @@ def copy_cell(layout, path, name):
     return cell
 
 
-def stack(drawing, x, y):
-    """Place a met1 to met3 via stack."""
-    drawing.via1(x, y)
-    drawing.via2(x, y)
+def stack(drawing, x, y, width=0.4, height=0.4, path=None):
+    """Place a met1 to met3 stack of cut arrays in a box."""
+    drawing.cuts("via1", x, y, width, height, path=path)
+    drawing.cuts("via2", x, y, width, height, path=path)
+
+
+def report_metal(found, resistance_by_kind, below, above):
+    """Print the metal in series with each matched resistor and the ratio errors it makes; return the worst."""
+    def total(*paths):
+        return sum(found.get(path, 0.0) for path in paths)
+
+    r3 = resistance_by_kind["R3_upper"] + resistance_by_kind["R3_lower"]
+    rows = [
+        ("RT", total("RT"), resistance_by_kind["RT"]),
+        ("divider below tap 16", total("divider_bottom", "divider_below"), below),
+        ("divider above tap 16", total("divider_top", "divider_above"), above),
+        ("R2", total("R2"), resistance_by_kind["R2"]),
+        ("R3", total("R3_upper", "R3_lower"), r3),
+        ("R3 upper half", total("R3_upper"), resistance_by_kind["R3_upper"]),
+        ("R3 lower half", total("R3_lower"), resistance_by_kind["R3_lower"]),
+        ("R4", total("R4"), resistance_by_kind["R4"]),
+        ("Rp", total("RP"), resistance_by_kind["RP"]),
+    ]
+    for name, ohms, nominal in rows:
+        print(f"metal: {name} {ohms:.1f} ohm, {100 * metal.relative(ohms, nominal):.4f} % of {nominal / 1e3:.1f} kohm")
+
+    # Fold RT, the divider and the emitters' difference into f RT' at the sensed tap
+    emitters = total("emitter_B") - total("emitter_A")
+    error, value = metal.divider_error(
+        {"RT": total("RT"), "below": rows[1][1], "above": rows[2][1], "emitters": emitters},
+        {"RT": resistance_by_kind["RT"], "below": below, "above": above})
+    print(f"metal: Q2 emitter less Q1 emitter {emitters:.1f} ohm, {100 * emitters / value:.4f} % of {value / 1e3:.1f} kohm")
+    print(f"metal: RT' {error * value:.1f} ohm, {100 * error:.4f} % of {value / 1e3:.1f} kohm")
+
+    # Compare R3 with each resistor that sets VREF, and its halves with each other
+    fractions = {name: metal.relative(ohms, nominal) for name, ohms, nominal in rows}
+    fractions["RT'"] = error
+    errors = metal.ratio_errors(fractions)
+    for name, value in errors.items():
+        print(f"metal: ratio {name} {value:.4f} %")
+    relative_coefficient = {layer: metal.relative_temperature_coefficient(layer) for layer in ("met1", "met2", "met3")}
+    print("metal: temperature coefficient "
+          + ", ".join(f"{layer} {1e6 * value:.0f}" for layer, value in metal.METAL_TEMPERATURE_COEFFICIENT.items())
+          + f" ppm/K against res_high_po's {1e6 * metal.POLY_TEMPERATURE_COEFFICIENT:.0f} ppm/K, "
+          + "so " + ", ".join(f"{layer} {1e6 * value:.0f}" for layer, value in relative_coefficient.items())
+          + " ppm/K apart (tc1 of models_resistors.spice)")
+    name, value = metal.worst(errors)
+    drift = abs(value) / 100 * max(relative_coefficient.values()) * 1e6
+    print(f"metal: worst ratio error {abs(value):.4f} % ({name}), limit {metal.RATIO_LIMIT} %, drifting at most {drift:.2f} ppm/K")
+    return abs(value)
 
 
 def main():
     segments_by_kind, steps, unit = segments()
+    units, pair_width, pair_length = pair_units()
     counts = {kind: len(lengths) for kind, lengths in segments_by_kind.items()}
-    print(f"unit segment {unit} um; segments {counts}; {len(steps)} steps")
+    print(f"unit segment {unit} um; segments {counts}; {len(steps)} steps; A1's pair {units} units of {pair_width}/{pair_length} a side")
+
+    # Sum the nominal resistance of each kind and of the divider's parts about the sensed tap
+    resistance_by_kind = {kind: sum(metal.poly_resistance(length, STRIP_WIDTH) for length in lengths)
+                          for kind, lengths in segments_by_kind.items()}
+    step_resistance = [metal.poly_resistance(length, STRIP_WIDTH) for length in steps]
+    below = resistance_by_kind["divider_bottom"] + sum(step_resistance[MID_CODE:])
+    above = sum(step_resistance[:MID_CODE]) + resistance_by_kind["divider_top"]
+    widths = track_widths({**resistance_by_kind, "divider_bottom": below})
+    print("track widths " + ", ".join(f"{kind} {width}" for kind, width in widths.items()))
 
     # Make the device cells
     lengths = sorted({length for kind in segments_by_kind.values() for length in kind} | set(steps))
@@ -633,7 +888,7 @@ def main():
         for length in lengths
     ]
     requests.append(("konref_pair_unit", "sky130_fd_pr__pfet_g5v0d10v5",
-                     f"w {PAIR_WIDTH} l {PAIR_LENGTH} nf 1 guard 0 topc 1 botc 0"))
+                     f"w {pair_width} l {pair_length} nf 1 guard 0 topc 1 botc 0"))
     requests.append(("konref_pulldown", "sky130_fd_pr__nfet_g5v0d10v5",
                      f"w {PULLDOWN_WIDTH} l {PULLDOWN_LENGTH} nf 1 guard 0 topc 0 botc 1"))
     paths = make_devices(requests)
@@ -647,88 +902,132 @@ def main():
     pulldown_cell = copy_cell(layout, paths[-1], "konref_pulldown")
     pnp = copy_cell(layout, KIT_GDS, PNP_CELL)
 
-    # Place the blocks
+    # Draw the resistor row right of the pnp array and its columns
+    print("drawing the resistor row")
+    pnp_right = 4 * PNP_PITCH + PNP_SIZE
+    x_row = snap(pnp_right + 2.5 + 1.5 + (len(LEFT_COLUMNS) - 1) * COLUMN_PITCH + COLUMN_WIDTH / 2)
+    columns, landings, tracks, (stack_bottom, _), head_top = draw_resistor_row(
+        drawing, cells, segments_by_kind, unit, widths, x_row, 0.0)
+    left, right = columns["left"], columns["right"]
+
+    def landing(end, net, kind):
+        """Height at which a kind lands on a column."""
+        return next(y for owner, y in landings[(end, net)] if owner == kind)
+
+    # Put Q2's row on RT's lowest track, so that RT's exit runs straight on to Q2's emitters
     print("drawing the pnp array")
-    q1, q2, dummy = draw_pnp_array(drawing, pnp, 0.0, 75.0)
-    print("drawing the resistor rows")
-    exits, reach, head_top = draw_resistor_row(drawing, cells, segments_by_kind, unit, 41.0, 72.0)
-    step_strips = draw_step_row(drawing, cells, steps, min(steps), 41.0, 50.0)
+    y_rt = tracks["bottom"]["RT"]
+    q1, q2, q3, corner = draw_pnp_array(drawing, pnp, 0.0, y_rt - 2 * PNP_PITCH - PNP_SIZE / 2)
+
+    # Set the heights below the row: the met3 lines, the pull-down jogs, the pull-downs' VSS line
+    tap31_line = snap(stack_bottom - 1.0 - 0.75)
+    vref_line = snap(tap31_line - 1.5)
+    a_line = snap(vref_line - 1.0)
+    pulldowns = ["D", "V", "VPTAT", "VREF", "A"]
+    jogs = {net: snap(a_line - 1.5 - rank * TRACK_PITCH) for rank, net in enumerate(pulldowns)}
+    nmos_vss = snap(min(jogs.values()) - 1.0)
+
+    # Draw the divider's steps under the lines, at the row's left
+    step_height = max(boxes(layout, cells[length], "poly")[0].height() for length in steps)
+    step_y = snap(a_line - 1.5 - step_height)
+    step_strips = draw_step_row(drawing, cells, steps, min(steps), x_row, step_y)
+    feed = snap(step_y - 1.5)
+
+    # Draw A1's pair beside the steps, its top under the pull-downs' VSS line
     print("drawing A1's pair")
-    pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, 111.0, 40.65)
+    pair_x = snap(x_row + len(step_strips) * STRIP_PITCH + 9.0)
+    pair_y = snap(nmos_vss - 1.5 - pair_headroom(layout, pair_cell))
+    pair_box, pair_columns, pair_reach = draw_pair(drawing, pair_cell, units, pair_x, pair_y)
+    rail = snap(pair_box[1] - 1.5)
+
     print("drawing the power-down NMOS")
-    pulldowns = ["D", "V", "VREF", "VPTAT", "A"]
-    nmos_x = exits["right"]["VPTAT"] + 6.0
-    drains, sources, enb = draw_pulldowns(drawing, pulldown_cell, nmos_x, 40.0, pulldowns)
+    nmos_x = snap(max(right["VPTAT"] + 6.0, pair_box[2] + 5.0))
+    drains, sources, enb = draw_pulldowns(drawing, pulldown_cell, nmos_x, nmos_vss - 2.0, pulldowns)
 
-    # Heights of the shared lines; the rail runs below the pair
-    rail = 7.5
-    a_line = 65.5
-    tap31_line = 64.5
-    nmos_vss = 42.0
-    jogs = {net: 43.0 + rank * TRACK_PITCH for rank, net in enumerate(pulldowns)}
+    # Run RT's lowest track on to Q2's emitters; that stretch and Q1's stack are the emitters' metal
+    drawing.wire("met2", left["B"], y_rt, q2[0], y_rt, width=widths["RT"], path="emitter_B")
+    drawing.cuts("via1", q2[0], q2[1], 2.4, min(2.4, widths["RT"]), path="emitter_B")
+    drawing.wire("met1", left["B"], y_rt, left["B"], landing("left", "B", "divider_bottom"), width=COLUMN_WIDTH,
+                 path="divider_below")
 
-    # Join the resistor row's exits into columns
-    for (side, net), heights in reach.items():
-        x = exits[side][net]
-        low, high = min(heights), max(heights)
-        if side == "right" and net in ("D", "V", "VREF", "VPTAT"):
-            low = jogs[net]
-        if side == "right" and net == "VSS":
-            low = nmos_vss
-        if side == "right" and net == "TAP31":
-            low = tap31_line
-        if side == "left" and net == "TAP0":
-            low = 48.5
-        drawing.wire("met1", x, low, x, high)
+    # Take Q1's emitter up to met3, the A line's entry, and down to the A line
+    stack(drawing, q1[0], q1[1], 2.4, 2.4, path="emitter_A")
+    drawing.wire("met3", q1[0], q1[1], q1[0], a_line, width=1.0)
 
-    # Run Q2's emitters to the B column and Q1's emitter down to the A line
-    x_b = exits["left"]["B"]
-    drawing.via1(*q2)
-    drawing.wire("met2", q2[0], q2[1], x_b, q2[1])
-    drawing.via1(x_b, q2[1])
-    drawing.wire("met1", x_b, min(reach[("left", "B")]), x_b, q2[1])
-    for offset_x in (-0.8, 0.0, 0.8):
-        for offset_y in (-0.8, 0.0, 0.8):
-            drawing.via1(q1[0] + offset_x, q1[1] + offset_y)
-    drawing.wire("met2", q1[0], q1[1], q1[0], a_line)
-    drawing.via2(q1[0], a_line)
+    # Join Q3's emitter to R4 through the F column
+    y_r4 = landing("left", "F", "R4")
+    drawing.wire("met1", left["F"], y_r4, left["F"], q3[1], width=COLUMN_WIDTH, path="R4")
+    drawing.cuts("via1", left["F"], q3[1], COLUMN_WIDTH, 1.0, path="R4")
+    drawing.wire("met2", left["F"], q3[1], q3[0], q3[1], width=1.0, path="R4")
+    drawing.cuts("via1", q3[0], q3[1], 2.4, 1.0, path="R4")
 
-    # Tie the pnp frame to the left VSS column
-    x_vss = exits["left"]["VSS"]
-    drawing.via1(dummy[0], dummy[1])
-    drawing.wire("met2", dummy[0], dummy[1], x_vss, dummy[1])
-    drawing.via1(x_vss, dummy[1])
+    # Tie the left VSS column from the top dummies down to the rail
+    vss_left = [y for _, y in landings[("left", "VSS")]]
+    drawing.wire("met1", left["VSS"], max(vss_left), left["VSS"], rail, width=COLUMN_WIDTH)
+    drawing.cuts("via1", left["VSS"], rail, COLUMN_WIDTH, 1.0)
+    y_vss = landing("left", "VSS", "R3_lower")
+    for kind in ("R2", "RP"):
+        drawing.account(kind, metal.wire_resistance("met1", abs(landing("left", "VSS", kind) - y_vss), COLUMN_WIDTH))
+
+    # Take VREF down to its met3 line
+    y_vref = landing("left", "VREF", "R3_upper")
+    drawing.wire("met1", left["VREF"], y_vref, left["VREF"], vref_line, width=COLUMN_WIDTH)
+    stack(drawing, left["VREF"], vref_line, COLUMN_WIDTH, 0.4)
 
     # Feed the divider's step row: TAP0 from the left, TAP31 from the right
     first_step, last_step = step_strips[1], step_strips[-2]
-    drawing.wire("met1", first_step.x, first_step.bottom_head.bottom + 0.2, first_step.x, 48.5)
-    drawing.wire("met1", exits["left"]["TAP0"], 48.5, first_step.x, 48.5)
-    x_tap31 = exits["right"]["TAP31"]
-    stack(drawing, x_tap31, tap31_line)
-    drawing.wire("met3", last_step.x, tap31_line, x_tap31, tap31_line)
-    stack(drawing, last_step.x, tap31_line)
-    drawing.wire("met1", last_step.x, last_step.top_head.top - 0.2, last_step.x, tap31_line)
+    y_tap0 = landing("left", "TAP0", "divider_top")
+    drawing.wire("met1", left["TAP0"], y_tap0, left["TAP0"], feed, width=COLUMN_WIDTH, path="divider_above")
+    drawing.cuts("via1", left["TAP0"], feed, COLUMN_WIDTH, 1.0, path="divider_above")
+    drawing.wire("met2", left["TAP0"], feed, first_step.x, feed, width=1.0, path="divider_above")
+    drawing.cuts("via1", first_step.x, feed, STUB_WIDTH, 1.0, path="divider_above")
+    edge = first_step.bottom_head.bottom
+    drawing.wire("met1", first_step.x, edge + 0.2, first_step.x, feed, width=STUB_WIDTH)
+    drawing.account("divider_above", metal.wire_resistance("met1", edge - feed, STUB_WIDTH))
+    if len(steps) % 2 == 0:
+        raise ValueError("an even number of steps leaves the last step's free head at the bottom")
+    y_tap31 = landing("right", "TAP31", "divider_bottom")
+    drawing.wire("met1", right["TAP31"], y_tap31, right["TAP31"], tap31_line, width=COLUMN_WIDTH, path="divider_below")
+    stack(drawing, right["TAP31"], tap31_line, COLUMN_WIDTH, 1.5, path="divider_below")
+    drawing.wire("met3", right["TAP31"], tap31_line, last_step.x, tap31_line, width=1.5, path="divider_below")
+    stack(drawing, last_step.x, tap31_line, STUB_WIDTH, 1.5, path="divider_below")
+    edge = last_step.top_head.top
+    drawing.wire("met1", last_step.x, edge - 0.2, last_step.x, tap31_line, width=STUB_WIDTH)
+    drawing.account("divider_below", metal.wire_resistance("met1", tap31_line - edge, STUB_WIDTH))
 
     # Tie the step row's dummies to VSS
-    x_vss_left = exits["left"]["VSS"]
     left_dummy, right_dummy = step_strips[0], step_strips[-1]
     for head in (left_dummy.bottom_head, left_dummy.top_head):
-        drawing.rect("met1", x_vss_left, head.bottom, head.right, head.top)
-    drawing.wire("met1", x_vss_left, left_dummy.bottom_head.center().y, x_vss_left, min(reach[("left", "VSS")]))
+        drawing.rect("met1", left["VSS"], head.bottom, head.right, head.top)
     x_right_dummy = right_dummy.bottom_head.right + 0.6
     for head in (right_dummy.bottom_head, right_dummy.top_head):
         drawing.rect("met1", head.left, head.bottom, x_right_dummy + 0.16, head.top)
     drawing.wire("met1", x_right_dummy, right_dummy.top_head.center().y, x_right_dummy, rail)
     drawing.via1(x_right_dummy, rail)
 
-    # Run the A line to the pair and the A pull-down
+    # Join the right columns: D, V and VPTAT down to their jogs, MID between R3's halves
+    y_d = landing("right", "D", "RT")
+    y_v = landing("right", "V", "R2")
+    y_mid = landing("right", "MID", "R3_upper")
+    drawing.account("divider_above", metal.wire_resistance("met1", abs(landing("right", "D", "divider_top") - y_d), COLUMN_WIDTH))
+    drawing.account("R4", metal.wire_resistance("met1", abs(landing("right", "V", "R4") - y_v), COLUMN_WIDTH))
+    drawing.account("R3_lower", metal.wire_resistance("met1", abs(landing("right", "MID", "R3_lower") - y_mid), COLUMN_WIDTH))
+    for net in ("D", "V", "VPTAT", "MID"):
+        heights = [y for _, y in landings[("right", net)]] + ([jogs[net]] if net in jogs else [])
+        drawing.wire("met1", right[net], min(heights), right[net], max(heights), width=COLUMN_WIDTH)
+    vss_right = [y for _, y in landings[("right", "VSS")]]
+    drawing.wire("met1", right["VSS"], max(vss_right), right["VSS"], nmos_vss, width=COLUMN_WIDTH)
+
+    # Run the A line to the pair and the A pull-down, and the VREF line to its pull-down
     x_pair_a = pair_columns["A"]
-    a_end = drains["A"].center().x
-    drawing.wire("met3", q1[0], a_line, a_end, a_line)
+    drawing.wire("met3", q1[0], a_line, drains["A"].center().x, a_line, width=0.4)
     drawing.via2(x_pair_a, a_line)
     drawing.wire("met2", x_pair_a, a_line, x_pair_a, max(pair_reach["A"]))
-    drawing.via2(a_end, a_line)
-    drawing.wire("met2", a_end, a_line, a_end, jogs["A"])
+    drawing.wire("met3", left["VREF"], vref_line, drains["VREF"].center().x, vref_line, width=0.4)
+    for net, line in (("A", a_line), ("VREF", vref_line)):
+        x = drains[net].center().x
+        drawing.via2(x, line)
+        drawing.wire("met2", x, line, x, jogs[net])
 
     # Jog each pull-down drain over to its column
     for net in pulldowns:
@@ -736,24 +1035,22 @@ def main():
         x = box.center().x
         drawing.wire("met1", x, box.top - 0.1, x, jogs[net])
         drawing.via1(x, jogs[net])
-        if net != "A":
-            column = exits["right"][net]
-            drawing.wire("met2", column, jogs[net], x, jogs[net])
-            drawing.via1(column, jogs[net])
+        if net in right:
+            drawing.wire("met2", right[net], jogs[net], x, jogs[net])
+            drawing.cuts("via1", right[net], jogs[net], COLUMN_WIDTH, WIRE)
 
     # Tie the pull-down sources to their VSS line
     for box in sources:
         x = box.center().x
         drawing.wire("met1", x, box.top - 0.1, x, nmos_vss)
         drawing.via1(x, nmos_vss)
-    x_right_vss = exits["right"]["VSS"]
     x_nmos_end = sources[-1].center().x + 3.0
-    drawing.wire("met2", x_right_vss, nmos_vss, x_nmos_end, nmos_vss)
-    drawing.via1(x_right_vss, nmos_vss)
+    drawing.wire("met2", right["VSS"], nmos_vss, x_nmos_end, nmos_vss)
+    drawing.cuts("via1", right["VSS"], nmos_vss, COLUMN_WIDTH, WIRE)
 
     # Give the pull-downs a substrate tap strip, tied to VSS at the row's end
     tap_left, tap_right = nmos_x - 2.5, x_nmos_end + 0.5
-    tap_y = 40.0 - 1.5
+    tap_y = nmos_vss - 2.0 - 1.5
     drawing.rect("tap", tap_left, tap_y - 0.25, tap_right, tap_y + 0.25)
     drawing.rect("psdm", tap_left - 0.125, tap_y - 0.375, tap_right + 0.125, tap_y + 0.375)
     drawing.rect("li", tap_left, tap_y - 0.25, tap_right, tap_y + 0.25)
@@ -767,31 +1064,42 @@ def main():
     drawing.wire("met2", x_nmos_end, nmos_vss, x_nmos_end, rail)
 
     # Draw the VSS rail and tie the pnp frame and the pair's substrate ring to it
-    frame_x = dummy[0] - 4 * 6.44
-    drawing.wire("met2", frame_x, rail, x_nmos_end, rail, width=1.0)
-    drawing.wire("met1", frame_x, 75.0 + 3.35, frame_x, rail)
-    drawing.via1(frame_x, rail)
+    drawing.wire("met2", corner[0], rail, x_nmos_end, rail, width=1.0)
+    drawing.wire("met1", corner[0], corner[1], corner[0], rail)
+    drawing.via1(corner[0], rail)
     ring_x = pair_box[0] + 0.25
     ring_y = pair_box[1] + 0.25
     drawing.mcon(ring_x, ring_y)
     drawing.wire("met1", ring_x, ring_y, ring_x, rail)
     drawing.via1(ring_x, rail)
 
-    # Label every port on metal
+    # Label every port on metal, where the current of a matched resistor enters its net
     print("labelling the ports")
-    drawing.label("met2", frame_x + 5.0, rail, "VSS")
-    drawing.label("met1", enb[0], enb[1], "ENB")
-    drawing.label("met3", q1[0] + 5.0, a_line, "A")
-    for net in ("D", "V", "VREF", "VPTAT", "TAP31"):
-        drawing.label("met1", exits["right"][net], tap31_line + 1.0 if net != "TAP31" else tap31_line + 0.6, net)
-    drawing.label("met1", exits["left"]["TAP0"], 55.0, "TAP0")
-    for net in ("TAP", "TAIL1", "DA", "DT"):
-        drawing.label("met1", pair_columns[net], sum(pair_reach[net]) / 2, net)
-    vdd_x = exits["right"]["VPTAT"] + 3.0
+    vdd_x = right["VPTAT"] + 3.0
     drawing.rect("met1", vdd_x - 0.5, head_top - 1.0, vdd_x + 0.5, head_top)
     drawing.label("met1", vdd_x, head_top - 0.5, "VDD")
+    drawing.label("met1", left["VSS"], y_vss, "VSS")
+    drawing.label("met1", enb[0], enb[1], "ENB")
+    drawing.label("met3", q1[0], q1[1], "A")
+    drawing.label("met1", right["D"], y_d, "D")
+    for net in ("TAP", "TAIL1", "DA", "DT"):
+        drawing.label("met1", pair_columns[net], sum(pair_reach[net]) / len(pair_reach[net]), net)
+    drawing.label("met1", right["V"], y_v, "V")
+    drawing.label("met2", q3[0], q3[1], "F")
+    drawing.label("met1", left["VREF"], y_vref, "VREF")
+    drawing.label("met1", right["MID"], y_mid, "MID")
+    drawing.label("met1", right["VPTAT"], landing("right", "VPTAT", "RP"), "VPTAT")
+    drawing.label("met1", left["TAP0"], y_tap0, "TAP0")
+    drawing.label("met1", right["TAP31"], y_tap31, "TAP31")
 
-    # Write the GDS
+    # Report the metal in series with the matched resistors and hold its ratio errors
+    worst = report_metal(drawing.metal, resistance_by_kind, below, above)
+    if worst > metal.RATIO_LIMIT:
+        raise SystemExit(f"series metal makes a ratio error of {worst:.4f} %, over {metal.RATIO_LIMIT} %")
+
+    # Move the cell's lower left corner to the origin and write the GDS
+    box = top.dbbox()
+    top.transform(db.DTrans(db.DVector(-snap(box.left), -snap(box.bottom))))
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     box = top.dbbox()

@@ -16,8 +16,9 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-# Hide the texts: the kit's pnp cells carry their own terminal names
+# Hide the texts (the kit's pnp cells carry their own terminal names) and the grid, which only adds bytes
 view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
 
 # Save the picture with the cell's aspect ratio
 box = view.active_cellview().cell.dbbox()
