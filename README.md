@@ -92,30 +92,67 @@ The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the mod
 
 ## Drawn core
 
-`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. `make layout` writes `build/gds/konref_core.gds` (never committed) and `make layout-png` renders `doc/konref_core.png`.
+`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. The script reads every segment length, R3's split at MID and the size and number of A1's pair units from `circuit/konref_core.spice` and `circuit/konref_divider.spice`, so a change of a segment there needs no edit of the script. `make layout` writes `build/gds/konref_core.gds` (never committed) and `make layout-png` renders `doc/konref_core.png`.
 
 ![Drawn konref_core](doc/konref_core.png)
 
-The cell is 318.5 by 109.7 um (34,951 um2). Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), so the ratios that set VREF are whole numbers of units where they can be: R3 16, Rp 32, RT 4 and the divider's part below tap 31 40. R2 is 32 units and one 33.48 um segment, which keeps a = 2 R3/R2 at 2 x 136/280 = 0.9714 (33 whole units would make it 0.9697 and cost 6 ppm/C after trim). The divider (406.7 kohm) keeps RT in parallel with it at 31.38 kohm and its tap fractions unchanged.
+The cell is 317.2 by 185.8 um (58,919 um2). The resistor row runs across the top with its tracks above and below it, the pnp array sits at its left, the divider's steps under its left end and A1's pair under the rest, with the power-down NMOS at the right. Every resistor is a chain of unit segments, w = 1.41 um and l = 35.65 um (8.5 kohm with its heads), and shorter segments where the netlist has them: R3 18 units in two halves of 9, Rp 36, RT 5, R2 33 and one 4.40 um segment, R4 7 and one 15.84 um segment, the divider's part below tap 31 17 units and its top part one 18.15 um segment.
 
 | Part | Drawn as |
 |---|---|
-| Q1 and Q2 | 5x5 array of the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` at 6.44 um pitch with the collector rings abutting: Q1 at the centre, Q2's eight units around it, 16 dummies on the outer ring with emitter, base and collector on VSS |
-| RT, R2, R3, Rp, the divider's bottom and top parts | one row of 127 strips interleaved so that each resistor's centroid is the row's centre, with two dummies on VSS at each end; each resistor snakes through its strips on its own met2 track above and below the row |
+| Q1, Q2 and Q3 | 5x5 array of the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` at 6.44 um pitch with the collector rings abutting: Q1 at the centre, Q2's eight units around it, Q3 in the outer ring (column 4, row 1), and 15 dummies in the rest of the ring with emitter, base and collector on VSS |
+| RT, R2, R3's halves, R4, Rp, the divider's bottom and top parts | one row of 119 strips and two dummies on VSS at each end; each chain's pairs of strips are interleaved over the left half and mirrored into the right, and a chain with an odd count puts its odd strip into a block at the centre (below); each chain snakes through its strips on met2 tracks above and below the row, stacked in opposite orders on the two sides so that every chain's links average the same stub length |
 | divider steps | one row of the 31 graded segments in code order, joined head to head, with a dummy at each end; TAP1 to TAP30 are labelled on the joints |
-| A1's input pair | eight units a side of w = 20, l = 15 in two rows, crossed (A T T A A T T A over T A A T T A A T), a dummy at each end of each row, under the resistor row beside the divider steps, in its own n-well with an n+ ring and an n+ strip between the rows on TAIL1 and a p+ ring on VSS |
+| A1's input pair | sixteen units a side of w = 20, l = 15 in four rows of eight, A T T A A T T A in the outer rows and crossed in the inner ones, so that each side's centroid is the pair's centre; a dummy at each end of each row, in its own n-well with an n+ ring and an n+ strip between each two rows on TAIL1, and a p+ ring on VSS |
 | power-down NMOS | the five 0.42/1 devices in a row with a substrate tap strip |
 
-Every port is labelled on metal in the top cell, in the schematic's order. `signoff/konref_core.toml` signs the drawn core off on its own, with the other blocks as schematics:
+So R2, R4, Rp and the divider's top part have their centroids at the row's centre. Five chains have an odd count and share the five middle places: the divider's top part takes the centre, RT and the divider's bottom part the places beside it, and R3's halves the next two, so that R3 as a whole stays centred. RT's centroid then sits 0.20 strips (0.38 um) left of the centre, R3's halves 0.22 strips either side and the divider's bottom part 0.06 strips right (`make layout` prints each as `row: ...`).
+
+Every port is labelled on metal in the top cell. Where a port feeds a matched resistor, its label sits where that resistor's chain meets the net: A on Q1's emitter, F on Q3's emitter, D at RT's end, V at R2's end, VREF and MID at R3's upper half, VSS at R3's lower half.
+
+### Metal in series with the matched resistors
+
+Extraction takes capacitance only, so the script adds up the metal that it draws in series with each matched resistor, from each wire's length and width and each cut array's count, with the kit's sheet and cut resistances (li 12.8, met1 and met2 0.125, met3 0.047 ohm a square; mcon 9.3, via1 4.5, via2 3.41 ohm a cut, from the extract section of Magic's `sky130A.tech`). It counts the stubs, cut arrays and tracks of each chain's links, its exits to the columns, and the column pieces up to the point where the labelled current enters. Node B is the end of RT's exit track, which runs on to Q2's emitters; the metal in series with Q2's emitter beyond it, less the metal in series with Q1's, adds to f RT'. RT and the divider are folded into f RT' at tap 16. The script stops `make layout` when a ratio error is over 0.05 %.
+
+Each chain's tracks are as wide as they need to be for the same fraction of metal as R2 gets at 0.32 um: RT 2.12 um, R3's halves 1.18, R4 1.42, the divider's bottom part 0.585, R2 and Rp 0.32, and the divider's top part, one strip at the row's centre whose exits each cross half the row, 2.0 um. Every link lands on its track with four via1 cuts. So every chain carries about the same fraction of metal, and the ratios keep it out:
+
+| Resistor | Series metal | Share |
+|---|---|---|
+| RT | 31.8 ohm | 0.0749 % of 42.5 kohm |
+| divider below tap 16 | 126.6 ohm | 0.0823 % of 153.8 kohm |
+| divider above tap 16 | 27.6 ohm | 0.1744 % of 15.8 kohm |
+| Q2's emitter less Q1's | 1.1 ohm | 0.0036 % of 30.8 kohm (f RT') |
+| RT' as f RT' | 22.5 ohm | 0.0730 % of 30.8 kohm |
+| R2 | 217.7 ohm | 0.0772 % of 281.8 kohm |
+| R3 | 115.2 ohm | 0.0753 % of 153.0 kohm |
+| R3's upper half | 57.8 ohm | 0.0755 % of 76.5 kohm |
+| R3's lower half | 57.4 ohm | 0.0750 % of 76.5 kohm |
+| R4 | 54.7 ohm | 0.0862 % of 63.4 kohm |
+| Rp | 222.5 ohm | 0.0727 % of 306.0 kohm |
+
+| Ratio | Error (limit 0.05 %) |
+|---|---|
+| R3 against R2 | -0.0019 % |
+| R3 against R4 | -0.0110 % |
+| R3 against RT' | 0.0023 % |
+| R3 against Rp | 0.0026 % |
+| R3's upper half against its lower half | 0.0005 % |
+
+The worst is 0.0110 %, R3 against R4. The kit gives met1, met2 and met3 a first-order coefficient of 3,179, 3,161 and 3,424 ppm/K and res_high_po's body 514 ppm/K (tc1 in `models_resistors.spice` of the kit's combined models), so the metal drifts by 2,650 to 2,910 ppm/K against the poly, and the worst ratio error moves by at most 0.32 ppm/K. R4's share is against its drawn 63.4 kohm; Q3's own VT/IF adds to R4 in the circuit and makes it smaller. `make layout` prints these lines (`metal: ...`); the arithmetic is in `layout/metal.py`, with its tests in `layout/test_metal.py` (`python3 -m pytest -q layout/test_metal.py`).
+
+### Sign-off of the drawn core
+
+`signoff/konref_core.toml` signs the drawn core off on its own, with the other blocks as schematics:
 
 | Check | Result |
 |---|---|
 | drc, the kit's KLayout deck and Magic | clean |
-| lvs, Magic and netgen | match |
-| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.1993 V at tt, 1.1961 V at ss_cold, 1.1956 V at ff_hot |
+| lvs, Magic and netgen | match, 95 devices and 47 nets after merging |
+| pex | 3,625 fF of wiring |
+| core_function, VREF at code 16 (1.16 to 1.24 V) | 1.2003 V at tt, 1.2017 V at ss_cold, 1.2000 V at ff_hot |
 | planted fault `pair_gates_swapped` | caught by lvs |
 
-These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS.
+These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS, and the figures at each corner from `signoff sim signoff/konref_core.toml dc --corner C`. The whole reference (`signoff run signoff/konref.toml`) was not run on this drawing, so the extracted figures under Results and Mismatch come from the earlier core.
 
 ## Behavioural view
 

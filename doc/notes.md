@@ -258,6 +258,14 @@ of each row lay about 19 um from the TAIL1 ring. An n+ strip on TAIL1 now runs a
 between the rows, joined to the ring at both ends, which brings every point of the diffusion within
 about 13 um of a tap; DRC is clean.
 
+## Tap strips between the pair's rows off the contact grid
+
+With A1's pair in four rows of eight units, the first `signoff run signoff/konref_core.toml --only drc,lvs`
+passed lvs but gave 290 KLayout licon.3 and 290 Magic licon.1 errors (contact narrower than
+0.17 um) on the n+ strips between the rows. Each strip was centred halfway between two tracks, a
+height on a 0.0025 um step, so its 0.17 um contacts snapped to 0.165 um. The strips' centres are
+now rounded to 0.01 um, and DRC is clean.
+
 ## Operating point lost at fast, hot and 2.5 V on the extracted core
 
 The first whole run on the extracted core gave no psrr figure at ff_hot devices, 125 C, 2.5 V:
