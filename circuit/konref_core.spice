@@ -71,7 +71,7 @@ XPT14 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd
 XPT15 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPT16 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* VBE resistor R2, 33 units and one 25.00 um segment (286.5 kohm), so a = 2 R3/R2 = 1.068
+* VBE resistor R2, 33 units and one 4.40 um segment (281.8 kohm), so a = 2 R3/R2 = 1.0859
 XR2_1 V r2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -127,7 +127,8 @@ XR3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR3_18 r3_17 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 
-* curvature resistor R4 from node V to Q3's emitter, 7 units and one 21.00 um segment (72 kohm with Q3's VT/IF)
+* curvature resistor R4 from node V to Q3's emitter, 7 units and one 15.84 um segment (63.4 kohm)
+* With Q3's own VT/IF it makes about R2/4, which cancels the curvature of VBE1 (XTI 5 in the kit's card).
 XR4_1 V r4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65

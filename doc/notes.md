@@ -366,3 +366,50 @@ found no other.
 
 trimrange now also settles a code whose operating point is not the running state by a 100 us
 transient, as the readout does, and refuses the figure only if that code still does not run.
+
+## Curvature branch: the first cut at tt
+
+The branch was first sized from the plan's hand figures: R3 of 18 units, a = 1.068, R4 near
+R2/4 less Q3's VT/IF, and f RT' raised by 10 %. On the schematic at tt and 3.3 V, VREF at code 16
+from -40 to 125 C (one 100 us transient a point, a design aid that is not kept) already had its
+curvature cancelled, a box of 3.1 ppm/C once its tilt was removed, but a slope of +41.5 uV/C and
+VREF of 1.194 V. Two linear corrections of R2, R4 and F16 gave 1.2003 V and 3.3 ppm/C at code 16
+(4.5 ppm/C at ss_cold and 2.5 V, 7.7 ppm/C at ff_hot and 4.0 V). The R4 term of VREF, which no
+test reading shows, came out at -92.6 mV (mean of the 30 seeds at tt, sigma 3.4 mV), not the
+-78 mV of the first estimate, so the trim's consistency check refused 14 seeds until the design
+module took the measured value.
+
+The R4 term also moves the trim step: each code changes VREF by (P + a VT + b VT) times the change
+of ln g, about 0.67 V against 0.55 V before, and IF follows the output, so the first cut's 0.43 %
+a code gave steps of 2.67 to 2.72 mV and a reach of only 40.03 mV above code 16. A uniform
+0.454 % a code gives 2.86 mV steps and reaches of 45.4 and 42.3 mV. The steps are already even
+within 0.02 mV, so the taps are not graded.
+
+## A1's core loop lost its margin to the larger load
+
+With the pair at sixteen units a side and the load at 16/80, the core loop's margin at tt fell to
+44.1 degrees. A larger Miller capacitor (4.6 pF) lowered the crossover from 59 to 45 kHz but gave
+back only 0.7 degrees, because the load's gates and the cancelling capacitor put its mirror pole
+near 100 kHz and the Miller zero moved down with the capacitor. A nulling resistor of about
+2/gm of the output device in series with the Miller capacitor, and an equal one in series with
+the cancelling capacitor, brought the margin to 53 to 62 degrees at 3.2 pF.
+
+## Start-up overshoot from the larger load
+
+The 1280 um2 load and the cancelling capacitor held A1's diode node DA near 0 V for about 15 us
+after the core began to conduct. The load mirror was off meanwhile, the output device pulled PG
+far down, and VREF overshot to 1.73 V at tt, so startup_enable read 57 us at tt and 63 us at
+ss_cold. A follower on DA, gated by KICK like the one on DT, fixed it at tt (40.6 us) and brought
+ss_cold to 45.6 us.
+
+## VBE copies by area load VG
+
+The VBE copies were taken from 10/40 to 20/80 (four 20/20 in series, since the kit has no model
+bin beyond L = 20 um, which the first netlist met as "could not find a valid modelname"), for
+about 0.12 % ratio sigma. VG then carried about four times its gate area, and loop_vbe_margin fell
+to 20 degrees at ff_hot. 14/56 copies gave 34 degrees. The copies are back at 10/40, so their
+ratio stays at about 0.23 % sigma, the largest constant error left. A2's pair at sixteen units a
+side (0.24 mV sigma with its load, against 0.34 mV at eight) slowed its start-up at ss_cold to
+67 us: its pair steered the whole tail to one side while node V was low, and the load's diode
+side, with 1280 um2 of gate and the cancelling capacitor, stayed near 0.53 V for 20 us. A2 keeps
+eight units a side.
