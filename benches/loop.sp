@@ -5,22 +5,31 @@ Konref loop phase margins
 .param sel_high = {vdd*floor(sel/2)}
 .param sel_low = {vdd*(sel - 2*floor(sel/2))}
 
+* trim code {code}, 16 unless the row sets it; one level a bit, TRIM4 the MSB
+.param code = 16
+.param trim4_level = {vdd*(floor(code/16) - 2*floor(code/32))}
+.param trim3_level = {vdd*(floor(code/8) - 2*floor(code/16))}
+.param trim2_level = {vdd*(floor(code/4) - 2*floor(code/8))}
+.param trim1_level = {vdd*(floor(code/2) - 2*floor(code/4))}
+.param trim0_level = {vdd*(code - 2*floor(code/2))}
+.csparam trim_code = {code}
+
 * supply
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 10
 
-* pins held through 1 kohm, enabled, code 16
+* pins held through 1 kohm, enabled, the code's bits
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
-Vtrim4 trim4_drive 0 {vdd}
+Vtrim4 trim4_drive 0 {trim4_level}
 Rtrim4 trim4_drive trim4 1k
-Vtrim3 trim3_drive 0 0
+Vtrim3 trim3_drive 0 {trim3_level}
 Rtrim3 trim3_drive trim3 1k
-Vtrim2 trim2_drive 0 0
+Vtrim2 trim2_drive 0 {trim2_level}
 Rtrim2 trim2_drive trim2 1k
-Vtrim1 trim1_drive 0 0
+Vtrim1 trim1_drive 0 {trim1_level}
 Rtrim1 trim1_drive trim1 1k
-Vtrim0 trim0_drive 0 0
+Vtrim0 trim0_drive 0 {trim0_level}
 Rtrim0 trim0_drive trim0 1k
 Vsel1 sel1_drive 0 {sel_high}
 Rsel1 sel1_drive sel1 1k
@@ -55,7 +64,7 @@ op
 let vref_op = v(vref)
 let a_op = v(xdut.a)
 let kick_op = v(xdut.kick)
-echo "loop: VREF $&vref_op V, node A $&a_op V, start-up gate $&kick_op V"
+echo "loop: code $&trim_code, VREF $&vref_op V, node A $&a_op V, start-up gate $&kick_op V"
 
 * core loop, voltage then current injection
 alter vcore acmag = 1

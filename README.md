@@ -37,7 +37,7 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 
 ## Results
 
-Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run's netlist holds the extracted core; `signoff/pending` keeps that as a `tool:` row.
+Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. Only konref_core is drawn, so each ext figure comes from the extracted core with the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Each row has two figures at each corner. The schematic figure (sch) comes from `
 | model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | | 0.045 mV | | 0.155 mV | | 0.045 mV |
 | model_yield (stretch), 2,000 instances | printed | | 97.95 % | | | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, and the report's netlist label, each with its reason.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, with its reason.
 
 ## Mismatch
 
