@@ -39,13 +39,14 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
 .control
 set num_threads=1
-save v(vref) v(xdut.a)
+save v(vref) v(xdut.a) v(xdut.kick)
 tran 1u 1800u
 
 * sample each level at its end, and 20 us before to see it settled
 let vref_max = 0
 let vref_min = 10
 let a_min = 10
+let kick_max = -10
 let drift_max = 0
 let level = 0
 while level < 16
@@ -54,20 +55,22 @@ while level < 16
   meas tran vref_now find v(vref) at=$&t_end
   meas tran vref_early find v(vref) at=$&t_early
   meas tran a_now find v(xdut.a) at=$&t_end
+  meas tran kick_now find v(xdut.kick) at=$&t_end
   let vref_max = max(vref_max, vref_now)
   let vref_min = min(vref_min, vref_now)
   let a_min = min(a_min, a_now)
+  let kick_max = max(kick_max, kick_now)
   let drift_max = max(drift_max, abs(vref_now - vref_early))
   let level = level + 1
 end
 let reg_mv_per_v = (vref_max - vref_min)/1.5*1000
-echo "line: VREF $&vref_min to $&vref_max V over $&level levels, node A at least $&a_min V, drift $&drift_max V"
+echo "line: VREF $&vref_min to $&vref_max V over $&level levels, node A at least $&a_min V, start-up gate at most $&kick_max V, drift $&drift_max V"
 
-* judge only a conducting, settled core
-if (vref_min > 0.5) & (a_min > 0.3) & (level = 16) & (drift_max < 2e-5)
+* judge only a running, settled core with its start-up released at every level
+if (vref_min > 1.1) & (vref_max < 1.3) & (a_min > 0.3) & (kick_max < 0.3) & (level = 16) & (drift_max < 2e-5)
   echo "reg_mv_per_v = $&reg_mv_per_v"
 else
-  echo "line: core dead or unsettled at some level; no figure"
+  echo "line: core dead, start-up still on or unsettled at some level; no figure"
 end
 .endc
 .end

@@ -153,6 +153,18 @@ down by the release device. Fast PMOS at -40 C and 4.0 V pass the most through i
 40 devices instead of 32, which reads 87.6 nA there, and the case is kept as the project's row
 startup_release_fast_cold (ff_hot's devices at -40 C and 4.0 V).
 
+## Start-up release current brought under 60 nA
+
+startup_release_fast_cold read 87.6 nA against 100 nA, with the design aim at 60 nA. The current
+is the weak pull-up stack's, so the stack now has 60 devices instead of 40, and the release device
+XREL is 0.42/15 instead of 0.42/10, so that it outpulls the stack at the same core current as
+before. `signoff sim signoff/konref.toml startup --corner ff_hot --at temp=-40 --at vdd=4.0` then
+reads 58.4 nA. With XREL left at 0.42/10 the same run read 58.4 nA too, but the earlier release
+made the ramp run settle only after 49.9 us there (42.2 us with 0.42/12, 27.7 us with 0.42/15).
+With 0.42/15 the rows at the three corners (`signoff sim signoff/konref.toml startup --corner C`,
+extracted core) read 25.5, 37.0 and 23.3 us after enable, 32.4, 40.1 and 25.8 us after the ramp,
+and 25.4, 12.3 and 35.8 nA of release current at tt, ss_cold and ff_hot.
+
 ## PSRR at slow, cold, 2.5 V with low resistors
 
 `make crossings` on the first cut read 49.0 dB at ss, -40 C, 2.5 V with low resistors and
