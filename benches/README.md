@@ -24,6 +24,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
 | tc | `box_ppm` | Command bench `benches/tc.py`, one ngspice run a supply (below) |
+| saturation | `margin_mv` | Command bench `benches/saturation.py`: an operating point at code 16 with the test pin off, which must be the running state; Vds minus Vdsat (magnitudes, from the kit's BSIM4 devices) of every current source in mV, each printed, and the worst named before the figure (below) |
 | model | `agreement_mv`, `yield_pct` | Command bench `benches/model.py`: block runs, the model, and the whole reference at code 16 from -40 to 125 C settled by transients as in tc; at tt also 24 mismatch seeds of every block, 2,000 trimmed instances and the `.noise` estimate (below) |
 | testmode | `shift_mv` | One transient: the test pin off for 60 us, then the row's selection, one other signal, the selection, the last signal and the selection again, each held 200 us; the worst VREF shift 200 us after each entry against VREF settled with the test off |
 | startup | `enable_us`, `ramp_us`, `leak_na` | Two transients on the probed top: EN rising at 5 us with VDD up, then VDD ramping from 0 in 10 us with EN and TRIM4 following it; the time after which VREF stays within 1 mV of its final value, and the start-up cell's current (VDD pin plus the PG and VC injectors) over the last 10 us of the first run |
@@ -36,6 +37,8 @@ An operating point of a self-biased loop can land in the dead state, so every be
 The model bench runs its block decks (`konref/blocks.py`) one after the other in its own run folder, and at tt the 24 mismatch seeds three at a time, each seed in a folder of its own, one thread an ngspice run. Each block deck prints one row a temperature, which the bench reads and refuses when a row is missing, repeated or garbled, and an operating point that ends outside its range (the start-up not released, A1's servo off its target, node V off node A) fails the run. `doc/model.md` describes the model and its figures. The model meets the reference within tens of microvolts, so the bench's entry lists `agreement_mv` in `as_printed`.
 
 The testmode bench prints its figure as measured, though it is far below its limit, so its entry in `signoff/konref.toml` lists it in `as_printed`.
+
+The saturation bench judges the mirror's masters, copies and cascodes, the cascode bias devices, both amplifiers' tails, loads and output devices, and both input pairs, 55 devices in all; `konref/saturation.py` names them. A series stack of two equal units is judged at its drain-side unit, since the source-side unit runs in triode by design. konref_core's extraction renumbers its devices, so the bench finds A1's pair by its nets (gate on node A or the tap, drain or source on the tail, dummies left out) and fails unless both sides have the same number of units. A listed device that the netlist does not hold fails the run, so a device added to a block must be added to the list to be judged.
 
 ## Crossing runs
 
