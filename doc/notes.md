@@ -370,3 +370,33 @@ found no other.
 
 trimrange now also settles a code whose operating point is not the running state by a 100 us
 transient, as the readout does, and refuses the figure only if that code still does not run.
+
+## Current sources out of saturation at ss_cold and ff_hot
+
+The saturation bench (`signoff sim signoff/konref.toml saturation --corner C`, extracted core)
+reads a worst margin of 142.6 mV at tt, -29.9 mV at ss_cold and -492.5 mV at ff_hot, against
+50 mV. At ss_cold A2's tail XTAIL has 0.269 V across it against a Vdsat of 0.299 V, because A2's
+pair and tail sit on node A, about 0.81 V at -40 C, under a 2.5 V supply; the cascode bias sinks
+XNS1 and XNS2 keep only 12.3 mV, since VC sits 0.20 V above VSS there. At ff_hot the cascodes of
+both diode-connected masters are in triode: XMPGC has 0.098 V against 0.591 V and XMVGC 0.108 V
+against 0.429 V. A master's cascode has the master's VSG minus the master's VSD across it, and at
+fast devices, 125 C and 4.0 V the bias line VC sits so far below VDD that the master's VSD takes
+nearly all of it. The re-bias of konref_vi and konref_mirror is not made here, and the row is
+listed in `signoff/pending`.
+
+## False state not reached by the present circuit's DC analyses
+
+The false state near 0.93 V (start-up half on) could not be made again on the present circuit. Under
+`ngbehavior=hsa`, an op with and without the benches' nodesets, `dc temp` from 27 C and from -40 C
+up to 125 C and `dc vsupply` from 2.5 to 4.0 V, with ss and ff devices at 125 C, 2.5 and 4.0 V, all
+ended running (VREF 1.195 to 1.201 V, KICK under 0.05 V). A transient operating point left at 6 to
+18 us (`optran 1 0 0 100n T 0`) ended on start-up transients, not near 0.93 V. The falsestate
+bench therefore holds KICK and VREF at the state's levels by `.ic` and releases them. Its held
+point depends on the levels and nodesets: with KICK at 0.9 V and the benches' nodesets, ngspice
+found no held point at tt and ss_cold devices, 125 C and 2.5 V (gmin and source stepping failed,
+and the transient fallback ignores the holds), and the run started at VREF 0.50 to 0.51 V, which
+the bench's start check refused. With KICK at 1.2 V every condition at tt, ss_cold and ff_hot
+started in the state, and the recovery was slowest at ff devices and 4.0 V: 42.6 us against
+10.7 us from 0.9 V (`signoff sim signoff/konref.toml falsestate --corner C`). A run outside
+`signoff` first showed none of these failures, because it ran without the compatibility mode that
+`signoff` selects; the folder needs a `.spiceinit` with `set ngbehavior=hsa`.
