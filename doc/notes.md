@@ -393,9 +393,9 @@ ended running (VREF 1.195 to 1.201 V, KICK under 0.05 V). A transient operating 
 18 us (`optran 1 0 0 100n T 0`) ended on start-up transients, not near 0.93 V. The falsestate
 bench therefore holds KICK and VREF at the state's levels by `.ic` and releases them. Its held
 point depends on the levels and nodesets: with KICK at 0.9 V and the benches' nodesets, ngspice
-found no held point at tt and ss_cold devices, 125 C and 2.5 V (gmin and source stepping failed,
-and the transient fallback ignores the holds), and the run started at VREF 0.50 to 0.51 V, which
-the bench's start check refused. With KICK at 1.2 V every condition at tt, ss_cold and ff_hot
+found no held point at tt devices, 125 C and 2.5 V (gmin and source stepping failed, and the
+transient fallback ignores the holds), and with KICK at 1.0 V none at ss_cold devices there; the
+run then started at VREF 0.50 to 0.56 V, which the bench's start check refused. With KICK at 1.2 V every condition at tt, ss_cold and ff_hot
 started in the state, and the recovery was slowest at ff devices and 4.0 V: 42.6 us against
 10.7 us from 0.9 V (`signoff sim signoff/konref.toml falsestate --corner C`). A run outside
 `signoff` first showed none of these failures, because it ran without the compatibility mode that
