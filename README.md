@@ -66,6 +66,21 @@ Each row has two figures at each corner. The schematic figure (sch) comes from `
 
 The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, with its reason.
 
+The rows below were added after that run, and the start-up rows' figures above were taken before the start-up's pull-up stack grew from 40 to 60 devices. Their figures come from `signoff sim signoff/konref.toml BENCH --corner C` on the extracted core, one bench at one corner, and not yet from a whole run.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| startup_enable | at most 50 us | 25.5 us | 37.0 us | 23.3 us |
+| startup_ramp | at most 50 us | 32.4 us | 40.1 us | 25.8 us |
+| startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
+| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
+| loop_core_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 55.4 deg | 57.1 deg | 55.0 deg |
+| loop_vbe_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 61.1 deg | 69.5 deg | 54.2 deg |
+| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 142.6 mV | -29.9 mV (A2's tail), missed | -492.5 mV (PG master's cascode), missed |
+| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 19.4 us | 42.6 us |
+
+saturation_margin is listed in `signoff/pending` with the devices that miss it. false_state_recovery starts from a state that the bench sets by holding the start-up gate and VREF (`benches/README.md`), since the present circuit's DC analyses no longer land on it.
+
 ## Mismatch
 
 A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches VREF about ten times, and the ratio of the VBE copies into VREF and into R2 set the spread of the trimmed box. A1's pair is eight 20/15 units a side, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. `doc/mismatch.md` ranks each source by its sensitivity and its sigma (`make error-budget`).
