@@ -113,3 +113,9 @@ def test_bad_device_lines_fail(text, message):
 def test_bad_state_fails(text):
     with pytest.raises(saturation.SaturationError):
         saturation.parse_state(text)
+
+
+def test_missing_deck_input_fails(tmp_path):
+    with pytest.raises(saturation.SaturationError, match="missing"):
+        saturation.write_deck(str(tmp_path / "deck.sp"), str(tmp_path / "no_header.spice"),
+                              str(CASES / "saturation_core.spice"), str(ROOT / "circuit" / "konref.spice"), 3.3, [])
