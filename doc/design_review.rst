@@ -170,3 +170,54 @@ hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that
        against 10.5 mV in the first cut. The locked row is judged on the nominal circuit; the
        seeds' record and the model judge the spread.
      - ``doc/tc_mismatch_after.md``; model_yield (not built yet)
+
+Review of the drawn core
+------------------------
+
+The landed design with the drawn core was read as netlists, layout script and CI records. The
+cases below are those that the benches and rows of this round answer; the others (the trimmed
+box over mismatch, the wiring resistance in the matched resistors) wait for the curvature
+correction and the layout script's report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - The pending list called the report's label "met on the schematic" a tool fault, while
+       signoff documents that label for any configuration with a listed cell that has no layout.
+     - serious as a record
+     - The row is removed; the README says that only konref_core is extracted in each figure.
+     - the pending list
+   * - L4
+     - At ss, -40 C and 2.5 V, A2's tail has 0.269 V across it against a Vdsat of 0.299 V.
+     - serious
+     - Not made yet. The saturation bench also finds the cascode bias sinks at 12.3 mV at
+       ss_cold and both masters' cascodes in triode at ff_hot (-492.5 mV at the PG master's).
+     - saturation_margin, listed in ``signoff/pending``
+   * - L5
+     - DC points above about 55 C landed with the start-up half on and VREF near 0.93 V, and no
+       bench started the circuit there.
+     - serious
+     - A transient at 125 C from KICK held at 1.2 V and VREF at 0.93 V settles within 42.6 us
+       (ff devices, 4.0 V); the present circuit's DC analyses no longer land on the state. The
+       psrr and line benches require a running core with its start-up released.
+     - false_state_recovery at ff_hot and ss_cold, 2.5 and 4.0 V
+   * - L6
+     - The start-up draws 87.6 nA at ff, -40 C and 4.0 V, a margin of 12 % to 100 nA.
+     - minor
+     - A pull-up stack of 60 devices and a release device of 0.42/15: 58.4 nA there, with
+       startup_enable and startup_ramp at most 37.0 and 40.1 us (ss_cold).
+     - startup_release_fast_cold, startup_enable, startup_ramp
+   * - L7
+     - The loop margins were shown at code 16 only, while the tap's source resistance changes
+       with the code.
+     - minor
+     - The loop bench takes the code; both margins hold at codes 0 and 31 (at least 54.2 degrees,
+       A2's loop at ff_hot).
+     - loop_core_margin_end_codes, loop_vbe_margin_end_codes
