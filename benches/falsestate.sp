@@ -34,8 +34,8 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 * The operating points and DC sweeps that landed there no longer do so on this circuit, so the
 * state is set by its two levels instead. Without uic, ngspice solves the initial point with KICK
 * and VREF held there and every other node consistent with them, and releases both at t = 0.
-* KICK is held at 1.2 V, the slowest start of the levels tried: held at 0.9 or 1.0 V, every
-* condition recovered within 17 us, against 43 us from 1.2 V at ff devices, 125 C and 4.0 V.
+* KICK is held at 1.2 V, the slowest start of the levels tried: held at 0.9 or 1.0 V, each run
+* that started there recovered within 17 us, against 43 us from 1.2 V at ff devices, 125 C, 4.0 V.
 .ic v(xdut.kick)=1.2 v(vref)=0.93
 
 * start the other nodes near their running levels, so that the held point converges
