@@ -37,7 +37,7 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 
 ## Results
 
-Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run's netlist holds the extracted core; `signoff/pending` keeps that as a `tool:` row.
+Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. Only konref_core is drawn, so each ext figure comes from the extracted core with the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour.
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +64,22 @@ Each row has two figures at each corner. The schematic figure (sch) comes from `
 | model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | | 0.045 mV | | 0.155 mV | | 0.045 mV |
 | model_yield (stretch), 2,000 instances | printed | | 97.95 % | | | | |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, and the report's netlist label, each with its reason.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, with its reason.
+
+The rows below were added after that run, and the start-up rows' figures above were taken before the start-up's pull-up stack grew from 40 to 60 devices. Their figures come from `signoff sim signoff/konref.toml BENCH --corner C` on the extracted core, one bench at one corner, and not yet from a whole run.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| startup_enable | at most 50 us | 25.5 us | 37.0 us | 23.3 us |
+| startup_ramp | at most 50 us | 32.4 us | 40.1 us | 25.8 us |
+| startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
+| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
+| loop_core_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 55.4 deg | 57.1 deg | 55.0 deg |
+| loop_vbe_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 61.1 deg | 69.5 deg | 54.2 deg |
+| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 142.6 mV | -29.9 mV (A2's tail), missed | -492.5 mV (PG master's cascode), missed |
+| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 19.4 us | 42.6 us |
+
+saturation_margin is listed in `signoff/pending` with the devices that miss it. false_state_recovery starts from a state that the bench sets by holding the start-up gate and VREF (`benches/README.md`), since the present circuit's DC analyses no longer land on it.
 
 ## Mismatch
 

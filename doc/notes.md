@@ -153,6 +153,18 @@ down by the release device. Fast PMOS at -40 C and 4.0 V pass the most through i
 40 devices instead of 32, which reads 87.6 nA there, and the case is kept as the project's row
 startup_release_fast_cold (ff_hot's devices at -40 C and 4.0 V).
 
+## Start-up release current brought under 60 nA
+
+startup_release_fast_cold read 87.6 nA against 100 nA, with the design aim at 60 nA. The current
+is the weak pull-up stack's, so the stack now has 60 devices instead of 40, and the release device
+XREL is 0.42/15 instead of 0.42/10, so that it outpulls the stack at the same core current as
+before. `signoff sim signoff/konref.toml startup --corner ff_hot --at temp=-40 --at vdd=4.0` then
+reads 58.4 nA. With XREL left at 0.42/10 the same run read 58.4 nA too, but the earlier release
+made the ramp run settle only after 49.9 us there (42.2 us with 0.42/12, 27.7 us with 0.42/15).
+With 0.42/15 the rows at the three corners (`signoff sim signoff/konref.toml startup --corner C`,
+extracted core) read 25.5, 37.0 and 23.3 us after enable, 32.4, 40.1 and 25.8 us after the ramp,
+and 25.4, 12.3 and 35.8 nA of release current at tt, ss_cold and ff_hot.
+
 ## PSRR at slow, cold, 2.5 V with low resistors
 
 `make crossings` on the first cut read 49.0 dB at ss, -40 C, 2.5 V with low resistors and
@@ -413,3 +425,33 @@ side (0.24 mV sigma with its load, against 0.34 mV at eight) slowed its start-up
 67 us: its pair steered the whole tail to one side while node V was low, and the load's diode
 side, with 1280 um2 of gate and the cancelling capacitor, stayed near 0.53 V for 20 us. A2 keeps
 eight units a side.
+
+## Current sources out of saturation at ss_cold and ff_hot
+
+The saturation bench (`signoff sim signoff/konref.toml saturation --corner C`, extracted core)
+reads a worst margin of 142.6 mV at tt, -29.9 mV at ss_cold and -492.5 mV at ff_hot, against
+50 mV. At ss_cold A2's tail XTAIL has 0.269 V across it against a Vdsat of 0.299 V, because A2's
+pair and tail sit on node A, about 0.81 V at -40 C, under a 2.5 V supply; the cascode bias sinks
+XNS1 and XNS2 keep only 12.3 mV, since VC sits 0.20 V above VSS there. At ff_hot the cascodes of
+both diode-connected masters are in triode: XMPGC has 0.098 V against 0.591 V and XMVGC 0.108 V
+against 0.429 V. A master's cascode has the master's VSG minus the master's VSD across it, and at
+fast devices, 125 C and 4.0 V the bias line VC sits so far below VDD that the master's VSD takes
+nearly all of it. The re-bias of konref_vi and konref_mirror is not made here, and the row is
+listed in `signoff/pending`.
+
+## False state not reached by the present circuit's DC analyses
+
+The false state near 0.93 V (start-up half on) could not be made again on the present circuit. Under
+`ngbehavior=hsa`, an op with and without the benches' nodesets, `dc temp` from 27 C and from -40 C
+up to 125 C and `dc vsupply` from 2.5 to 4.0 V, with ss and ff devices at 125 C, 2.5 and 4.0 V, all
+ended running (VREF 1.195 to 1.201 V, KICK under 0.05 V). A transient operating point left at 6 to
+18 us (`optran 1 0 0 100n T 0`) ended on start-up transients, not near 0.93 V. The falsestate
+bench therefore holds KICK and VREF at the state's levels by `.ic` and releases them. Its held
+point depends on the levels and nodesets: with KICK at 0.9 V and the benches' nodesets, ngspice
+found no held point at tt devices, 125 C and 2.5 V (gmin and source stepping failed, and the
+transient fallback ignores the holds), and with KICK at 1.0 V none at ss_cold devices there; the
+run then started at VREF 0.50 to 0.56 V, which the bench's start check refused. With KICK at 1.2 V every condition at tt, ss_cold and ff_hot
+started in the state, and the recovery was slowest at ff devices and 4.0 V: 42.6 us against
+10.7 us from 0.9 V (`signoff sim signoff/konref.toml falsestate --corner C`). A run outside
+`signoff` first showed none of these failures, because it ran without the compatibility mode that
+`signoff` selects; the folder needs a `.spiceinit` with `set ngbehavior=hsa`.
