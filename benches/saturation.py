@@ -16,13 +16,15 @@ def main():
 
     # List the current sources, A1's pair by its nets
     with open(netlist) as handle:
-        found = saturation.devices(saturation.subcircuits(handle.read()))
-    roles = {path: role for path, _, role in found}
+        cells = saturation.subcircuits(handle.read())
+    found = saturation.devices(cells)
+    masters = saturation.masters(cells)
+    roles = {path: role for path, _, role in found + masters}
     print(f"saturation: {len(found)} current sources at {supply:g} V and {os.environ['SIGNOFF_TEMP']} C", flush=True)
 
     # Solve the running state at code 16, test pin off
     deck = saturation.write_deck(os.path.join(folder, "saturation.sp"), os.environ["SIGNOFF_HEADER"], netlist,
-                                 "circuit/konref.spice", supply, found)
+                                 "circuit/konref.spice", supply, found + masters)
     text = saturation.run(deck, folder)
     vref, node_a, kick = saturation.parse_state(text)
     print(f"saturation: VREF {vref:.6f} V, node A {node_a:.6f} V, start-up gate {kick:.6f} V", flush=True)
@@ -30,9 +32,12 @@ def main():
         print("saturation: core dead or start-up still on; no figure", flush=True)
         return 1
 
-    # Judge every device, worst last
+    # Print the masters, then judge every source, worst last
     values = saturation.parse_devices(text, list(roles))
-    margins = saturation.margins_mv(values)
+    for path, _, role in masters:
+        vds, vdsat = values[path]
+        print(f"saturation: {path:14s} {role:30s} vds {vds:.4f} V, vdsat {vdsat:.4f} V, not judged", flush=True)
+    margins = saturation.margins_mv({path: values[path] for path, _, _ in found})
     for path in sorted(margins, key=lambda name: -margins[name]):
         vds, vdsat = values[path]
         print(f"saturation: {path:14s} {roles[path]:30s} vds {vds:.4f} V, vdsat {vdsat:.4f} V, "

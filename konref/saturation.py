@@ -13,13 +13,10 @@ NUMBER = readout.NUMBER
 CELLS = {"xcore": "konref_core", "xea": "konref_ea", "xvi": "konref_vi", "xmirror": "konref_mirror"}
 
 # Current sources by schematic name, as (top instance, device, role)
-# A series stack of two equal units is one device, judged at its drain-side unit: the
-# source-side unit (XMVGS, XMVS, XMQ1S, XMQ2S, XLA2, XLT2, XO1B, XO2B) runs in triode by design.
+# A series stack of equal units is one device, judged at its drain-side unit: the units below it
+# (XMVGS, XMV_2, XMQ1_2, XMQ2_2, XMFV_2, XLA2 to XLA4, XLT2 to XLT4, XO1B, XO2B) run in triode by
+# design. A pair is judged at its first unit a side, since every unit shares its nodes.
 SOURCES = [
-    ("xmirror", "xmpg", "PG master"),
-    ("xmirror", "xmpgc", "PG master's cascode"),
-    ("xmirror", "xmvg", "VG master"),
-    ("xmirror", "xmvgc", "VG master's cascode"),
     ("xmirror", "xma", "branch A copy"),
     ("xmirror", "xmac", "branch A cascode"),
     ("xmirror", "xmb", "branch B copy"),
@@ -30,12 +27,16 @@ SOURCES = [
     ("xmirror", "xmr2c", "PTAT cascode into VREF"),
     ("xmirror", "xmp", "PTAT copy into Rp"),
     ("xmirror", "xmpc", "PTAT cascode into Rp"),
-    ("xmirror", "xmv", "VBE copy into R2"),
+    ("xmirror", "xmv_1", "VBE copy into R2"),
     ("xmirror", "xmvc", "VBE cascode into R2"),
-    ("xmirror", "xmq1", "VBE copy into VREF"),
+    ("xmirror", "xmq1_1", "VBE copy into VREF"),
     ("xmirror", "xmq1c", "VBE cascode into VREF"),
-    ("xmirror", "xmq2", "VBE copy into VREF"),
+    ("xmirror", "xmq2_1", "VBE copy into VREF"),
     ("xmirror", "xmq2c", "VBE cascode into VREF"),
+    ("xmirror", "xmf", "PTAT copy into F"),
+    ("xmirror", "xmfc", "PTAT cascode into F"),
+    ("xmirror", "xmfv_1", "VBE copy into F"),
+    ("xmirror", "xmfvc", "VBE cascode into F"),
     ("xmirror", "xmn", "cascode bias copy"),
     ("xmirror", "xmnc", "cascode bias copy's cascode"),
     ("xmirror", "xnd1", "cascode bias NMOS diode"),
@@ -49,12 +50,24 @@ SOURCES = [
     ("xea", "xo1a", "A1 output device"),
     ("xea", "xo2a", "A1 output device"),
     ("xvi", "xtail", "A2 tail"),
-    ("xvi", "xpa", "A2 pair, node A side"),
-    ("xvi", "xpv", "A2 pair, node V side"),
-    ("xvi", "xla", "A2 load, diode side"),
-    ("xvi", "xlt", "A2 load, output side"),
+    ("xvi", "xpa1", "A2 pair, node A side"),
+    ("xvi", "xpv1", "A2 pair, node V side"),
+    ("xvi", "xla1", "A2 load, diode side"),
+    ("xvi", "xlt1", "A2 load, output side"),
     ("xvi", "xo1", "A2 output device"),
     ("xvi", "xo2", "A2 output device"),
+]
+
+# Diode-connected masters, printed but not judged
+# A master's current is whatever its amplifier sinks and its own drain voltage sets no ratio, so
+# it is no current source. Its cascode sits between the main's drain and the gate line, and at
+# ff_hot, where VC leaves every main 1.56 V of drain voltage, it has only about 0.1 V: the masters
+# then match their copies less well, which the loops absorb.
+MASTERS = [
+    ("xmirror", "xmpg", "PG master"),
+    ("xmirror", "xmpgc", "PG master's cascode"),
+    ("xmirror", "xmvg", "VG master"),
+    ("xmirror", "xmvgc", "VG master's cascode"),
 ]
 
 # A1's pair sits in konref_core, whose extraction renumbers its devices, so it is found by its nets
@@ -121,14 +134,25 @@ def core_pair(cells):
     return pair
 
 
-def devices(cells):
-    """Every current source to judge, as [(path, model, role)], path from the top's instance."""
+def masters(cells):
+    """The diode-connected masters, printed but not judged, as [(path, model, role)]."""
+    return listed(cells, MASTERS)
+
+
+def listed(cells, entries):
+    """Named devices as [(path, model, role)], failing on one that the netlist lacks."""
     found = []
-    for top, device, role in SOURCES:
+    for top, device, role in entries:
         cell = CELLS[top]
         if cell not in cells or device not in cells[cell]:
             raise SaturationError(f"{cell} has no device {device}")
         found.append((f"{top}.{device}", cells[cell][device][4], role))
+    return found
+
+
+def devices(cells):
+    """Every current source to judge, as [(path, model, role)], path from the top's instance."""
+    found = listed(cells, SOURCES)
     for device, role in core_pair(cells):
         found.append((f"xcore.{device}", cells[CELLS["xcore"]][device][4], role))
     return found

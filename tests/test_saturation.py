@@ -27,8 +27,8 @@ def test_schematic_core_gives_every_source():
     found = saturation.devices(saturation.subcircuits(text))
     paths = [path for path, _, _ in found]
     print(f"{len(found)} sources from the schematics")
-    assert len(found) == len(saturation.SOURCES) + 16
-    assert "xvi.xtail" in paths and "xea.xtail" in paths and "xcore.xpt8" in paths
+    assert len(found) == len(saturation.SOURCES) + 32
+    assert "xvi.xtail" in paths and "xea.xtail" in paths and "xcore.xpt16" in paths
     assert dict((path, model) for path, model, _ in found)["xea.xla1"] == "sky130_fd_pr__nfet_g5v0d10v5"
 
 
@@ -119,3 +119,19 @@ def test_missing_deck_input_fails(tmp_path):
     with pytest.raises(saturation.SaturationError, match="missing"):
         saturation.write_deck(str(tmp_path / "deck.sp"), str(tmp_path / "no_header.spice"),
                               str(CASES / "saturation_core.spice"), str(ROOT / "circuit" / "konref.spice"), 3.3, [])
+
+
+def test_masters_are_listed_apart():
+    text = schematic_cells((ROOT / "circuit" / "konref_core.spice").read_text())
+    cells = saturation.subcircuits(text)
+    judged = {path for path, _, _ in saturation.devices(cells)}
+    masters = {path for path, _, _ in saturation.masters(cells)}
+    print(f"masters {sorted(masters)}")
+    assert masters == {"xmirror.xmpg", "xmirror.xmpgc", "xmirror.xmvg", "xmirror.xmvgc"}
+    assert not judged & masters
+
+
+def test_missing_master_fails():
+    text = schematic_cells((ROOT / "circuit" / "konref_core.spice").read_text()).replace("XMVGC VG", "XMVGX VG")
+    with pytest.raises(saturation.SaturationError, match="xmvgc"):
+        saturation.masters(saturation.subcircuits(text))
