@@ -32,6 +32,13 @@ SETTLE_STOP_US = 100.0
 SETTLE_CHECK_US = 80.0
 SETTLE_DRIFT = 20e-6
 
+# Continued sweep: each temperature starts from the last one's node voltages
+CONTINUE_STOP_US = 30.0
+CONTINUE_CHECK_US = 25.0
+CONTINUE_MAX_STEP_US = 1.0
+STATE_FILE = "tc_state.raw"
+STATE_PARAMETER = "konref_state"
+
 # Bench source resistances, in ohm
 SUPPLY_RESISTANCE = 10
 PIN_RESISTANCE = 1000
@@ -77,8 +84,11 @@ def alter_lines(levels, supply):
     return lines
 
 
-def bench_circuit(supply):
-    """Bench netlist around the top: supply, pins, loads and start levels."""
+def bench_circuit(supply, save=True):
+    """Bench netlist around the top: supply, pins, loads and start levels.
+
+    Without the save line every node is kept, as the continued sweep needs.
+    """
     supply = check_supply(supply)
     lines = [
         "* supply",
@@ -100,7 +110,7 @@ def bench_circuit(supply):
         "Ctester tester 0 100p",
         "",
         "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref",
-        ".save v(vref) v(vtest) v(xdut.a) v(xdut.kick)",
+        ".save v(vref) v(vtest) v(xdut.a) v(xdut.kick)" if save else "* every node saved",
         "",
         "* start near the running state",
         f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g}"
@@ -109,7 +119,7 @@ def bench_circuit(supply):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(path, title, header, netlist, top, supply):
+def write_deck(path, title, header, netlist, top, supply, save=True, extra=""):
     """Write a deck of the top and its bench, with no analysis, and return its path."""
     for name in (header, netlist, top):
         if not os.path.isfile(name):
@@ -119,7 +129,8 @@ def write_deck(path, title, header, netlist, top, supply):
         f".include {os.path.abspath(header)}\n"
         f".include {os.path.abspath(netlist)}\n"
         f".include {os.path.abspath(top)}\n\n"
-        f"{bench_circuit(supply)}\n"
+        f"{bench_circuit(supply, save)}\n"
+        f"{extra}"
         ".end\n"
     )
     with open(path, "w") as deck:
@@ -355,4 +366,143 @@ def read_sweep(simulator, code, supply):
     for temperature in temperatures:
         vref, _, _ = settle(simulator, temperature)
         vrefs.append(vref)
+    return temperatures, vrefs
+
+
+def parse_raw(text):
+    """Vector names and rows of an ASCII rawfile of one real plot."""
+    if "\nValues:\n" not in text:
+        raise ReadoutError("rawfile has no values")
+    head, values = text.split("\nValues:\n", 1)
+    counts = {}
+    for key in ("No. Variables", "No. Points"):
+        match = re.search(rf"^{key}:\s*(\d+)\s*$", head, re.M)
+        if not match:
+            raise ReadoutError(f"rawfile has no '{key}' line")
+        counts[key] = int(match.group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+\s*$", head, re.M)
+    if len(names) != counts["No. Variables"] or not names:
+        raise ReadoutError(f"rawfile lists {len(names)} vectors, not {counts['No. Variables']}")
+
+    # Split the values into points, each an index followed by one number a vector
+    words = values.split()
+    width = len(names) + 1
+    if counts["No. Points"] < 1 or len(words) != counts["No. Points"] * width:
+        raise ReadoutError(f"rawfile holds {len(words)} words, not {counts['No. Points']} points of {len(names)} vectors")
+    rows = []
+    for point in range(counts["No. Points"]):
+        chunk = words[point * width:(point + 1) * width]
+        if chunk[0] != str(point):
+            raise ReadoutError(f"rawfile point {point} is numbered {chunk[0]!r}")
+        row = []
+        for word in chunk[1:]:
+            if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
+                raise ReadoutError(f"rawfile holds {word!r}, not a number")
+            row.append(float(word))
+        rows.append(row)
+    return names, rows
+
+
+def state_nodes(names):
+    """Node voltages that .ic can set: v(...) vectors other than devices' inner nodes."""
+    nodes = [name for name in names if name.startswith("v(") and name.endswith(")") and "#" not in name]
+    for needed in ("v(vref)", "v(xdut.a)", "v(xdut.kick)"):
+        if needed not in nodes:
+            raise ReadoutError(f"state has no {needed}")
+    return nodes
+
+
+def state_lines(nodes):
+    """Deck lines that start a uic transient from parameters, one a node."""
+    lines = [f".param {STATE_PARAMETER}{index}=0" for index in range(len(nodes))]
+    lines += [f".ic {node}={{{STATE_PARAMETER}{index}}}" for index, node in enumerate(nodes)]
+    return "\n".join(lines) + "\n"
+
+
+def end_state(names, rows, nodes, stop_us, check_us, where):
+    """Node voltages at the end of a saved transient tail, checked for the running state."""
+    column = {name: index for index, name in enumerate(names)}
+    if names[0] != "time" or any(node not in column for node in nodes):
+        raise ReadoutError(f"state {where} lacks time or a node")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ReadoutError(f"state {where} has times out of order")
+    if abs(times[-1] - stop_us * 1e-6) > 1e-9 or not times[0] <= check_us * 1e-6:
+        raise ReadoutError(f"state {where} runs from {times[0]:.3e} to {times[-1]:.3e} s, not over {check_us:g} to {stop_us:g} us")
+
+    # Interpolate VREF at the check time
+    vref = [row[column["v(vref)"]] for row in rows]
+    check = check_us * 1e-6
+    for index in range(len(times) - 1):
+        if times[index] <= check <= times[index + 1]:
+            share = (check - times[index]) / (times[index + 1] - times[index])
+            early = vref[index] + share * (vref[index + 1] - vref[index])
+            break
+    else:
+        early = vref[0]
+    last = rows[-1]
+    node_a, kick = last[column["v(xdut.a)"]], last[column["v(xdut.kick)"]]
+    if not is_running(vref[-1], node_a, kick):
+        raise ReadoutError(f"not running {where}: VREF {vref[-1]:.4f} V, node A {node_a:.4f} V, start-up gate {kick:.3f} V")
+    if abs(vref[-1] - early) > SETTLE_DRIFT:
+        raise ReadoutError(f"VREF still moving {where}: {vref[-1] - early:+.6f} V after {check_us:g} us")
+    return {node: last[column[node]] for node in nodes}
+
+
+def read_state(simulator, nodes, stop_us, check_us, where):
+    """Write the saved tail of the last transient, read it back and check it."""
+    path = os.path.join(simulator.folder, STATE_FILE)
+    if os.path.exists(path):
+        os.remove(path)
+    simulator.run([f"write {STATE_FILE}", "destroy all"])
+    if not os.path.isfile(path):
+        raise ReadoutError(f"ngspice wrote no state {where}")
+    with open(path) as raw:
+        names, rows = parse_raw(raw.read())
+    return names, rows, end_state(names, rows, nodes or state_nodes(names), stop_us, check_us, where)
+
+
+def read_sweep_continued(simulator, code, supply, deck_path, state_deck_path, deck_inputs):
+    """VREF at a code over the box temperatures, each point continued from the last.
+
+    The first temperature settles by a 100 us transient from an operating point. Each later one
+    starts a uic transient from the node voltages that the last one ended on, carried as
+    parameters of the deck's .ic lines (alterparam and reset), and settles for 30 us. Inner
+    nodes of the devices cannot take an .ic and start at 0 V; they settle within microseconds.
+    Every point must end running and with VREF still.
+    """
+    title, header, netlist, top, deck_supply = deck_inputs
+    temperatures = sweep_temperatures()
+    levels = alter_lines(pin_levels(supply, code=code), supply)
+    simulator.run(["set filetype=ascii"])
+
+    # Settle the first temperature on the deck that keeps every node
+    # Each transient saves from a step before its check time, so that the check is interpolated
+    write_deck(deck_path, title, header, netlist, top, deck_supply, save=False)
+    where = f"after a {SETTLE_STOP_US:g} us settle at {temperatures[0]:g} C"
+    simulator.run([f"source {os.path.abspath(deck_path)}"] + levels + [
+        f"option temp={temperatures[0]:.6g}",
+        f"tran 200n {SETTLE_STOP_US:.6g}u {SETTLE_CHECK_US - 1:.6g}u 200n",
+    ])
+    _, _, state = read_state(simulator, None, SETTLE_STOP_US, SETTLE_CHECK_US, where)
+    nodes = list(state)
+
+    # Carry the state as parameters of every node's .ic
+    write_deck(state_deck_path, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
+    simulator.run([f"source {os.path.abspath(state_deck_path)}"])
+    vrefs = [state["v(vref)"]]
+    for temperature in temperatures[1:]:
+        where = f"after a {CONTINUE_STOP_US:g} us continuation at {temperature:g} C"
+        simulator.run(
+            [f"alterparam {STATE_PARAMETER}{index}={state[node]:.12g}" for index, node in enumerate(nodes)]
+            + ["reset"]
+            + levels
+            + [
+                f"option temp={temperature:.6g}",
+                f"tran {CONTINUE_MAX_STEP_US:.6g}u {CONTINUE_STOP_US:.6g}u {CONTINUE_CHECK_US - CONTINUE_MAX_STEP_US:.6g}u"
+                f" {CONTINUE_MAX_STEP_US:.6g}u uic",
+            ]
+        )
+        _, _, state = read_state(simulator, nodes, CONTINUE_STOP_US, CONTINUE_CHECK_US, where)
+        vrefs.append(state["v(vref)"])
     return temperatures, vrefs

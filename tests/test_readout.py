@@ -284,3 +284,166 @@ def test_sweep_settles_every_point():
 def test_sweep_fails_on_one_bad_point():
     with pytest.raises(readout.ReadoutError, match="90 C"):
         readout.read_sweep(FakeSession(broken_at=90.0), 16, 2.5)
+
+
+# Continued sweep
+
+RAW = (CASES / "tc_state.raw").read_text()
+NODES = ["v(vref)", "v(xdut.a)", "v(xdut.kick)"]
+
+
+def test_raw_known_answer():
+    names, rows = readout.parse_raw(RAW)
+    print(f"{len(names)} vectors, {len(rows)} points")
+    assert names[0] == "time" and names[1] == "v(vref)" and len(names) == 6
+    assert rows[1][0] == pytest.approx(26e-6, rel=1e-12)
+    assert rows[2][1] == pytest.approx(1.19901, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("Values:\n", "Data:\n"),
+        ("No. Points: 3", "No. Points: 4"),
+        ("No. Variables: 6", "No. Variables: 5"),
+        ("\t1.199004000000000e+00", "\tnan"),
+        ("\t1.199004000000000e+00", "\tvolts"),
+        (" 1\t2.6", " 7\t2.6"),
+        ("\t6.980000000000000e-01\n", ""),
+    ],
+)
+def test_garbled_raw_raises(old, new):
+    assert old in RAW
+    with pytest.raises(readout.ReadoutError):
+        readout.parse_raw(RAW.replace(old, new))
+
+
+def test_state_nodes_leave_out_inner_nodes_and_currents():
+    names, _ = readout.parse_raw(RAW)
+    assert readout.state_nodes(names) == NODES
+
+
+def test_state_nodes_need_the_checked_nodes():
+    with pytest.raises(readout.ReadoutError, match="xdut.kick"):
+        readout.state_nodes(["time", "v(vref)", "v(xdut.a)"])
+
+
+def test_state_lines_known_text():
+    assert readout.state_lines(["v(vref)", "v(xdut.a)"]) == (
+        ".param konref_state0=0\n.param konref_state1=0\n.ic v(vref)={konref_state0}\n.ic v(xdut.a)={konref_state1}\n"
+    )
+
+
+def test_end_state_known_answer():
+    names, rows = readout.parse_raw(RAW)
+    state = readout.end_state(names, rows, NODES, 30.0, 25.0, "in the case")
+    assert state == {"v(vref)": 1.19901, "v(xdut.a)": 0.698, "v(xdut.kick)": 0.032}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_end_state_still_moving_raises(sign):
+    # VREF 25 uV away at 25 us, interpolated halfway between the first two points
+    names, rows = readout.parse_raw(RAW)
+    rows = [list(row) for row in rows]
+    rows[0][1] = rows[1][1] = 1.19901 - sign * 25e-6
+    with pytest.raises(readout.ReadoutError, match="moving"):
+        readout.end_state(names, rows, NODES, 30.0, 25.0, "in the case")
+
+
+def test_end_state_interpolates_the_check():
+    # 30 uV at 24 us and 10 uV at 26 us below the end make 20 uV at 25 us, just inside
+    names, rows = readout.parse_raw(RAW)
+    rows = [list(row) for row in rows]
+    rows[0][1], rows[1][1] = 1.19901 - 30e-6, 1.19901 - 10e-6 + 1e-9
+    readout.end_state(names, rows, NODES, 30.0, 25.0, "in the case")
+    rows[1][1] = 1.19901 - 10e-6 - 2e-9
+    with pytest.raises(readout.ReadoutError, match="moving"):
+        readout.end_state(names, rows, NODES, 30.0, 25.0, "in the case")
+
+
+@pytest.mark.parametrize("column, value", [(3, 0.4), (2, 0.1), (1, 0.93)])
+def test_end_state_not_running_raises(column, value):
+    names, rows = readout.parse_raw(RAW)
+    rows = [list(row) for row in rows]
+    rows[-1][column] = value
+    with pytest.raises(readout.ReadoutError, match="not running|moving"):
+        readout.end_state(names, rows, NODES, 30.0, 25.0, "in the case")
+
+
+@pytest.mark.parametrize("stop, check", [(40.0, 25.0), (30.0, 20.0)])
+def test_end_state_wrong_span_raises(stop, check):
+    names, rows = readout.parse_raw(RAW)
+    with pytest.raises(readout.ReadoutError, match="runs from"):
+        readout.end_state(names, rows, NODES, stop, check, "in the case")
+
+
+class FakeContinuedSession:
+    """Writes a settled tail for each transient, VREF rising 10 uV a degree."""
+
+    def __init__(self, folder, broken_at=None):
+        self.folder = str(folder)
+        self.broken_at = broken_at
+        self.temperature = None
+        self.start = self.stop = None
+        self.commands = []
+
+    def run(self, commands):
+        self.commands.extend(commands)
+        for command in commands:
+            if command.startswith("option temp="):
+                self.temperature = float(command.split("=")[1])
+            if command.startswith("tran "):
+                self.stop, self.start = (float(word.rstrip("u")) for word in command.split()[2:4])
+            if command.startswith("write "):
+                self.write(command.split()[1])
+        return ""
+
+    def write(self, name):
+        vref = 1.2 + 1e-5 * self.temperature
+        kick = 0.4 if self.temperature == self.broken_at else 0.03
+        times = [self.start, (self.start + self.stop) / 2, self.stop]
+        lines = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 4", "No. Points: 3", "Variables:",
+                 "\t0\ttime\ttime", "\t1\tv(vref)\tvoltage", "\t2\tv(xdut.a)\tvoltage", "\t3\tv(xdut.kick)\tvoltage", "Values:"]
+        for index, time in enumerate(times):
+            lines += [f" {index}\t{time * 1e-6:.15e}", f"\t{vref:.15e}", "\t7e-01", f"\t{kick:.15e}"]
+        with open(f"{self.folder}/{name}", "w") as raw:
+            raw.write("\n".join(lines) + "\n")
+
+
+def continued_inputs(tmp_path):
+    top = CASES / "readout_divider.sp"
+    return ("fake deck", str(top), str(top), str(top), 3.3)
+
+
+def test_continued_sweep_known_answer(tmp_path):
+    session = FakeContinuedSession(tmp_path)
+    temperatures, vrefs = readout.read_sweep_continued(
+        session, 22, 2.5, tmp_path / "nodes.sp", tmp_path / "state.sp", continued_inputs(tmp_path))
+    print(f"continued sweep of {len(vrefs)} points, {len(session.commands)} commands")
+    assert len(vrefs) == len(temperatures) == 34
+    assert vrefs[0] == pytest.approx(1.2 - 4e-4, abs=1e-12) and vrefs[-1] == pytest.approx(1.2 + 1.25e-3, abs=1e-12)
+
+    # Check that each later point starts from the last one's state at the code and supply
+    assert session.commands.count("reset") == 33
+    assert sum(command.endswith(" uic") for command in session.commands) == 33
+    assert "alterparam konref_state0=1.2012" in session.commands
+    assert session.commands.count("alter vtrim2 dc = 2.5") == 34 and session.commands.count("alter vtrim0 dc = 0") == 34
+    assert ".save" not in (tmp_path / "nodes.sp").read_text()
+    assert ".ic v(xdut.kick)={konref_state2}" in (tmp_path / "state.sp").read_text()
+
+
+def test_continued_sweep_fails_on_one_bad_point(tmp_path):
+    with pytest.raises(readout.ReadoutError, match="at 90 C"):
+        readout.read_sweep_continued(
+            FakeContinuedSession(tmp_path, broken_at=90.0), 16, 3.3, tmp_path / "nodes.sp", tmp_path / "state.sp",
+            continued_inputs(tmp_path))
+
+
+def test_continued_sweep_fails_without_a_state(tmp_path):
+    class Silent(FakeContinuedSession):
+        def write(self, name):
+            pass
+
+    with pytest.raises(readout.ReadoutError, match="no state"):
+        readout.read_sweep_continued(
+            Silent(tmp_path), 16, 3.3, tmp_path / "nodes.sp", tmp_path / "state.sp", continued_inputs(tmp_path))

@@ -62,9 +62,9 @@ where va and vp are the voltages on the amplifier and the load side of the probe
 | Script | Steps |
 |---|---|
 | trim | Reads V(VTEST) with SEL = 01, 10 and 11 at code 16, at the row's 27 C and 3.3 V; `konref.trim.trim_code` picks the code; an operating point at that code gives VREF, and the figure is its distance from 1.200 V in mV |
-| tc | The same readings and code at 27 C and 3.3 V, then a 100 us transient at each temperature from -40 to 125 C in 5 C steps, at the code and the row's supply; each must end with the core running and VREF moving under 20 uV over its last 20 us; the figure is (max - min) / (mean x 165 C) in ppm/C |
+| tc | The same readings and code at 27 C and 3.3 V, then the temperature from -40 to 125 C in 5 C steps, at the code and the row's supply. A 100 us transient settles -40 C from its operating point; each later temperature starts a 30 us `uic` transient from the node voltages that the last one ended on. Each point must end with the core running and VREF moving under 20 uV over its last 20 us (5 us for the continued points); the figure is (max - min) / (mean x 165 C) in ppm/C |
 
-The trim bench simulates only the chosen code, since the trimrange bench covers every code. The deck writing, the parsing of printed values and the figures' arithmetic are in `konref/readout.py`, with its tests in `tests/test_readout.py`.
+The trim bench simulates only the chosen code, since the trimrange bench covers every code. The tc bench carries each temperature's end state into the next as parameters of one `.ic` line a node (`alterparam`, then `reset`, which rebuilds the circuit from memory in about 0.3 s), since an operating point at a new temperature needs gmin stepping and a DC sweep of temperature falls back on it after a few points. The nodes inside the devices take no `.ic` and start each continued point at 0 V, which lifts VREF by about 9 mV for 2 us; the start-up stays released. `python3 benches/tc.py --method transient` runs the former sweep, a 100 us transient from its own operating point at every temperature, for comparison; the record "tc bench run time" compares the two. The deck writing, the parsing of printed values and the figures' arithmetic are in `konref/readout.py`, with its tests in `tests/test_readout.py`.
 
 ## Mismatch records
 
@@ -79,4 +79,4 @@ Two scripts record the spread over mismatch outside CI, both on the fixed seeds 
 
 ## Run time
 
-Each operating point of the present circuit needs ngspice's gmin stepping, and so does each point of a DC sweep, which costs about 3 s and 7 s of one core respectively. The benches built on many such points (line, trimrange and tc) take minutes, while the transient and AC benches take seconds. The latest figures and wall times are in the sign-off report.
+Each operating point of the present circuit needs ngspice's gmin stepping, and so does each point of a DC sweep, which costs about 3 s and 7 s of one core respectively. The benches built on many such points (line and trimrange) take minutes, while the transient and AC benches take seconds, and tc about half a minute. The latest figures and wall times are in the sign-off report.

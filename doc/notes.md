@@ -358,3 +358,7 @@ found no other.
 
 trimrange now also settles a code whose operating point is not the running state by a 100 us
 transient, as the readout does, and refuses the figure only if that code still does not run.
+
+## Slow tc bench and operating points that the running check accepts
+
+The tc bench settled each of its 34 temperatures by a 100 us transient from its own operating point, and at every temperature but 27 C that operating point needed gmin stepping: about 3.4 s a temperature and 2 minutes a run, which the 30 seeds of trimmed_tc_mismatch would multiply. A DC sweep of temperature continued by Newton for only two or three points before it fell back on gmin stepping at each point, and at the tolerance that the box needs (reltol 1e-5 or tighter) it did so from the first step. Operating points by other routes were no safer: with `option gminsteps=6` the op at 80 C at tt ended, through source stepping and the transient fallback, at VREF 1.1766 V with KICK at 3.8 mV, 22 mV below the transient's 1.1989 V yet inside the window of `readout.is_running`. The bench now settles -40 C by transient and starts each later temperature from the last one's node voltages, by a 30 us `uic` transient with the voltages carried as `.ic` parameters; it solves no operating point after -40 C. In a chain of the same transients run by hand at tt and 3.3 V, every point lay within 0.43 uV of the former sweep, and the bench took 29 to 37 s at the three corners against 113 to 132 s (the record "tc bench run time").
