@@ -71,7 +71,7 @@ XPT14 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd
 XPT15 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPT16 DT TAP TAIL1 TAIL1 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* VBE resistor R2, 33 units and one 4.40 um segment (281.8 kohm), so a = 2 R3/R2 = 1.0859
+* VBE resistor R2, 33 units and one 10.33 um segment (283.2 kohm), so a = 2 R3/R2 = 1.0807
 XR2_1 V r2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -105,7 +105,7 @@ XR2_30 r2_29 r2_30 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_31 r2_30 r2_31 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_32 r2_31 r2_32 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR2_33 r2_32 r2_33 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
-XR2_34 r2_33 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.40
+XR2_34 r2_33 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.33
 
 * output resistor R3, 18 units (153 kohm), split at MID into two halves of 9 for the buffer
 XR3_1 VREF r3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -127,7 +127,7 @@ XR3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR3_18 r3_17 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 
-* curvature resistor R4 from node V to Q3's emitter, 7 units and one 15.84 um segment (63.4 kohm)
+* curvature resistor R4 from node V to Q3's emitter, 7 units and one 17.17 um segment (63.7 kohm)
 * With Q3's own VT/IF it makes about R2/4, which cancels the curvature of VBE1 (XTI 5 in the kit's card).
 XR4_1 V r4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -136,7 +136,7 @@ XR4_4 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_5 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_6 r4_5 r4_6 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XR4_7 r4_6 r4_7 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
-XR4_8 r4_7 F VSS sky130_fd_pr__res_high_po w=1.41 l=15.84
+XR4_8 r4_7 F VSS sky130_fd_pr__res_high_po w=1.41 l=17.17
 
 * PTAT test resistor Rp, 36 units (306 kohm), twice R3
 XRP_1 VPTAT rp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65

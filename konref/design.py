@@ -9,7 +9,7 @@ KP = 2
 KV = 2
 
 # PTAT trim
-F16 = 0.9059
+F16 = 0.9029
 STEP = 0.00454
 MID_CODE = 16
 CODES = 32
@@ -24,8 +24,8 @@ R3_UNITS = 18
 RP_UNITS = 36
 
 # R2 and R4 are whole units and one shorter segment each, in units of the drawn unit
-R2_UNITS = 33.152
-R4_UNITS = 7.463
+R2_UNITS = 33.313
+R4_UNITS = 7.499
 
 # Divider units below the last tap
 # Rdiv is set so that the part below tap 31 is whole units too; RT || Rdiv stays near 31.4 kohm.

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KNOWN = json.loads((ROOT / "tests" / "cases" / "trim_known.json").read_text())["cases"]
 
 # Consistent readings that trim to code 20
-GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.5226}
+GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.5261}
 
 
 @pytest.mark.parametrize("case", KNOWN, ids=[case["name"] for case in KNOWN])
@@ -107,16 +107,16 @@ def test_garbled_reading_raises(name, value, message):
         trim.predicted_vref(**readings, code=16)
 
 
-@pytest.mark.parametrize("vref", [1.2052, 1.1750], ids=["high by 15.1 mV", "low by 15.1 mV"])
+@pytest.mark.parametrize("vref", [1.2051, 1.1749], ids=["high by 15.1 mV", "low by 15.1 mV"])
 def test_inconsistent_readings_raise(vref):
-    # a VBE + VPTAT + the R4 term is 1.190135 V here
+    # a VBE + VPTAT + the R4 term is 1.189961 V here
     with pytest.raises(trim.TrimError, match="disagrees"):
-        trim.trim_code(vref, 0.700, 0.5226)
+        trim.trim_code(vref, 0.700, 0.5261)
 
 
-@pytest.mark.parametrize("vref", [1.2050, 1.1753])
+@pytest.mark.parametrize("vref", [1.2049, 1.1751])
 def test_nearly_inconsistent_readings_pass(vref):
-    assert 0 <= trim.trim_code(vref, 0.700, 0.5226) < design.CODES
+    assert 0 <= trim.trim_code(vref, 0.700, 0.5261) < design.CODES
 
 
 def test_r4_term_moves_the_end_codes():
@@ -144,11 +144,11 @@ def run_command(*arguments):
 
 
 def test_command_prints_code():
-    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.5226")
+    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.5261")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "code = 20"
-    assert lines[1] == "predicted vref = 1.2009 V"
+    assert lines[1] == "predicted vref = 1.2010 V"
 
 
 @pytest.mark.parametrize(
