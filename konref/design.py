@@ -46,8 +46,9 @@ RES_WIDTH = 1.41
 A = KV * R3 / R2
 B = KV * R3 / R4
 
-# R4 term of VREF at code 16 and 27 C, VREF - (A VBE + VPTAT), in V; the mean of the 30 seeds of the schematic at tt
-R4_TERM = -0.0926
+# R4 term of VREF at code 16 and 27 C, VREF - (A VBE + VPTAT), in V; the mean of the 30 seeds of the
+# extracted core at tt (record "Trimmed box over mismatch seeds, curvature-corrected core"), sigma 3.0 mV
+R4_TERM = -0.0903
 
 # Thermal voltage at the trim temperature
 TRIM_TEMPERATURE = 27.0

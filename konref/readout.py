@@ -35,6 +35,10 @@ SETTLE_DRIFT = 20e-6
 # Continued sweep: each temperature starts from the last one's node voltages
 CONTINUE_STOP_US = 30.0
 CONTINUE_CHECK_US = 25.0
+
+# First continued point, which has no earlier step to extrapolate
+CONTINUE_FIRST_STOP_US = 60.0
+CONTINUE_FIRST_CHECK_US = 55.0
 CONTINUE_MAX_STEP_US = 1.0
 STATE_FILE = "tc_state.raw"
 STATE_PARAMETER = "konref_state"
@@ -413,7 +417,7 @@ def state_nodes(names):
 
 
 def state_lines(nodes):
-    """Deck lines that start a uic transient from parameters, one a node."""
+    """Deck lines that hold every node at a parameter for a transient's start, one a node."""
     lines = [f".param {STATE_PARAMETER}{index}=0" for index in range(len(nodes))]
     lines += [f".ic {node}={{{STATE_PARAMETER}{index}}}" for index, node in enumerate(nodes)]
     return "\n".join(lines) + "\n"
@@ -462,14 +466,26 @@ def read_state(simulator, nodes, stop_us, check_us, where):
     return names, rows, end_state(names, rows, nodes or state_nodes(names), stop_us, check_us, where)
 
 
+
+def extrapolated(state, previous):
+    """Each node's voltage stepped on by its change over the last step, or the state itself."""
+    if previous is None:
+        return dict(state)
+    missing = [node for node in state if node not in previous]
+    if missing:
+        raise ReadoutError(f"the previous state has no {', '.join(missing[:3])}")
+    return {node: 2.0 * value - previous[node] for node, value in state.items()}
+
+
 def read_sweep_continued(simulator, code, supply, deck_path, state_deck_path, deck_inputs):
     """VREF at a code over the box temperatures, each point continued from the last.
 
     The first temperature settles by a 100 us transient from an operating point. Each later one
-    starts a uic transient from the node voltages that the last one ended on, carried as
-    parameters of the deck's .ic lines (alterparam and reset), and settles for 30 us. Inner
-    nodes of the devices cannot take an .ic and start at 0 V; they settle within microseconds.
-    Every point must end running and with VREF still.
+    holds every node at a start state by the deck's .ic lines, carried as parameters (alterparam
+    and reset), solves the devices' inner nodes around them, and releases them into a transient:
+    60 us from the last point's end state for the first step, then 30 us from each node's end
+    voltage stepped on by its change over the last step. Every point must end running and with
+    VREF still.
     """
     title, header, netlist, top, deck_supply = deck_inputs
     temperatures = sweep_temperatures()
@@ -491,18 +507,26 @@ def read_sweep_continued(simulator, code, supply, deck_path, state_deck_path, de
     write_deck(state_deck_path, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
     simulator.run([f"source {os.path.abspath(state_deck_path)}"])
     vrefs = [state["v(vref)"]]
+    previous = None
     for temperature in temperatures[1:]:
-        where = f"after a {CONTINUE_STOP_US:g} us continuation at {temperature:g} C"
+        stop, check = (CONTINUE_STOP_US, CONTINUE_CHECK_US) if previous else (CONTINUE_FIRST_STOP_US, CONTINUE_FIRST_CHECK_US)
+        where = f"after a {stop:g} us continuation at {temperature:g} C"
+
+        # Start from the last state, stepped on along the last step's change
+        # The loops ring for about 40 us after a step, so a start at the last state alone needs a
+        # longer run; each node's own line brings the start within microvolts of the new state.
+        start = extrapolated(state, previous)
+        previous = state
         simulator.run(
-            [f"alterparam {STATE_PARAMETER}{index}={state[node]:.12g}" for index, node in enumerate(nodes)]
+            [f"alterparam {STATE_PARAMETER}{index}={start[node]:.12g}" for index, node in enumerate(nodes)]
             + ["reset"]
             + levels
             + [
                 f"option temp={temperature:.6g}",
-                f"tran {CONTINUE_MAX_STEP_US:.6g}u {CONTINUE_STOP_US:.6g}u {CONTINUE_CHECK_US - CONTINUE_MAX_STEP_US:.6g}u"
-                f" {CONTINUE_MAX_STEP_US:.6g}u uic",
+                f"tran {CONTINUE_MAX_STEP_US:.6g}u {stop:.6g}u {check - CONTINUE_MAX_STEP_US:.6g}u"
+                f" {CONTINUE_MAX_STEP_US:.6g}u",
             ]
         )
-        _, _, state = read_state(simulator, nodes, CONTINUE_STOP_US, CONTINUE_CHECK_US, where)
+        _, _, state = read_state(simulator, nodes, stop, check, where)
         vrefs.append(state["v(vref)"])
     return temperatures, vrefs

@@ -460,7 +460,13 @@ def test_continued_sweep_known_answer(tmp_path):
 
     # Check that each later point starts from the last one's state at the code and supply
     assert session.commands.count("reset") == 33
-    assert sum(command.endswith(" uic") for command in session.commands) == 33
+    assert not any(command.endswith(" uic") for command in session.commands)
+    assert sum(command.startswith("tran 1u 60u ") for command in session.commands) == 1
+    assert sum(command.startswith("tran 1u 30u ") for command in session.commands) == 32
+
+    # Check that the first step starts from -40 C's state and later ones along the last step
+    assert "alterparam konref_state0=1.1996" in session.commands
+    assert "alterparam konref_state0=1.1997" in session.commands
     assert "alterparam konref_state0=1.2012" in session.commands
     assert session.commands.count("alter vtrim2 dc = 2.5") == 34 and session.commands.count("alter vtrim0 dc = 0") == 34
     assert ".save" not in (tmp_path / "nodes.sp").read_text()
@@ -482,3 +488,18 @@ def test_continued_sweep_fails_without_a_state(tmp_path):
     with pytest.raises(readout.ReadoutError, match="no state"):
         readout.read_sweep_continued(
             Silent(tmp_path), 16, 3.3, tmp_path / "nodes.sp", tmp_path / "state.sp", continued_inputs(tmp_path))
+
+
+def test_extrapolated_state_steps_each_node_on():
+    state = {"v(vref)": 1.2003, "v(xdut.a)": 0.690}
+    previous = {"v(vref)": 1.2001, "v(xdut.a)": 0.699}
+    start = readout.extrapolated(state, previous)
+    print(f"start {start}")
+    assert start["v(vref)"] == pytest.approx(1.2005, abs=1e-12)
+    assert start["v(xdut.a)"] == pytest.approx(0.681, abs=1e-12)
+    assert readout.extrapolated(state, None) == state
+
+
+def test_extrapolated_state_needs_every_node():
+    with pytest.raises(readout.ReadoutError, match="xdut.a"):
+        readout.extrapolated({"v(vref)": 1.2, "v(xdut.a)": 0.69}, {"v(vref)": 1.2})

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_taps.txt"
 
 # Readings behind the case file's taps
-READINGS = {"vref": 1.1979, "vbe": 0.6958, "vptat": 0.5386}
+READINGS = {"vref": 1.1979, "vbe": 0.6958, "vptat": 0.5363}
 
 HEADER_TAP = re.compile(r"^\s*5'd(\d+): konref_tap_vref = (\S+);$")
 HEADER_READING = re.compile(r"^localparam real KONREF_(VBE|VPTAT) = (\S+);$")
@@ -56,9 +56,9 @@ def test_known_taps():
     print(f"case file: tap 0 {parsed_taps[0]} V, tap 16 {parsed_taps[16]} V, tap 31 {parsed_taps[31]} V")
     assert sorted(parsed_taps) == list(range(design.CODES))
     assert parsed_taps[16] == 1.1979
-    assert parsed_taps[0] == 1.152906
-    assert parsed_taps[31] == 1.239648
-    assert readings == {"vbe": 0.6958, "vptat": 0.5386}
+    assert parsed_taps[0] == 1.153048
+    assert parsed_taps[31] == 1.239514
+    assert readings == {"vbe": 0.6958, "vptat": 0.5363}
 
     # Check every tap against the trim procedure's prediction
     for code, value in parsed_taps.items():
@@ -137,7 +137,7 @@ def test_repeated_tap_fails():
 
 
 def test_repeated_reading_fails():
-    text = CASE.read_text() + "model: reading vptat = 0.5386\n"
+    text = CASE.read_text() + "model: reading vptat = 0.5363\n"
     with pytest.raises(taps.TapsError, match="repeats reading vptat"):
         taps.parse_lines(text)
 
@@ -159,7 +159,7 @@ def test_command_writes_the_header(tmp_path):
     assert result.returncode == 0, result.stderr
     header_taps, header_readings = read_header(output.read_text())
     assert header_taps[16] == 1.1979
-    assert header_readings == {"vbe": 0.6958, "vptat": 0.5386}
+    assert header_readings == {"vbe": 0.6958, "vptat": 0.5363}
 
 
 def test_command_reads_standard_input(tmp_path):
@@ -171,7 +171,7 @@ def test_command_reads_standard_input(tmp_path):
 
 def test_command_fails_on_a_missing_tap(tmp_path):
     lines = tmp_path / "lines.txt"
-    lines.write_text(without("model: tap 7 = 1.172654"))
+    lines.write_text(without("model: tap 7 = 1.172734"))
     output = tmp_path / "konref_taps.svh"
     result = run_generator([str(lines), "--output", str(output)])
     print(result.stderr)

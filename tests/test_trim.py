@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KNOWN = json.loads((ROOT / "tests" / "cases" / "trim_known.json").read_text())["cases"]
 
 # Consistent readings that trim to code 20
-GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.5261}
+GOOD = {"vref": 1.190, "vbe": 0.700, "vptat": 0.5238}
 
 
 @pytest.mark.parametrize("case", KNOWN, ids=[case["name"] for case in KNOWN])
@@ -111,12 +111,12 @@ def test_garbled_reading_raises(name, value, message):
 def test_inconsistent_readings_raise(vref):
     # a VBE + VPTAT + the R4 term is 1.189961 V here
     with pytest.raises(trim.TrimError, match="disagrees"):
-        trim.trim_code(vref, 0.700, 0.5261)
+        trim.trim_code(vref, 0.700, 0.5238)
 
 
 @pytest.mark.parametrize("vref", [1.2049, 1.1751])
 def test_nearly_inconsistent_readings_pass(vref):
-    assert 0 <= trim.trim_code(vref, 0.700, 0.5261) < design.CODES
+    assert 0 <= trim.trim_code(vref, 0.700, 0.5238) < design.CODES
 
 
 def test_r4_term_moves_the_end_codes():
@@ -144,11 +144,11 @@ def run_command(*arguments):
 
 
 def test_command_prints_code():
-    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.5261")
+    result = run_command("--vref", "1.19", "--vbe", "0.70", "--vptat", "0.5238")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "code = 20"
-    assert lines[1] == "predicted vref = 1.2010 V"
+    assert lines[1] == "predicted vref = 1.2009 V"
 
 
 @pytest.mark.parametrize(
