@@ -71,9 +71,10 @@ XND1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 p
 XND2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS1 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS2 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/20 diode puts VC about 2.3 V below VDD at ss, -40 C, 2.5 V, where the VBE copies need
-* 0.7 V of drain voltage and the cascodes into VREF keep 0.6 V
-XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.06/20 diode puts VC about 2.25 V below VDD at ss, -40 C, 2.5 V, where the VBE copies need
+* 0.7 V of drain voltage and the cascodes into VREF keep 0.6 V. At 1/20 the sinks XNS1 and XNS2
+* kept only 49 mV of their 0.18 V Vdsat; the extra 6 % of width lifts VC by about 30 mV.
+XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.06 l=20 ad=0.31 as=0.31 pd=2.7 ps=2.7
 
 * power-down: gate lines to VDD, NMOS bias to VSS
 XUPG PG ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
