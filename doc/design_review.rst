@@ -171,13 +171,12 @@ hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that
        seeds' record and the model judge the spread.
      - ``doc/tc_mismatch_after.md``; model_yield (not built yet)
 
-Review of the drawn core
-------------------------
+Review of the drawn core, the curvature correction and the buffer
+----------------------------------------------------------------
 
-The landed design with the drawn core was read as netlists, layout script and CI records. The
-cases below are those that the benches and rows of this round answer; the others (the trimmed
-box over mismatch, the wiring resistance in the matched resistors) wait for the curvature
-correction and the layout script's report.
+The landed design with the drawn core was read as netlists, layout script and CI records (L
+cases). The plan's curvature correction and buffered output were then read by hand with a
+behavioural model of the kit's pnp (R3 cases). The buffer's cases wait for the buffer itself.
 
 .. list-table::
    :header-rows: 1
@@ -188,36 +187,89 @@ correction and the layout script's report.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - The trimmed box was held on the nominal circuit only; over 30 seeds of the extracted core
+       it reached 67.5 ppm/C.
+     - serious
+     - The curvature branch cancels the pnp's curvature (under 3 ppm/C nominal at tt), and A1's
+       pair and load, A2's load and the IF copies were enlarged. Over the same 30 seeds of the
+       extracted corrected core the box runs from 2.6 to 58.3 ppm/C.
+     - trimmed_tc_mismatch; ``doc/tc_mismatch_curvature.md``
    * - L2
      - The pending list called the report's label "met on the schematic" a tool fault, while
        signoff documents that label for any configuration with a listed cell that has no layout.
      - serious as a record
      - The row is removed; the README says that only konref_core is extracted in each figure.
      - the pending list
+   * - L3
+     - Extraction takes capacitance only, so the metal in series with the matched resistors, and
+       its temperature coefficient, reach no bench.
+     - serious
+     - The layout script sums the drawn metal and vias in series with each matched resistor and
+       refuses a ratio error over 0.05 %; the worst is 0.0105 % (R3 against R4). The model carries
+       the metal and its coefficient.
+     - ``make layout``; the model bench
    * - L4
      - At ss, -40 C and 2.5 V, A2's tail has 0.269 V across it against a Vdsat of 0.299 V.
      - serious
-     - Not made yet. The saturation bench also finds the cascode bias sinks at 12.3 mV at
-       ss_cold and both masters' cascodes in triode at ff_hot (-492.5 mV at the PG master's).
-     - saturation_margin, listed in ``signoff/pending``
+     - A2's pair of eight 20/15 units a side needs less gate drive, which leaves the tail
+       208 mV beyond its Vdsat at ss_cold. The cascode bias diode went from 1/20 to 1.06/20, so
+       that its sinks keep 72 mV there. The diode-connected masters are printed but not judged:
+       their cascodes have about 0.1 V at ff_hot, which sets no ratio.
+     - saturation_margin
    * - L5
      - DC points above about 55 C landed with the start-up half on and VREF near 0.93 V, and no
        bench started the circuit there.
      - serious
-     - A transient at 125 C from KICK held at 1.2 V and VREF at 0.93 V settles within 42.6 us
-       (ff devices, 4.0 V); the present circuit's DC analyses no longer land on the state. The
-       psrr and line benches require a running core with its start-up released.
+     - A transient at 125 C from KICK held at 1.2 V and VREF at 0.93 V must settle within 50 us;
+       the psrr and line benches require a running core with its start-up released.
      - false_state_recovery at ff_hot and ss_cold, 2.5 and 4.0 V
    * - L6
      - The start-up draws 87.6 nA at ff, -40 C and 4.0 V, a margin of 12 % to 100 nA.
      - minor
-     - A pull-up stack of 60 devices and a release device of 0.42/15: 58.4 nA there, with
-       startup_enable and startup_ramp at most 37.0 and 40.1 us (ss_cold).
+     - A pull-up stack of 60 devices and a release device of 0.42/15: 58.4 nA there.
      - startup_release_fast_cold, startup_enable, startup_ramp
    * - L7
-     - The loop margins were shown at code 16 only, while the tap's source resistance changes
-       with the code.
+     - The loop margins were shown at code 16 only, while the tap's source resistance and node
+       V's load change with the code.
      - minor
-     - The loop bench takes the code; both margins hold at codes 0 and 31 (at least 54.2 degrees,
-       A2's loop at ff_hot).
+     - The loop bench takes the code.
      - loop_core_margin_end_codes, loop_vbe_margin_end_codes
+   * - R3-1
+     - The curvature branch pulls VREF about 76 mV low at zero slope.
+     - serious
+     - R3 of 18 units (153 kohm), a = 2 R3/R2 = 1.081, R4 of 63.7 kohm and f RT' of 30.7 kohm,
+       derived together on the schematic; VREF at code 16 is 1.2005 V at tt. The R4 term moves
+       the trim step to 0.67 V per unit of ln g, so 1/f steps by 0.454 % a code (steps near
+       2.86 mV, reach 45.4 and 42.3 mV), and the trim procedure predicts with the R4 term and
+       its change with the code (about 4 mV at code 0).
+     - function_typical, function_corners, trim_step, trim_span_low, trim_span_high,
+       trimmed_output; the trim procedure's known-answer tests
+   * - R3-2
+     - A PMOS-input first stage cannot drive a PMOS output device.
+     - serious
+     - Belongs to the buffer, which is not built yet.
+     - the buffer's rows, when built
+   * - R3-3
+     - The buffer's settling does not fit inside the 40 uA supply row.
+     - serious
+     - Belongs to the buffer, which is not built yet.
+     - the buffer's rows, when built
+   * - R3-4
+     - The bench's ADC switch barely conducts at ss_cold.
+     - serious
+     - Belongs to the buffer, which is not built yet.
+     - the buffer's settling bench, when built
+   * - R3-5
+     - The first constant-error budget is out of reach by the stated means.
+     - serious
+     - A1 is at 0.26 mV sigma with its load (sixteen units a side), A2 at 0.34 mV (eight units a
+       side, since sixteen slowed its start-up at ss_cold to 67 us), and the VBE copies stay at
+       about 0.23 %, because larger copies left A2's loop 20 degrees of margin. E is fitted over
+       temperature for each seed in the error budget.
+     - ``doc/error_budget.md``, trimmed_tc_mismatch, model_yield
+   * - R3-6
+     - VREFB cannot hold 0.3 mV sigma against VREF.
+     - minor
+     - Belongs to the buffer, which is not built yet.
+     - the buffer's DC row, when built

@@ -1,27 +1,29 @@
 # Konref
 
-Konref is a trimmable 1.2 V bandgap reference hard macro for SKY130 sensor chips. It runs from an unregulated 2.5 to 4.0 V rail and draws about 30 uA. After a single trim at 27 C, set on five pins from three test-pin readings, it holds its output near 1.200 V from -40 to 125 C.
+Konref is a trimmable 1.2 V bandgap reference hard macro for SKY130 sensor chips. It runs from an unregulated 2.5 to 4.0 V rail and draws about 31 uA. After a single trim at 27 C, set on five pins from three test-pin readings, it holds its output near 1.200 V from -40 to 125 C.
 
-The reference is current-mode. A 1:8 pair of pnp_05v5 devices and the error amplifier A1 make a PTAT current across RT in parallel with a tapped divider. A second amplifier, A2, copies the unit pnp's VBE onto node V across R2 and makes a VBE current. Cascoded PMOS mirrors add both currents into the output resistor R3, so that
+The reference is current-mode. A 1:8 pair of pnp_05v5 devices and the error amplifier A1 make a PTAT current across RT in parallel with a tapped divider. A second amplifier, A2, holds node V at the unit pnp's VBE across R2 and makes a VBE current. A curvature branch joins node V through R4 to a third unit pnp, Q3, which a temperature-flat current IF biases. Cascoded PMOS mirrors add the PTAT and VBE currents into the output resistor R3, so that
 
-    VREF = R3 (2 IPTAT + 2 IVBE),   IPTAT = dVBE / (f RT'),   IVBE = VBE1 / R2
+    VREF = R3 (2 IPTAT + 2 IVBE),   IPTAT = dVBE / (f RT'),   IVBE = VBE1 / R2 + (VBE1 - VBE3) / R4
 
-where f is the divider tap that the 5-bit trim code selects. A1 senses the tap, so no trim switch carries current.
+where f is the divider tap that the 5-bit trim code selects, and VBE1 - VBE3 = VT ln(IPTAT / I3) with Q3's current I3 = IF + I4 (I4 is R4's current). VBE1, biased by a PTAT current, bends by -(XTI - 1) VT ln(T/T0), and the R4 term bends the other way, so the curvature of the kit's pnp cancels. IF is one PTAT and one VBE copy, half of the output leg, so it follows VREF / R3. A1 senses the tap, so no trim switch carries current.
 
 ```
-   VDD ─┬───────────────┬─────────────────────────────┬──────────────┬─────────────┐
-     startup     PG master (diode) ◄─ A1 out      VG master (diode) ◄─ A2 out    │
-        │        cascoded copies on PG            cascoded copies on VG          │
-        │      │        │           │      │          │            │             │
-     node A  node D     │         VPTAT   VREF ◄──────┘          node V          │
-        │      │        │           │      │                       │             │
-       Q1   RT ∥ Rdiv ─tap─► A1     Rp     R3          A2 (senses node A) ─► R2  │
-      (1x)     │    (32:1 tree)                                                  │
-              Q2 (8x)             test mux: VREF, node V (VBE), VPTAT ─► VTEST   │
-   EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ─────┘
+   VDD ─┬───────────────┬─────────────────────────────┬──────────────────┬───────────────┐
+     startup     PG master (diode) ◄─ A1 out      VG master (diode) ◄─ A2 out          │
+        │        cascoded copies on PG            cascoded copies on VG                │
+        │      │        │           │      │          │            │         │         │
+     node A  node D     │         VPTAT   VREF ◄──────┘          node V ─R4─ F ◄─ IF   │
+        │      │        │           │      │                       │         │         │
+       Q1   RT ∥ Rdiv ─tap─► A1     Rp     R3 ─ MID                R2       Q3 (1x)    │
+      (1x)     │    (32:1 tree)                                                        │
+              Q2 (8x)             test mux: VREF, node V (VBE), VPTAT ─► VTEST         │
+   EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ───────────┘
 ```
 
-Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns that capacitor to VSS). A2's second stage has a gain of only about 1.6, so its Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and load.
+Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns A1's capacitor to VSS). Each Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one: A2's second stage has a gain of only about 1.6, and A1's large load puts its mirror pole near 100 kHz. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads.
+
+R3's midpoint MID is a port of the core for a buffered output, which the macro does not have yet; only gates may load it.
 
 ## Pins
 
@@ -32,7 +34,7 @@ Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an N
 | EN | input | 1 runs the reference, 0 powers it down |
 | TRIM[4:0] | input | PTAT-gain code 0 to 31, untrimmed default 16 |
 | SEL[1:0] | input | 00 test off, 01 VREF, 10 VBE (node V), 11 VPTAT |
-| VREF | output | 1.200 V after trim, for gates only (10 pF), about 136 kohm source |
+| VREF | output | 1.200 V after trim, for gates only (10 pF), about 153 kohm source |
 | VTEST | output | test pin for a tester of 1 kohm into 100 pF, pulled to VSS when test is off |
 
 ## Results
@@ -83,17 +85,18 @@ saturation_margin is listed in `signoff/pending` with the devices that miss it. 
 
 ## Mismatch
 
-A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches VREF about ten times, and the ratio of the VBE copies into VREF and into R2 set the spread of the trimmed box. A1's pair is eight 20/15 units a side, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. `doc/mismatch.md` ranks each source by its sensitivity and its sigma (`make error-budget`).
+A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt, once the curvature is cancelled. A1's offset reaches VREF about ten times, A2's about five times through R2 and R4, and the ratio of the VBE copies into VREF and into R2 acts on the bandgap voltage. A1's pair is sixteen 20/15 units a side with a 1280 um2 load a side, A2's eight units a side with the same load, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. Larger VBE copies, which the budget asks for, load A2's output line: 20/80 copies left A2's loop 20 degrees of margin at ff_hot (`doc/notes.md`), so the copies stay at about 0.23 % ratio sigma, the largest constant error left. `doc/error_budget.md` splits each seed's constant error by its source (`make error-budget`).
 
-`make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's own trim procedure and records each seed's box:
+`make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's own trim procedure and records each seed's box. The locked row trimmed_tc_mismatch judges the same 30 seeds in CI.
 
 | Record | Design | Box over the 30 seeds | Seeds over 60 ppm/C |
 |---|---|---|---|
 | `doc/tc_mismatch_before.md` | first cut, schematic | 19.1 to 101.4 ppm/C, sigma 16.9 | 3 (seeds 4, 15, 23) |
 | `doc/tc_mismatch_after.md` | after the resizing, schematic | 19.1 to 42.0 ppm/C, sigma 7.0 | none |
 | `doc/tc_mismatch_extracted.md` | Miller amplifiers, extracted core | 18.6 to 67.5 ppm/C, sigma 11.4 | 1 (seed 6, listed miss) |
+| `doc/tc_mismatch_curvature.md` | curvature-corrected core, extracted | RANGE_PLACEHOLDER | none |
 
-The netlists differ in the order of their devices, so the same seed draws another circuit in each record. Seed 6 of the last record has A1's offset and the PTAT branches' ratio both about two sigma out and of the same sign; `doc/mismatch.md` gives the breakdown.
+The netlists differ in the order of their devices, so the same seed draws another circuit in each record. With the curvature cancelled, the nominal box is under 3 ppm/C at tt, and the spread is tilt. In the first 30-seed run of the corrected core, on the schematic before its last re-centring, the four seeds whose curves were fitted (1, 3, 12 and 27) spanned only 3.1 to 3.7 ppm/C about their best straight lines, and seed 27 tilted by 77 uV/C, a constant error of about 23 mV.
 
 ## Model
 
