@@ -19,8 +19,11 @@ models:
 	$(PYTHON) -m konref.models
 
 # Draw the core into build/gds/konref_core.gds (Magic makes the device cells in build/layout)
+# Keep its printed report, whose series metal the model bench reads, in build/layout/konref_core.txt
 layout:
-	$(PYTHON_EXE) layout/konref_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/konref_core.py > build/layout/konref_core.txt || { cat build/layout/konref_core.txt; rm -f build/layout/konref_core.txt; exit 1; }
+	cat build/layout/konref_core.txt
 
 # Render the drawn core into doc/konref_core.png
 layout-png: layout

@@ -8,14 +8,22 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 # Import the project's package when run as a script from the root
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 
 from konref import blocks, design, model, noise, readout, trim  # noqa: E402
 
 # Yield run
 INSTANCES = 2000
 YIELD_SEED = 20261225
-SEED_WORKERS = 3
+SEED_WORKERS = 2
+
+# Box limit of the stretch yield, printed beside the judged one, in ppm/C
+STRETCH_BOX_LIMIT = 30.0
+
+# Report of the drawn core that `make layout` writes, with its series metal
+LAYOUT_REPORT = os.path.join(ROOT, "build", "layout", "konref_core.txt")
+DRAWN_FROM = [os.path.join(ROOT, "circuit", name) for name in ("konref_core.spice", "konref_divider.spice")]
 
 # Error sources of the breakdown, by deviation field
 SOURCES = {
@@ -23,8 +31,11 @@ SOURCES = {
     "A2 offset": ["dvos2"],
     "VBE copies (kv)": ["dkv"],
     "PTAT copies (kp, kpp)": ["dkp", "dkpp"],
+    "IF copies (kfp, kfv)": ["dkfp", "dkfv"],
     "PTAT branches A and B": ["drab"],
-    "pnps": ["dvbe1", "dvbe2"],
+    "pnps Q1 and Q2": ["dvbe1", "dvbe2"],
+    "Q3": ["dvbe3"],
+    "R4": ["dr4"],
     "resistors and divider": ["drt", "dr2", "dr3", "drp", "dfractions"],
 }
 
@@ -49,26 +60,24 @@ def describe(p):
     state = {t: model.solve(p, p.index(t), design.MID_CODE) for t in (-40.0, 27.0, 125.0)}
     for temperature, values in state.items():
         t = p.index(temperature)
-        say(f"model: {temperature:+5.0f} C  IPTAT {values['iptat'][0] * 1e6:.4f} uA  IVBE {values['ivbe'][0] * 1e6:.4f} uA"
-            f"  VBE1 {values['vbe1'][0]:.5f} V  dVBE {values['dvbe'][0] * 1e3:.4f} mV"
-            f" (VT ln 8 {model.thermal_voltage(temperature) * np.log(8) * 1e3:.4f})"
-            f"  kp {p.gains['kp'][t]:.5f}  kv {p.gains['kv'][t]:.5f}  kpp {p.gains['kpp'][t]:.5f}"
+        say(f"model: {temperature:+5.0f} C  IPTAT {values['iptat'][0] * 1e6:.4f} uA  IPV {values['ipv'][0] * 1e6:.4f} uA"
+            f"  I4 {values['i4'][0] * 1e6:+.4f} uA  IF {values['iflat'][0] * 1e6:.4f} uA  I3 {values['i3'][0] * 1e6:.4f} uA"
+            f"  VBE1 {values['vbe1'][0]:.5f} V  VBE3 {values['vbe3'][0]:.5f} V  dVBE {values['dvbe'][0] * 1e3:.4f} mV"
+            f" (VT ln 8 {model.thermal_voltage(temperature) * np.log(8) * 1e3:.4f})")
+        say(f"model: {temperature:+5.0f} C  kp {p.gains['kp'][t]:.5f}  kv {p.gains['kv'][t]:.5f}"
+            f"  kfp {p.gains['kfp'][t]:.5f}  kfv {p.gains['kfv'][t]:.5f}  kpp {p.gains['kpp'][t]:.5f}"
             f"  rab {p.gains['rab'][t]:.5f}  Vos1 {p.gains['vos1'][t] * 1e3:+.4f} mV  Vos2 {p.gains['vos2'][t] * 1e3:+.4f} mV")
 
     # Fit each resistor's value and temperature coefficients at its operating current
-    for name, port, current in (("rt", "d", "iptat"), ("r2", "v", "ivbe"), ("r3", "vref", None), ("rp", "vptat", None)):
+    for name, current in (("rt", "iptat"), ("r2", "i2"), ("r4", None), ("r3", "output"), ("rp", "ptat")):
         values = []
         for t in range(len(p.temperatures)):
-            point = model.solve(p, t, design.MID_CODE)
-            if current is not None:
-                level = point[current]
-            elif name == "r3":
-                level = p.gains["kp"][t] * point["iptat"] + p.gains["kv"][t] * point["ivbe"]
+            if name == "r4":
+                values.append(float(p.r4[t]))
             else:
-                level = p.gains["kpp"][t] * point["iptat"]
-            values.append(float(p.resistor(name, port, t, level)[0]))
+                values.append(float(p.resistor(name, t, model.solve(p, t, design.MID_CODE)[current])[0]))
         tc2, tc1, value = np.polyfit(p.temperatures - 27.0, np.array(values) / values[t27], 2)
-        label = {"rt": "RT || Rdiv", "r2": "R2", "r3": "R3", "rp": "Rp"}[name]
+        label = {"rt": "RT || Rdiv", "r2": "R2", "r4": "R4", "r3": "R3", "rp": "Rp"}[name]
         say(f"model: {label} {values[t27] / 1e3:.3f} kohm at 27 C, tc1 {tc1 * 1e6:.1f} ppm/C,"
             f" tc2 {tc2 * 1e6:.3f} ppm/C2")
 
@@ -84,7 +93,8 @@ def seed_run(header_text, netlist, supply, bias, folder, seed):
     gains = blocks.run_mirror(header, netlist, supply, bias, os.path.join(folder, "mirror"), temperatures)
     gains["vos1"] = blocks.run_a1(header, netlist, supply, bias, os.path.join(folder, "a1"), temperatures)
     gains["vos2"] = blocks.run_a2(header, netlist, supply, bias, os.path.join(folder, "a2"), temperatures)
-    return model.Parameters(temperatures, blocks.CURRENTS, blocks.PORT_GAINS, core, core["fractions"], gains)
+    return model.Parameters(temperatures, blocks.CURRENTS, blocks.PORT_GAINS, core, core["fractions"], gains,
+                            blocks.Q3_CURRENTS)
 
 
 def seed_deviations(nominal, sample):
@@ -96,17 +106,17 @@ def seed_deviations(nominal, sample):
     for temperature in blocks.SEED_TEMPERATURES:
         n, s = nominal.index(temperature), sample.index(temperature)
         point = model.solve(nominal, n, design.MID_CODE)
-        iptat, ivbe = point["iptat"], point["ivbe"]
+        iptat, i3 = point["iptat"], point["i3"]
         ia = nominal.gains["rab"][n] * iptat
-        output = nominal.gains["kp"][n] * iptat + nominal.gains["kv"][n] * ivbe
-        ptat = nominal.gains["kpp"][n] * iptat
         fields["dvbe1"].append(sample.vbe("vbe1", s, ia) - nominal.vbe("vbe1", n, ia))
         fields["dvbe2"].append(sample.vbe("vbe2", s, iptat) - nominal.vbe("vbe2", n, iptat))
-        for name, port, level in (("rt", "d", iptat), ("r2", "v", ivbe), ("r3", "vref", output), ("rp", "vptat", ptat)):
-            fields["d" + name].append(sample.resistor(name, port, s, level) / nominal.resistor(name, port, n, level) - 1)
+        fields["dvbe3"].append(sample.vbe("vbe3", s, i3) - nominal.vbe("vbe3", n, i3))
+        for name, level in (("rt", iptat), ("r2", point["i2"]), ("r3", point["output"]), ("rp", point["ptat"])):
+            fields["d" + name].append(sample.resistor(name, s, level) / nominal.resistor(name, n, level) - 1)
+        fields["dr4"].append(np.array([sample.r4[s] / nominal.r4[n] - 1]))
         fields["dfractions"].append(np.array([sample.fraction(s, code, iptat) / nominal.fraction(n, code, iptat) - 1
                                               for code in range(design.CODES)])[:, 0])
-        for name in ("kp", "kv", "kpp", "rab"):
+        for name in ("kp", "kv", "kfp", "kfv", "kpp", "rab"):
             fields["d" + name].append(np.array([sample.gains[name][s] / nominal.gains[name][n] - 1]))
         for name in ("vos1", "vos2"):
             fields["d" + name].append(np.array([sample.gains[name][s] - nominal.gains[name][n]]))
@@ -162,33 +172,56 @@ def spread(header, netlist, nominal, folder):
     with ThreadPoolExecutor(SEED_WORKERS) as pool:
         samples = list(pool.map(one, range(1, blocks.SEEDS + 1)))
     groups = {
-        "core": ["dvbe1", "dvbe2", "drt", "dr2", "dr3", "drp", "dfractions"],
-        "mirror": ["dkp", "dkv", "dkpp", "drab"],
+        "core": ["dvbe1", "dvbe2", "dvbe3", "drt", "dr2", "dr4", "dr3", "drp", "dfractions"],
+        "mirror": ["dkp", "dkv", "dkfp", "dkfv", "dkpp", "drab"],
         "a1": ["dvos1"],
         "a2": ["dvos2"],
     }
     t27 = nominal.index(design.TRIM_TEMPERATURE)
     for name in model.Deviations.FIELDS:
         values = np.array([sample[name][t27] for sample in samples])
-        scale, unit = (1e3, "mV") if name in ("dvbe1", "dvbe2", "dvos1", "dvos2") else (1e2, "%")
+        scale, unit = (1e3, "mV") if name in ("dvbe1", "dvbe2", "dvbe3", "dvos1", "dvos2") else (1e2, "%")
         say(f"model: sigma of {name[1:]} at 27 C over {len(samples)} seeds {model.sigma(values) * scale:.4f} {unit}")
     return {block: {name: np.array([sample[name] for sample in samples]) for name in names}
             for block, names in groups.items()}
 
 
-def typical_runs(header, netlist, folder, nominal, core):
-    """At tt: the other supplies, the seeds, the yield and its breakdown, and the tap table."""
-    supply_sets = {readout.TRIM_SUPPLY: nominal}
+def metal_effect(nominal, metal):
+    """Print what the series metal moves VREF at code 16 and the box by, and return the set with it."""
+    fractions, coefficient = metal
+    drawn = nominal.with_metal(fractions, coefficient)
+    say("model: series metal from the drawing, " + ", ".join(
+        f"{name} {100 * fractions[name]:.4f} %" for name in model.METAL_RESISTORS)
+        + f" at 27 C, drifting {coefficient * 1e6:.0f} ppm/K against res_high_po")
+    bare, metal_curve = model.vref_curve(nominal, design.MID_CODE), model.vref_curve(drawn, design.MID_CODE)
+    moved = (metal_curve - bare) * 1e3
+    t27 = nominal.index(design.TRIM_TEMPERATURE)
+    box = float(model.box_ppm(nominal.temperatures, metal_curve)[0] - model.box_ppm(nominal.temperatures, bare)[0])
+    say(f"model: series metal moves VREF at code 16 by {moved[t27]:+.4f} mV at 27 C ({moved.min():+.4f} to"
+        f" {moved.max():+.4f} mV over {nominal.temperatures[0]:g} to {nominal.temperatures[-1]:g} C) and its box by"
+        f" {box:+.3f} ppm/C; the extracted reference has no metal resistance, so the agreement is taken without it")
+    return drawn
+
+
+def typical_runs(header, netlist, folder, nominal, core, metal):
+    """At tt: the other supplies, the seeds, the yield and its breakdown, and the tap table.
+
+    The tap table, the readings and the yield carry the series metal of the drawing.
+    """
+    fractions, coefficient = metal
+    supply_sets = {readout.TRIM_SUPPLY: nominal.with_metal(fractions, coefficient)}
     for supply in model.BOX_SUPPLIES:
         if supply not in supply_sets:
-            supply_sets[supply], _ = blocks.parameters(header, netlist, supply, os.path.join(folder, f"supply_{supply:g}"),
-                                                       core=core, progress=say)
+            bare, _ = blocks.parameters(header, netlist, supply, os.path.join(folder, f"supply_{supply:g}"),
+                                        core=core, progress=say)
+            supply_sets[supply] = bare.with_metal(fractions, coefficient)
+    drawn = supply_sets[readout.TRIM_SUPPLY]
 
     # Print the tap table at 27 C for the Verilog view
-    vref, vbe, vptat = (float(value[0]) for value in model.readings(nominal))
+    vref, vbe, vptat = (float(value[0]) for value in model.readings(drawn))
     say(f"model: reading vbe = {vbe:.6f}")
     say(f"model: reading vptat = {vptat:.6f}")
-    for code, value in enumerate(model.tap_table(nominal)):
+    for code, value in enumerate(model.tap_table(drawn)):
         say(f"model: tap {code} = {value:.6f}")
     code = trim.trim_code(vref, vbe, vptat)
     say(f"model: nominal readings VREF {vref:.6f} V, code {code}")
@@ -202,15 +235,19 @@ def typical_runs(header, netlist, folder, nominal, core):
         " from 0.1 to 10 Hz (an estimate from .noise, with the switches' channel noise as 4kT gds)")
 
     deviations = spread(header, netlist, nominal, os.path.join(folder, "seeds"))
-    say(f"model: yield over {INSTANCES} instances, trimmed at 27 C and 3.3 V, boxes at "
+    say(f"model: yield over {INSTANCES} instances with the series metal, trimmed at 27 C and 3.3 V, boxes at "
         f"{', '.join(f'{s:g}' for s in model.BOX_SUPPLIES)} V")
-    percent, codes, error, worst = yield_run(nominal, supply_sets, deviations, INSTANCES)
+    percent, codes, error, worst = yield_run(drawn, supply_sets, deviations, INSTANCES)
+    stretch = (codes >= 0) & (error <= model.TRIMMED_ERROR_LIMIT) & (worst <= STRETCH_BOX_LIMIT)
+    say(f"model: yield {percent:.2f} % at {model.BOX_LIMIT:g} ppm/C")
+    say(f"model: yield {100.0 * np.mean(stretch):.2f} % at {STRETCH_BOX_LIMIT:g} ppm/C (not judged)")
     refused = int(np.sum(codes < 0))
     say(f"model: trim refused {refused} instances; trimmed error up to {np.max(error[codes >= 0]):.3f} mV,"
         f" {np.sum(error > model.TRIMMED_ERROR_LIMIT)} over {model.TRIMMED_ERROR_LIMIT:g} mV")
     say(f"model: worst box over the supplies: median {np.median(worst):.2f}, 95 % {np.percentile(worst, 95):.2f},"
         f" 99 % {np.percentile(worst, 99):.2f}, largest {np.max(worst):.2f} ppm/C;"
-        f" {np.sum(worst > model.BOX_LIMIT)} over {model.BOX_LIMIT:g}")
+        f" {np.sum(worst > model.BOX_LIMIT)} over {model.BOX_LIMIT:g}, {np.sum(worst > STRETCH_BOX_LIMIT)} over"
+        f" {STRETCH_BOX_LIMIT:g}")
 
     # Break the box down by error source
     nominal_box = max(float(model.box_ppm(p.temperatures, model.vref_curve(p, code))[0]) for p in supply_sets.values())
@@ -218,7 +255,7 @@ def typical_runs(header, netlist, folder, nominal, core):
     say(f"model: breakdown, each source alone (nominal box {nominal_box:.2f} ppm/C at code {code})")
     excess = {}
     for source, fields in SOURCES.items():
-        share, _, _, alone = yield_run(nominal, supply_sets, deviations, INSTANCES, fields)
+        share, _, _, alone = yield_run(drawn, supply_sets, deviations, INSTANCES, fields)
         excess[source] = float(np.sqrt(np.mean((alone - nominal_box) ** 2)))
         say(f"model:   {source:34s} box median {np.median(alone):6.2f}  95 % {np.percentile(alone, 95):6.2f}"
             f"  largest {np.max(alone):6.2f} ppm/C  rms added {excess[source]:5.2f} ppm/C  yield {share:6.2f} %")
@@ -236,6 +273,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     start = time.time()
 
+    # Read the drawing's series metal first, so that a stale drawing fails at once
+    metal = model.read_metal(LAYOUT_REPORT, DRAWN_FROM)
+
     # Fit the model to the blocks and predict VREF at code 16
     say(f"model: block runs at {corner}, {supply:g} V")
     nominal, core = blocks.parameters(header, netlist, supply, os.path.join(folder, "blocks"), progress=say)
@@ -252,10 +292,11 @@ def main():
     agreement = float(np.max(np.abs(difference)))
     worst = int(np.argmax(np.abs(difference)))
     say(f"model: largest difference {difference[worst]:+.3f} mV at {temperatures[worst]:g} C")
+    metal_effect(nominal, metal)
 
     percent = None
     if corner == "tt":
-        percent = typical_runs(header, netlist, folder, nominal, core)
+        percent = typical_runs(header, netlist, folder, nominal, core, metal)
     say(f"model: done in {time.time() - start:.0f} s")
     print(f"agreement_mv = {agreement:.4f}")
     if percent is not None:

@@ -16,8 +16,18 @@ TEMPERATURES = np.array(sorted(set(readout.sweep_temperatures()) | {design.TRIM_
 CURRENTS = np.round(np.arange(0.8e-6, 3.6001e-6, 0.1e-6), 12)
 
 # Current into each core port, in units of the forced current
-# Node V takes about 1.25 IPTAT and VREF about 4.5 IPTAT, so one sweep spans all three.
-PORT_GAINS = {"a": 1.0, "d": 1.0, "v": 1.25, "vref": 4.5, "vptat": 1.0}
+# VREF takes about 4.5 IPTAT. Node V feeds R2 and R4 in parallel with F held at 0 V, so it takes
+# six times the forced current, which puts about 0.25 to 1.1 V on node V and 0.9 to 4 uA into R2 at
+# tt; five times left node V short of its level at ff_hot and -40 C.
+PORT_GAINS = {"a": 1.0, "d": 1.0, "v": 6.0, "vref": 4.5, "vptat": 1.0}
+
+# Forced current of Q3's run, in A
+# It spans I3 = IF + I4 at every corner and temperature (about 2.5 to 6 uA).
+Q3_CURRENTS = np.round(np.arange(2.0e-6, 7.0001e-6, 0.25e-6), 12)
+
+# Copies into F over their masters' branches, one PTAT and one VBE unit
+KFP = 1.0
+KFV = 1.0
 
 # Servo that holds branch B at its target in A1's run, in ohm
 # Far stiffer than the loop's own f RT', so branch B lands within a nanoampere of its target.
@@ -84,7 +94,7 @@ def testmux_lines():
 def loaded_lines(d="d"):
     """The mirrors, the start-up and the test multiplexer around an amplifier's run."""
     return [
-        f"Xmirror vdd 0 ena enb pg vg vc nbias a {d} vref vptat v konref_mirror",
+        f"Xmirror vdd 0 ena enb pg vg vc nbias a {d} vref vptat v f konref_mirror",
         "Xstartup vdd 0 ena enb pg vc nbias kick konref_startup",
         *testmux_lines(),
     ]
@@ -92,7 +102,7 @@ def loaded_lines(d="d"):
 
 def core_line(d="d", tap="tap", tail="tail1", drains="da dt"):
     """The core's instance, with its port nodes."""
-    return (f"Xcore vdd 0 enb a {d} {tap} {tail} {drains} v vref vptat\n+ {TAPS} konref_core")
+    return (f"Xcore vdd 0 enb a {d} {tap} {tail} {drains} v f vref mid vptat\n+ {TAPS} konref_core")
 
 
 def deck(title, header, netlist, options, supply, body, commands):
@@ -118,18 +128,22 @@ def core_deck(header, netlist, supply, temperatures=TEMPERATURES):
 
     The pnps, the resistors and the divider are read where they are drawn: V(A) is Q1's VBE,
     V(b) is Q2's, and with no current in the taps (A1's gates) (V(D) - V(b)) / I is RT || Rdiv
-    and each tap's share of it is the divider's fraction.
+    and each tap's share of it is the divider's fraction. F is held at 0 V, so Q3 carries nothing
+    and R4 carries V(V) / R4 into the holding source, which splits node V's current into R2's
+    and R4's.
     """
     gains = "\n".join(f"F{port} 0 {port} Vforce {gain:g}" for port, gain in PORT_GAINS.items())
     temperatures = "\n".join(
         f"option temp={temperature:g}\n"
         f"dc iforce {CURRENTS[0]:.4g} {CURRENTS[-1]:.4g} {CURRENTS[1] - CURRENTS[0]:.4g}\n"
-        f"wrdata core_{index}.txt v(a) v(d) v(xcore.b) v(tap) v(v) v(vref) v(vptat) {' '.join(f'v(tap{c})' for c in range(design.CODES))}\n"
+        f"wrdata core_{index}.txt v(a) v(d) v(xcore.b) v(tap) v(v) v(vref) v(vptat) i(vhold) {' '.join(f'v(tap{c})' for c in range(design.CODES))}\n"
         "destroy all"
         for index, temperature in enumerate(temperatures)
     )
     body = [
         core_line(tail="0", drains="0 0"),
+        "* F held at 0 V: R4's current, none in Q3",
+        "Vhold f 0 0",
         f"Xtrim vdd 0 t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b tap\n+ {TAPS} konref_trim",
         *testmux_lines(),
         "* one forced current, copied into every port",
@@ -141,14 +155,37 @@ def core_deck(header, netlist, supply, temperatures=TEMPERATURES):
                 ["set wr_singlescale", "set wr_vecnames", temperatures])
 
 
+def q3_deck(header, netlist, supply, temperatures=TEMPERATURES):
+    """Core with a forced current into F and node V held at V(F), over temperature.
+
+    With no voltage across R4, the whole forced current flows in Q3, and V(F) is its VBE.
+    """
+    temperatures = "\n".join(
+        f"option temp={temperature:g}\n"
+        f"dc iq3 {Q3_CURRENTS[0]:.4g} {Q3_CURRENTS[-1]:.4g} {Q3_CURRENTS[1] - Q3_CURRENTS[0]:.4g}\n"
+        f"wrdata q3_{index}.txt v(f) v(v)\n"
+        "destroy all"
+        for index, temperature in enumerate(temperatures)
+    )
+    body = [
+        core_line(tap="0", tail="0", drains="0 0"),
+        "* Q3 fed alone: node V follows F, so R4 carries nothing",
+        "Iq3 0 f 3u",
+        "Ev v 0 f 0 1",
+    ]
+    return deck("Konref Q3 block run", header, netlist, CORE_OPTIONS, supply, body,
+                ["set wr_singlescale", "set wr_vecnames", temperatures])
+
+
 def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
     """Mirrors, gate lines sunk and outputs held at their voltages, over temperature.
 
     The start-up is left out: released, it only loads PG, VC and NBIAS with gates, and with it
     the operating points of a few seeds landed on a second released state whose PG current
     differed by 0.5 %, which moved kv by 0.6 %.
-    VREF takes the PTAT and the VBE copies together. A second point with VG tied to VDD, so that
-    the VBE copies are off, splits VREF's current into its two parts without naming a device.
+    VREF and F each take a PTAT and a VBE copy together. A second point with VG tied to VDD, so
+    that the VBE copies are off, splits each one's current into its two parts without naming a
+    device.
     """
     points = []
     for index, temperature in enumerate(temperatures):
@@ -161,6 +198,7 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
             f"alter vr dc = {bias['vref'][index]:.6g}",
             f"alter vp dc = {bias['vptat'][index]:.6g}",
             f"alter vv dc = {bias['v'][index]:.6g}",
+            f"alter vf dc = {bias['f'][index]:.6g}",
             f"alter rvgoff = {OPEN_RESISTANCE:g}",
             "op",
             "let ia = i(va)",
@@ -168,16 +206,18 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
             "let iv = i(vv)",
             "let ir = i(vr)",
             "let ip = i(vp)",
-            f'echo "mirror_point {index} $&ia $&ib $&iv $&ir $&ip"',
+            "let iflat = i(vf)",
+            f'echo "mirror_point {index} $&ia $&ib $&iv $&ir $&ip $&iflat"',
             "alter rvgoff = 1",
             "op",
             "let irp = i(vr)",
             "let ibp = i(vd)",
-            f'echo "mirror_ptat {index} $&irp $&ibp"',
+            "let iflatp = i(vf)",
+            f'echo "mirror_ptat {index} $&irp $&ibp $&iflatp"',
             "destroy all",
         ]
     body = [
-        "Xmirror vdd 0 ena enb pg vg vc nbias a d vref vptat v konref_mirror",
+        "Xmirror vdd 0 ena enb pg vg vc nbias a d vref vptat v f konref_mirror",
         "* amplifier outputs as ideal sinks, outputs held",
         "Ipg pg 0 2u",
         "Ivg vg 0 2u",
@@ -186,6 +226,7 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         "Vr vref 0 1.2",
         "Vp vptat 0 0.5",
         "Vv v 0 0.7",
+        "Vf f 0 0.72",
         "* VG to VDD for the PTAT part alone",
         f"Rvgoff vg vdd {OPEN_RESISTANCE:g}",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 1.5:.6g} v(vc)={0.4 * supply - 0.8:.6g}",
@@ -289,7 +330,7 @@ def parse_points(text, label, width, count):
     return values
 
 
-def read_table(path, columns):
+def read_table(path, columns, currents=CURRENTS):
     """One wrdata file: the forced current and a column for each vector."""
     if not os.path.isfile(path):
         raise BlockError(f"core: {path} was not written")
@@ -301,8 +342,8 @@ def read_table(path, columns):
         table = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError:
         raise BlockError(f"core: {path} holds a value that is not a number") from None
-    if table.shape != (len(CURRENTS), columns + 1) or not np.allclose(table[:, 0], CURRENTS, rtol=1e-6):
-        raise BlockError(f"core: {path} does not hold the {len(CURRENTS)} forced currents")
+    if table.shape != (len(currents), columns + 1) or not np.allclose(table[:, 0], currents, rtol=1e-6):
+        raise BlockError(f"core: {path} does not hold the {len(currents)} forced currents")
     if not np.all(np.isfinite(table)):
         raise BlockError(f"core: {path} holds a value that is not finite")
     return table[:, 1:]
@@ -310,12 +351,12 @@ def read_table(path, columns):
 
 def core_curves(folder, count):
     """The core run's curves, each (temperature, current) or (temperature, current, code)."""
-    columns = 7 + design.CODES
+    columns = 8 + design.CODES
     tables = np.array([read_table(os.path.join(folder, f"core_{index}.txt"), columns)
                        for index in range(count)])
     current = CURRENTS[None, :]
-    a, d, b, tap, v, vref, vptat = (tables[:, :, column] for column in range(7))
-    taps = tables[:, :, 7:]
+    a, d, b, tap, v, vref, vptat, i4 = (tables[:, :, column] for column in range(8))
+    taps = tables[:, :, 8:]
     span = d - b
     if np.any(span <= 0):
         raise BlockError("core: V(D) is not above V(b); the forced current does not reach RT")
@@ -323,37 +364,62 @@ def core_curves(folder, count):
 
     # Take code 16 through the selector, as A1 sees it
     fractions[:, :, design.MID_CODE] = (tap - b) / span
+
+    # Split node V's current between R4, into the held F, and R2
+    i2 = PORT_GAINS["v"] * current - i4
+    if np.any(i4 <= 0) or np.any(i2 <= 0):
+        raise BlockError("core: node V's current does not split into R2 and R4; F is not held below node V")
     return {
         "vbe1": a,
         "vbe2": b,
         "rt": span / current,
         "fractions": fractions,
-        "r2": v / (PORT_GAINS["v"] * current),
+        "r2": v / i2,
+        "r4": v / i4,
         "r3": vref / (PORT_GAINS["vref"] * current),
         "rp": vptat / (PORT_GAINS["vptat"] * current),
     }
 
 
+def q3_curve(folder, count):
+    """Q3's VBE over temperature and Q3_CURRENTS, from V(F) with node V held on it."""
+    tables = np.array([read_table(os.path.join(folder, f"q3_{index}.txt"), 2, Q3_CURRENTS)
+                       for index in range(count)])
+    vbe3, node_v = tables[:, :, 0], tables[:, :, 1]
+    if np.any(np.abs(node_v - vbe3) > 1e-6):
+        raise BlockError("q3: node V did not follow F, so R4 took part of Q3's current")
+    if np.any(np.diff(vbe3, axis=1) <= 0):
+        raise BlockError("q3: V(F) does not rise with the forced current; Q3 is not a diode there")
+    return vbe3
+
+
 def run_core(header, netlist, supply, folder, temperatures=TEMPERATURES):
-    """Run the core and return its curves."""
+    """Run the core and Q3 and return their curves."""
     run(core_deck(header, netlist, supply, temperatures), folder, "core")
-    return core_curves(folder, len(temperatures))
+    curves = core_curves(folder, len(temperatures))
+    run(q3_deck(header, netlist, supply, temperatures), folder, "q3")
+    curves["vbe3"] = q3_curve(folder, len(temperatures))
+    return curves
 
 
 def run_mirror(header, netlist, supply, bias, folder, temperatures=TEMPERATURES):
-    """Mirror gains over temperature: kp, kv, kpp (into Rp) and branch A over B."""
+    """Mirror gains over temperature: kp and kv (into VREF), kfp and kfv (into F), kpp (into Rp)
+    and branch A over B."""
     text = run(mirror_deck(header, netlist, supply, bias, temperatures), folder, "mirror")
-    ia, ib, iv, ir, ip = parse_points(text, "mirror_point", 5, len(temperatures)).T
-    ir_ptat, ib_ptat = parse_points(text, "mirror_ptat", 2, len(temperatures)).T
+    ia, ib, iv, ir, ip, flat = parse_points(text, "mirror_point", 6, len(temperatures)).T
+    ir_ptat, ib_ptat, flat_ptat = parse_points(text, "mirror_ptat", 3, len(temperatures)).T
     if np.any(ib <= 0) or np.any(iv <= 0):
         raise BlockError("mirror: a branch carries no current")
     # Check that the PTAT side held still while the VBE copies were turned off
     if np.any(np.abs(ib_ptat / ib - 1) > 1e-4):
         raise BlockError("mirror: branch B moved when the VBE copies were turned off")
     kp = ir_ptat / ib_ptat
+    kfp = flat_ptat / ib_ptat
     return {
         "kp": kp,
         "kv": (ir - kp * ib) / iv,
+        "kfp": kfp,
+        "kfv": (flat - kfp * ib) / iv,
         "kpp": ip / ib,
         "rab": ia / ib,
     }
@@ -392,16 +458,18 @@ def first_bias(core, temperatures):
 
     count = len(temperatures)
     gains = {"kp": np.full(count, float(design.KP)), "kv": np.full(count, float(design.KV)),
+             "kfp": np.full(count, KFP), "kfv": np.full(count, KFV),
              "kpp": np.ones(count), "rab": np.ones(count), "vos1": np.zeros(count), "vos2": np.zeros(count)}
-    ideal = model.Parameters(temperatures, CURRENTS, PORT_GAINS, core, core["fractions"], gains)
+    ideal = model.Parameters(temperatures, CURRENTS, PORT_GAINS, core, core["fractions"], gains, Q3_CURRENTS)
     states = [model.solve(ideal, t, design.MID_CODE) for t in range(count)]
     iptat = np.array([state["iptat"][0] for state in states])
     vbe2 = np.array([ideal.vbe("vbe2", t, iptat[t]) for t in range(count)])
-    rt = np.array([ideal.resistor("rt", "d", t, iptat[t]) for t in range(count)])
+    rt = np.array([ideal.resistor("rt", t, iptat[t]) for t in range(count)])
     return {
         "b": iptat,
         "pg": iptat,
-        "vg": np.array([state["ivbe"][0] for state in states]),
+        "vg": np.array([state["ipv"][0] for state in states]),
+        "f": np.array([state["vbe3"][0] for state in states]),
         "a": np.array([state["vbe1"][0] for state in states]),
         "d": vbe2 + rt * iptat,
         "vref": np.array([state["vref"][0] for state in states]),
@@ -418,11 +486,11 @@ def parameters(header, netlist, supply, folder, temperatures=TEMPERATURES, core=
     from konref import model
 
     if core is None:
-        progress(f"model: core run (pnps, resistors, divider) at {len(temperatures)} temperatures")
+        progress(f"model: core and Q3 runs (pnps, resistors, divider) at {len(temperatures)} temperatures")
         core = run_core(header, netlist, supply, os.path.join(folder, "core"), temperatures)
     bias = first_bias(core, temperatures)
     progress(f"model: mirror, A1 and A2 runs at {supply:g} V")
     gains = run_mirror(header, netlist, supply, bias, os.path.join(folder, "mirror"), temperatures)
     gains["vos1"] = run_a1(header, netlist, supply, bias, os.path.join(folder, "a1"), temperatures)
     gains["vos2"] = run_a2(header, netlist, supply, bias, os.path.join(folder, "a2"), temperatures)
-    return model.Parameters(temperatures, CURRENTS, PORT_GAINS, core, core["fractions"], gains), core
+    return model.Parameters(temperatures, CURRENTS, PORT_GAINS, core, core["fractions"], gains, Q3_CURRENTS), core

@@ -3,18 +3,25 @@
 The model solves the reference's equations at each temperature of the block runs:
 
     f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1        PTAT loop, A1 holds node A on the tap
-    V(V)  = VBE1 + Vos2,   IVBE = V(V) / R2                   VBE loop, A2 holds node V on node A
-    VREF  = R3 (kp IPTAT + kv IVBE)                           output
+    V(V)  = VBE1 + Vos2                                       VBE loop, A2 holds node V on node A
+    IPV   = V(V) / R2 + I4                                    VBE leg into node V
+    I4    = (V(V) - VBE3(I3)) / R4,   I3 = IF + I4            curvature branch through R4 and Q3
+    IF    = kfp IPTAT + kfv IPV                               flat current into F
+    VREF  = R3 (kp IPTAT + kv IPV)                            output
     VPTAT = Rp kpp IPTAT                                      PTAT test leg
 
 VBE1 is Q1's VBE at branch A's current, VBE2 the VBE of Q2's eight units at branch B's, so that
-dVBE = VBE1 - VBE2 is VT ln 8 plus what the pnps add. Each resistor is the ratio V / I read at
-its own port over temperature, which carries its value, its temperature coefficients and its
-voltage coefficient. kp, kv, kpp and rab are the mirrors' current ratios, Vos1 and Vos2 the
-amplifiers' offsets, each from its block run at the same corner (konref.blocks).
+dVBE = VBE1 - VBE2 is VT ln 8 plus what the pnps add, and VBE3 is Q3's VBE at its own current.
+Each resistor is the ratio V / I read at its own port over temperature, which carries its value,
+its temperature coefficients and the leakage at its node. kp, kv, kfp, kfv, kpp and rab are the
+mirrors' current ratios, Vos1 and Vos2 the amplifiers' offsets, each from its block run at the
+same corner (konref.blocks). The series metal of the drawing is a term of its own, off unless a
+parameter set is given it (Parameters.with_metal).
 """
 
 import math
+import os
+import re
 
 import numpy as np
 from scipy import constants
@@ -22,8 +29,19 @@ from scipy import constants
 from konref import design, trim
 
 # Fields of a parameter set: curves over (temperature, current), then over temperature
-CURVES = ["vbe1", "vbe2", "rt", "r2", "r3", "rp"]
-GAINS = ["kp", "kv", "kpp", "rab", "vos1", "vos2"]
+CURVES = ["vbe1", "vbe2", "vbe3", "rt", "r2", "r4", "r3", "rp"]
+GAINS = ["kp", "kv", "kfp", "kfv", "kpp", "rab", "vos1", "vos2"]
+
+# Port of each resistor that the core run feeds
+PORTS = {"rt": "d", "r2": "v", "r3": "vref", "rp": "vptat"}
+
+# Resistors that carry series metal: f RT' (RT with the divider), R2, R4, R3 and Rp
+METAL_RESISTORS = ["rt", "r2", "r4", "r3", "rp"]
+
+# Largest spread of R4 over the core run, relative
+# The model takes R4 at one value a temperature, since the kit's res_high_po has no voltage
+# coefficient and R4 carries about -0.3 uA in the reference, outside any forced current.
+R4_SPREAD = 1e-4
 
 # Trimmed rows that the yield counts
 TRIMMED_ERROR_LIMIT = 4.0
@@ -46,33 +64,54 @@ def thermal_voltage(temperature):
 class Parameters:
     """One corner's block results at one supply, with any instance's deviations.
 
-    temperatures: (T,) in C; currents: (I,) in A, the grid of the core run
-    vbe1, vbe2, rt, r2, r3, rp: (T, I); the resistors against the current of their port,
-        which is gains[port] x currents
+    temperatures: (T,) in C; currents: (I,) in A, the grid of the core run; q3_currents: (Q,)
+        in A, the grid of Q3's run
+    vbe1, vbe2, rt, r2, r4, r3, rp: (T, I); the resistors against the current of their port,
+        which is gains[port] x currents, except R2's, which is node V's less R4's
+    vbe3: (T, Q)
     fractions: (T, I, 32), each code's tap fraction against branch B's current
-    kp, kv, kpp, rab, vos1, vos2: (T,)
+    kp, kv, kfp, kfv, kpp, rab, vos1, vos2: (T,)
     """
 
-    def __init__(self, temperatures, currents, port_gains, curves, fractions, gains):
+    def __init__(self, temperatures, currents, port_gains, curves, fractions, gains, q3_currents):
         self.temperatures = np.asarray(temperatures, dtype=float)
         self.currents = np.asarray(currents, dtype=float)
+        self.q3_currents = np.asarray(q3_currents, dtype=float)
         self.port_gains = dict(port_gains)
         count, points = len(self.temperatures), len(self.currents)
-        if count < 2 or points < 2:
+        if count < 2 or points < 2 or len(self.q3_currents) < 2:
             raise ModelError("the block runs need two temperatures and two currents or more")
-        if np.any(np.diff(self.currents) <= 0) or self.currents[0] <= 0:
-            raise ModelError("the core run's currents must rise from above zero")
+        for grid in (self.currents, self.q3_currents):
+            if np.any(np.diff(grid) <= 0) or grid[0] <= 0:
+                raise ModelError("the core run's currents must rise from above zero")
         self.curves = {}
         for name in CURVES:
             if name not in curves:
                 raise ModelError(f"block result {name} is missing")
             value = np.asarray(curves[name], dtype=float)
-            if value.shape != (count, points) or not np.all(np.isfinite(value)):
-                raise ModelError(f"block result {name} is not a finite ({count}, {points}) table")
+            shape = (count, len(self.q3_currents)) if name == "vbe3" else (count, points)
+            if value.shape != shape or not np.all(np.isfinite(value)):
+                raise ModelError(f"block result {name} is not a finite {shape} table")
             self.curves[name] = value
-        for name in ("rt", "r2", "r3", "rp"):
+        for name in ("rt", "r2", "r4", "r3", "rp"):
             if np.any(self.curves[name] <= 0):
                 raise ModelError(f"resistor {name} is not positive")
+
+        # Take R4 at one value a temperature, once it holds still over the run
+        r4 = self.curves["r4"]
+        spread = (r4.max(axis=1) - r4.min(axis=1)) / r4.mean(axis=1)
+        if np.any(spread > R4_SPREAD):
+            raise ModelError(f"resistor r4 moves by {spread.max() * 100:.3f} % over the core run"
+                             f" (limit {R4_SPREAD * 100:g} %), so it has no single value")
+        self.r4 = r4.mean(axis=1)
+
+        # Current of each resistor in the core run; node V's current splits into R2 and R4
+        self.grids = {name: np.outer(np.ones(count), self.port_gains[port] * self.currents)
+                      for name, port in PORTS.items()}
+        self.grids["r2"] = self.grids["r2"] * r4 / (self.curves["r2"] + r4)
+        if np.any(np.diff(self.grids["r2"], axis=1) <= 0):
+            raise ModelError("R2's current does not rise with the forced current")
+        self.metal = {}
         self.fractions = np.asarray(fractions, dtype=float)
         if self.fractions.shape != (count, points, design.CODES) or not np.all(np.isfinite(self.fractions)):
             raise ModelError("block result fractions is not a finite table of every code")
@@ -89,6 +128,25 @@ class Parameters:
         for name in ("kp", "kv", "kpp", "rab"):
             if np.any(self.gains[name] <= 0):
                 raise ModelError(f"mirror gain {name} is not positive")
+
+    def with_metal(self, fractions, coefficient):
+        """A copy with series metal: fractions {resistor: metal over it at 27 C}, coefficient in 1/K
+        of the metal against res_high_po."""
+        missing = [name for name in METAL_RESISTORS if name not in fractions]
+        if missing:
+            raise ModelError(f"no series metal for {', '.join(missing)}")
+        values = [fractions[name] for name in METAL_RESISTORS] + [coefficient]
+        if not all(np.isfinite(value) for value in values) or any(fractions[name] < 0 for name in METAL_RESISTORS):
+            raise ModelError("series metal is not a finite, non-negative fraction")
+        copy = Parameters.__new__(Parameters)
+        copy.__dict__.update(self.__dict__)
+        drift = 1 + coefficient * (self.temperatures - design.TRIM_TEMPERATURE)
+        copy.metal = {name: fractions[name] * drift for name in METAL_RESISTORS}
+        return copy
+
+    def series(self, name, t):
+        """1 plus the series metal of a resistor at temperature index t."""
+        return 1.0 + (self.metal[name][t] if name in self.metal else 0.0)
 
     def index(self, temperature):
         """Index of a block-run temperature."""
@@ -110,18 +168,19 @@ class Parameters:
         return values
 
     def vbe(self, name, t, current):
-        """VBE of Q1 (vbe1) or Q2 (vbe2) at a current, log-interpolated."""
-        current = self.within(current, self.currents, f"the current of {name}")
-        return np.interp(np.log(current), np.log(self.currents), self.curves[name][t])
+        """VBE of Q1 (vbe1), Q2 (vbe2) or Q3 (vbe3) at a current, log-interpolated."""
+        grid = self.q3_currents if name == "vbe3" else self.currents
+        current = self.within(current, grid, f"the current of {name}")
+        return np.interp(np.log(current), np.log(grid), self.curves[name][t])
 
-    def resistor(self, name, port, t, current):
-        """A resistor's V / I at the current of its port."""
-        grid = self.port_gains[port] * self.currents
+    def resistor(self, name, t, current):
+        """A resistor's V / I at its own current."""
+        grid = self.grids[name][t]
         return np.interp(self.within(current, grid, f"the current of {name}"), grid, self.curves[name][t])
 
-    def port_current(self, name, port, t, voltage):
+    def port_current(self, name, t, voltage):
         """The current that gives a voltage across a resistor, inverting V = R(I) I."""
-        grid = self.port_gains[port] * self.currents
+        grid = self.grids[name][t]
         volts = self.curves[name][t] * grid
         return np.interp(self.within(voltage, volts, f"the voltage across {name}"), volts, grid)
 
@@ -134,11 +193,12 @@ class Parameters:
 class Deviations:
     """One set of mismatch deviations or more, each field (N, T) or absent.
 
-    dvbe1, dvbe2, dvos1, dvos2 in V; every other field relative, for example 0.002 for 0.2 %;
+    dvbe1, dvbe2, dvbe3, dvos1, dvos2 in V; every other field relative, for example 0.002 for 0.2 %;
     dfractions (N, T, 32) relative.
     """
 
-    FIELDS = ["dvbe1", "dvbe2", "drt", "dr2", "dr3", "drp", "dkp", "dkv", "dkpp", "drab", "dvos1", "dvos2"]
+    FIELDS = ["dvbe1", "dvbe2", "dvbe3", "drt", "dr2", "dr4", "dr3", "drp", "dkp", "dkv", "dkfp", "dkfv", "dkpp",
+              "drab", "dvos1", "dvos2"]
 
     def __init__(self, count, temperatures, **fields):
         self.count = count
@@ -171,7 +231,7 @@ def solve_iptat(p, t, code, dev=None):
         fraction = p.fraction(t, code, current)
         if dev is not None and "dfractions" in dev.fields:
             fraction = fraction * (1 + dev.fields["dfractions"][:, t, code])
-        rt = p.resistor("rt", "d", t, current) * (1 + get("drt"))
+        rt = p.resistor("rt", t, current) * (1 + get("drt")) * p.series("rt", t)
         dvbe = (p.vbe("vbe1", t, rab * current) + get("dvbe1")) - (p.vbe("vbe2", t, current) + get("dvbe2"))
         return dvbe - vos1 - fraction * rt * current
 
@@ -188,6 +248,32 @@ def solve_iptat(p, t, code, dev=None):
     return 0.5 * (low + high)
 
 
+def solve_i4(p, t, node_v, base, kfv, r4, dvbe3):
+    """R4's current I4 from I4 R4 = V(V) - VBE3(base + (1 + kfv) I4), by bisection.
+
+    base is the flat current's part that does not depend on I4, kfp IPTAT + kfv V(V) / R2. The
+    left side less the right rises with I4, so the root is single; it is sought only where Q3's
+    current lies on its run's range.
+    """
+    count = np.broadcast(node_v, base, kfv, r4, dvbe3).shape
+
+    def excess(current):
+        q3 = base + (1 + kfv) * current
+        return current * r4 - (node_v - (p.vbe("vbe3", t, q3) + dvbe3))
+
+    low = np.broadcast_to((p.q3_currents[0] - base) / (1 + kfv), count).copy()
+    high = np.broadcast_to((p.q3_currents[-1] - base) / (1 + kfv), count).copy()
+    if np.any(excess(low) > 0) or np.any(excess(high) < 0):
+        raise ModelError(f"no Q3 current within Q3's run range {p.q3_currents[0]:.4g} to {p.q3_currents[-1]:.4g}"
+                         f" at {p.temperatures[t]:g} C")
+    for _ in range(BISECTION_STEPS):
+        middle = 0.5 * (low + high)
+        above = excess(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
 def solve(p, t, code, dev=None):
     """Every node of the model at temperature index t and a code, as a dict of (N,) arrays."""
     get = (lambda name: 0.0) if dev is None else (lambda name: dev.get(name, t))
@@ -198,18 +284,29 @@ def solve(p, t, code, dev=None):
 
     # VBE leg: A2 holds node V at VBE1 plus its offset across R2
     node_v = vbe1 + p.gains["vos2"][t] + get("dvos2")
-    ivbe = p.port_current("r2", "v", t, node_v / (1 + get("dr2")))
+    i2 = p.port_current("r2", t, node_v / ((1 + get("dr2")) * p.series("r2", t)))
+
+    # Curvature branch: Q3 takes the flat current and R4's
+    kfp = p.gains["kfp"][t] * (1 + get("dkfp"))
+    kfv = p.gains["kfv"][t] * (1 + get("dkfv"))
+    r4 = p.r4[t] * (1 + get("dr4")) * p.series("r4", t)
+    dvbe3 = get("dvbe3")
+    i4 = solve_i4(p, t, node_v, kfp * iptat + kfv * i2, kfv, r4, dvbe3)
+    ipv = i2 + i4
+    flat = kfp * iptat + kfv * ipv
+    vbe3 = p.vbe("vbe3", t, flat + i4) + dvbe3
 
     # Output and PTAT test leg
     kp = p.gains["kp"][t] * (1 + get("dkp"))
     kv = p.gains["kv"][t] * (1 + get("dkv"))
     kpp = p.gains["kpp"][t] * (1 + get("dkpp"))
-    output = kp * iptat + kv * ivbe
-    vref = p.resistor("r3", "vref", t, output) * (1 + get("dr3")) * output
+    output = kp * iptat + kv * ipv
+    vref = p.resistor("r3", t, output) * (1 + get("dr3")) * p.series("r3", t) * output
     ptat = kpp * iptat
-    vptat = p.resistor("rp", "vptat", t, ptat) * (1 + get("drp")) * ptat
-    return {"iptat": iptat, "ivbe": ivbe, "vbe1": vbe1, "dvbe": vbe1 - vbe2, "v": node_v,
-            "vref": vref, "vptat": vptat}
+    vptat = p.resistor("rp", t, ptat) * (1 + get("drp")) * p.series("rp", t) * ptat
+    return {"iptat": iptat, "ipv": ipv, "i2": i2, "i4": i4, "iflat": flat, "i3": flat + i4, "vbe1": vbe1,
+            "vbe3": vbe3, "dvbe": vbe1 - vbe2, "v": node_v, "output": output, "vref": vref, "ptat": ptat,
+            "vptat": vptat}
 
 
 def vref_curve(p, code, dev=None):
@@ -295,3 +392,43 @@ def sigma(values):
     """Standard deviation about zero, of deviations from the nominal."""
     values = np.asarray(values, dtype=float)
     return float(np.sqrt(np.mean(values ** 2)))
+
+
+def read_metal(path, drawn_from=()):
+    """Series metal of the drawing from the lines that `make layout` printed.
+
+    drawn_from names the netlists that the drawing is read from; a report older than any of them
+    fails. Returns ({resistor: metal over it}, coefficient in 1/K against res_high_po). The report names
+    no layer for a resistor's metal, so the coefficient is the largest of the metals'.
+    """
+    if not os.path.isfile(path):
+        raise ModelError(f"{path} is missing; run make layout")
+    for source in drawn_from:
+        if os.path.getmtime(source) > os.path.getmtime(path):
+            raise ModelError(f"{path} is older than {source}; run make layout")
+    names = {"RT'": "rt", "R2": "r2", "R4": "r4", "R3": "r3", "Rp": "rp"}
+    fractions, coefficients = {}, None
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            found = re.fullmatch(r"metal: (\S+) ([0-9.]+) ohm, ([0-9.]+) % of ([0-9.]+) kohm", line)
+            if found and found.group(1) in names:
+                name = names[found.group(1)]
+                if name in fractions:
+                    raise ModelError(f"{path}: metal of {found.group(1)} given twice")
+                fractions[name] = float(found.group(3)) / 100
+                continue
+            apart = re.fullmatch(r"metal: temperature coefficient .*, so (.*) ppm/K apart \(.*\)", line)
+            if apart:
+                pairs = re.findall(r"(met\d) ([0-9]+)", apart.group(1))
+                if len(pairs) != 3:
+                    raise ModelError(f"{path}: garbled coefficient line {line!r}")
+                coefficients = [float(value) * 1e-6 for _, value in pairs]
+            else:
+                near = re.match(r"metal: (\S+) \S+ ohm, ", line)
+                if near and near.group(1) in names:
+                    raise ModelError(f"{path}: garbled metal line {line!r}")
+    missing = [label for label, name in names.items() if name not in fractions]
+    if missing or coefficients is None:
+        raise ModelError(f"{path} gives no series metal for {', '.join(missing) or 'the coefficient'}")
+    return fractions, max(coefficients)

@@ -14,7 +14,8 @@ MODELS = ROOT / "build" / "models" / "tt.spice"
 PATCH = ROOT / "tests" / "faults" / "vbe_copy_left_out.patch"
 
 # Operating point at tt, 3.3 V and 27 C, from the model bench
-BIAS = {"pg": 1.93e-6, "vg": 2.49e-6, "b": 1.93e-6, "a": 0.697, "d": 0.757, "vref": 1.2, "vptat": 0.525, "v": 0.697}
+BIAS = {"pg": 1.77e-6, "vg": 2.17e-6, "b": 1.77e-6, "a": 0.695, "d": 0.749, "vref": 1.2, "vptat": 0.539, "v": 0.695,
+        "f": 0.713}
 
 
 def mirror_gains(folder):
@@ -40,15 +41,19 @@ def copy_circuit(folder):
 def test_product_mirror_has_kv_of_two(tmp_path):
     copy_circuit(tmp_path)
     gains = mirror_gains(tmp_path)
-    print(f"model fault: product kv {gains['kv'][0]:.5f}, kp {gains['kp'][0]:.5f}")
+    print(f"model fault: product kv {gains['kv'][0]:.5f}, kp {gains['kp'][0]:.5f},"
+          f" kfv {gains['kfv'][0]:.5f}, kfp {gains['kfp'][0]:.5f}")
     assert gains["kv"][0] == pytest.approx(2.0, abs=0.01)
     assert gains["kp"][0] == pytest.approx(2.0, abs=0.02)
+    assert gains["kfv"][0] == pytest.approx(1.0, abs=0.005)
+    assert gains["kfp"][0] == pytest.approx(1.0, abs=0.01)
 
 
 def test_left_out_copy_halves_the_models_kv(tmp_path):
     copy_circuit(tmp_path)
     subprocess.run(["patch", "-s", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True)
     gains = mirror_gains(tmp_path)
-    print(f"model fault: patched kv {gains['kv'][0]:.5f}, kp {gains['kp'][0]:.5f}")
+    print(f"model fault: patched kv {gains['kv'][0]:.5f}, kp {gains['kp'][0]:.5f}, kfv {gains['kfv'][0]:.5f}")
     assert gains["kv"][0] == pytest.approx(1.0, abs=0.01)
     assert gains["kp"][0] == pytest.approx(2.0, abs=0.02)
+    assert gains["kfv"][0] == pytest.approx(1.0, abs=0.005)

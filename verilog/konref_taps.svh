@@ -5,42 +5,42 @@
 // Look up VREF of a trim code
 function automatic real konref_tap_vref(input logic [4:0] code);
     case (code)
-        5'd0: konref_tap_vref = 1.154455;
-        5'd1: konref_tap_vref = 1.157262;
-        5'd2: konref_tap_vref = 1.160066;
-        5'd3: konref_tap_vref = 1.162871;
-        5'd4: konref_tap_vref = 1.165676;
-        5'd5: konref_tap_vref = 1.16848;
-        5'd6: konref_tap_vref = 1.171283;
-        5'd7: konref_tap_vref = 1.174084;
-        5'd8: konref_tap_vref = 1.176887;
-        5'd9: konref_tap_vref = 1.17969;
-        5'd10: konref_tap_vref = 1.18249;
-        5'd11: konref_tap_vref = 1.18529;
-        5'd12: konref_tap_vref = 1.188088;
-        5'd13: konref_tap_vref = 1.190889;
-        5'd14: konref_tap_vref = 1.193689;
-        5'd15: konref_tap_vref = 1.196486;
-        5'd16: konref_tap_vref = 1.199282;
-        5'd17: konref_tap_vref = 1.202083;
-        5'd18: konref_tap_vref = 1.204882;
-        5'd19: konref_tap_vref = 1.20768;
-        5'd20: konref_tap_vref = 1.210477;
-        5'd21: konref_tap_vref = 1.213273;
-        5'd22: konref_tap_vref = 1.216068;
-        5'd23: konref_tap_vref = 1.218864;
-        5'd24: konref_tap_vref = 1.221657;
-        5'd25: konref_tap_vref = 1.224452;
-        5'd26: konref_tap_vref = 1.227247;
-        5'd27: konref_tap_vref = 1.230041;
-        5'd28: konref_tap_vref = 1.232836;
-        5'd29: konref_tap_vref = 1.235629;
-        5'd30: konref_tap_vref = 1.238422;
-        5'd31: konref_tap_vref = 1.241213;
+        5'd0: konref_tap_vref = 1.156567;
+        5'd1: konref_tap_vref = 1.159405;
+        5'd2: konref_tap_vref = 1.162243;
+        5'd3: konref_tap_vref = 1.165075;
+        5'd4: konref_tap_vref = 1.167906;
+        5'd5: konref_tap_vref = 1.170738;
+        5'd6: konref_tap_vref = 1.173561;
+        5'd7: konref_tap_vref = 1.176384;
+        5'd8: konref_tap_vref = 1.179206;
+        5'd9: konref_tap_vref = 1.182027;
+        5'd10: konref_tap_vref = 1.184847;
+        5'd11: konref_tap_vref = 1.187664;
+        5'd12: konref_tap_vref = 1.190479;
+        5'd13: konref_tap_vref = 1.193292;
+        5'd14: konref_tap_vref = 1.196102;
+        5'd15: konref_tap_vref = 1.198908;
+        5'd16: konref_tap_vref = 1.201717;
+        5'd17: konref_tap_vref = 1.204527;
+        5'd18: konref_tap_vref = 1.20733;
+        5'd19: konref_tap_vref = 1.210139;
+        5'd20: konref_tap_vref = 1.212942;
+        5'd21: konref_tap_vref = 1.21574;
+        5'd22: konref_tap_vref = 1.218542;
+        5'd23: konref_tap_vref = 1.221337;
+        5'd24: konref_tap_vref = 1.224136;
+        5'd25: konref_tap_vref = 1.226929;
+        5'd26: konref_tap_vref = 1.229724;
+        5'd27: konref_tap_vref = 1.232512;
+        5'd28: konref_tap_vref = 1.235302;
+        5'd29: konref_tap_vref = 1.238094;
+        5'd30: konref_tap_vref = 1.240877;
+        5'd31: konref_tap_vref = 1.243662;
         default: konref_tap_vref = 0.0;
     endcase
 endfunction
 
 // Test readings
-localparam real KONREF_VBE = 0.696638;
-localparam real KONREF_VPTAT = 0.522561;
+localparam real KONREF_VBE = 0.694461;
+localparam real KONREF_VPTAT = 0.539048;

@@ -84,15 +84,16 @@ The netlists differ in the order of their devices, so the same seed draws anothe
 
 `konref/model.py` models the output's errors from its equations,
 
-    f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   IVBE = (VBE1 + Vos2) / R2,   VREF = R3 (kp IPTAT + kv IVBE)
+    f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   V(V) = VBE1 + Vos2,   IPV = V(V) / R2 + I4
+    I4 = (V(V) - VBE3(IF + I4)) / R4,   IF = kfp IPTAT + kfv IPV,   VREF = R3 (kp IPTAT + kv IPV)
 
-with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors and the divider's fractions, the mirrors for kp, kv and the branch ratio, and each amplifier in its own run for its offset. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C with the whole reference's (0.045, 0.155 and 0.045 mV at tt, ss_cold and ff_hot in the CI run of 2026-12-25, against 1.5 mV). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the product's trim procedure and prints their yield (97.95 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 13.3 uV/sqrt(Hz) at 10 Hz, 1.48 uV/sqrt(Hz) at 1 kHz, 89.7 uV rms from 0.1 to 10 Hz). `doc/model.md` has the equations, the parameters, the breakdown and the comparison with the 30-seed transistor record. The bench takes about 5 minutes at tt and 3 at the other corners.
+with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.132 and 0.133 mV at tt, ss_cold and ff_hot, each from `signoff sim signoff/konref.toml model --corner C` on 2026-12-25, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (97.95 % at 60 ppm/C, and 75.60 % at 30 ppm/C on a line of its own) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.8 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.1 uV rms from 0.1 to 10 Hz). `doc/model.md` has the equations, the parameters and the breakdown. The bench takes about 11 minutes at tt and 3 at the other corners.
 
 The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the model's mirror run then reads kv of 1.0 instead of 2.0, and function_typical fails.
 
 ## Drawn core
 
-`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. The script reads every segment length, R3's split at MID and the size and number of A1's pair units from `circuit/konref_core.spice` and `circuit/konref_divider.spice`, so a change of a segment there needs no edit of the script. `make layout` writes `build/gds/konref_core.gds` (never committed) and `make layout-png` renders `doc/konref_core.png`.
+`layout/konref_core.py` draws konref_core in klayout.db, placing and wiring by explicit coordinates. The pnp cell comes from the kit's GDS; the res_high_po strips and the two MOS units come from Magic's device generators, which the script runs into `build/layout/`. The script reads every segment length, R3's split at MID and the size and number of A1's pair units from `circuit/konref_core.spice` and `circuit/konref_divider.spice`, so a change of a segment there needs no edit of the script. `make layout` writes `build/gds/konref_core.gds` (never committed), keeps what the script prints in `build/layout/konref_core.txt` for the model bench, and `make layout-png` renders `doc/konref_core.png`.
 
 ![Drawn konref_core](doc/konref_core.png)
 

@@ -24,7 +24,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
 | tc | `box_ppm` | Command bench `benches/tc.py`, one ngspice run a supply (below) |
-| model | `agreement_mv`, `yield_pct` | Command bench `benches/model.py`: block runs, the model, and the whole reference at code 16 from -40 to 125 C settled by transients as in tc; at tt also 24 mismatch seeds of every block, 2,000 trimmed instances and the `.noise` estimate (below) |
+| model | `agreement_mv`, `yield_pct` | Command bench `benches/model.py`: block runs (core, Q3, mirror, A1, A2), the model with the curvature branch, and the whole reference at code 16 from -40 to 125 C settled by transients as in tc; the agreement is without the drawing's series metal, and what the metal moves VREF and the box by is printed beside it; at tt also 24 mismatch seeds of every block, 2,000 trimmed instances with the metal (the yield at 30 ppm/C printed on its own line, not judged) and the `.noise` estimate (below) |
 | testmode | `shift_mv` | One transient: the test pin off for 60 us, then the row's selection, one other signal, the selection, the last signal and the selection again, each held 200 us; the worst VREF shift 200 us after each entry against VREF settled with the test off |
 | startup | `enable_us`, `ramp_us`, `leak_na` | Two transients on the probed top: EN rising at 5 us with VDD up, then VDD ramping from 0 in 10 us with EN and TRIM4 following it; the time after which VREF stays within 1 mV of its final value, and the start-up cell's current (VDD pin plus the PG and VC injectors) over the last 10 us of the first run |
 | offset | `vos_mv` | V(node A) minus V(TAP) in mV from an operating point; the row takes sigma over 30 mismatch samples |
@@ -33,7 +33,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | dip | `recovery_us`, `shift_mv`, `vref_v` | VDD falls from the corner's level to 0.8 V at 100 us for 50 us with 1 us edges, EN and TRIM4 tied to it; the time from the supply's return after which VREF stays within 1 mV of final, the change of VREF across the dip, and the final VREF |
 | toggle | `enable_us`, `shift_mv`, `vref_v` | EN is low from 100 to 105 us with 100 ns edges while the reference runs; the time from EN's rise after which VREF stays within 1 mV of final, the change of VREF, and the final VREF |
 
-The model bench runs its block decks (`konref/blocks.py`) one after the other in its own run folder, and at tt the 24 mismatch seeds three at a time, each seed in a folder of its own, one thread an ngspice run. Each block deck prints one row a temperature, which the bench reads and refuses when a row is missing, repeated or garbled, and an operating point that ends outside its range (the start-up not released, A1's servo off its target, node V off node A) fails the run. `doc/model.md` describes the model and its figures. The model meets the reference within tens of microvolts, so the bench's entry lists `agreement_mv` in `as_printed`.
+The model bench runs its block decks (`konref/blocks.py`) one after the other in its own run folder, and at tt the 24 mismatch seeds two at a time, each seed in a folder of its own, one thread an ngspice run. Each block deck prints one row a temperature, which the bench reads and refuses when a row is missing, repeated or garbled, and an operating point that ends outside its range (the start-up not released, A1's servo off its target, node V off node A) fails the run, as does a model point outside a block run's range (Q3's current outside 2.0 to 7.0 uA among them). The series metal comes from `build/layout/konref_core.txt`, the lines that `make layout` printed; the bench fails when that file is missing, garbled or older than the core's or the divider's netlist. `doc/model.md` describes the model and its figures. The model meets the reference within tens of microvolts, so the bench's entry lists `agreement_mv` in `as_printed`.
 
 The testmode bench prints its figure as measured, though it is far below its limit, so its entry in `signoff/konref.toml` lists it in `as_printed`.
 

@@ -366,3 +366,12 @@ found no other.
 
 trimrange now also settles a code whose operating point is not the running state by a 100 us
 transient, as the readout does, and refuses the figure only if that code still does not run.
+
+## Model bench: node V short of its level at ff_hot
+
+The first `signoff sim signoff/konref.toml model --corner ff_hot` with the curvature branch failed
+in the model: "the voltage across r2 at 35 temperatures runs outside the block run's range 0.1729 to
+0.7779". The core run holds F at 0 V, so node V feeds R2 and R4 in parallel, and with five times
+the forced current into node V it reached only 0.78 V on the low resistors of ff_hot, while A2 holds
+node V near 0.81 V at -40 C. The core run now feeds node V six times the forced current, which
+reaches about 0.93 V there (six times 3.6 uA into the R2 and R4 that the ff_hot run reads at -40 C), and the same run then gave its figure.
