@@ -73,7 +73,7 @@ The bench compares the model's VREF at code 16 with the whole reference's, each 
 | ss_cold | 2.5 V | -0.132 mV | -40 C; -0.114 mV at 125 C |
 | ff_hot | 4.0 V | -0.133 mV | -40 C |
 
-These come from `signoff sim signoff/konref.toml model --corner C` on the extracted core, one corner at a time, on 2026-12-25; the whole `signoff run` was not made with this model. The locked row asks for at most 1.5 mV. At every corner the difference falls smoothly from about -0.13 mV at -40 C to near zero above 95 C (+0.020 mV at 125 C at tt, +0.006 mV at ff_hot); at ss_cold the reference's 125 C point sits 0.1 mV off that trend. The cause of the slope has not been traced; before the curvature branch the same bench read 0.045 mV at tt.
+These come from `signoff sim signoff/konref.toml model --corner C` on the extracted core, one corner at a time, on 2026-12-25; the whole `signoff run` was not made with this model. The locked row asks for at most 1.5 mV. At every corner the difference falls smoothly from about -0.13 mV at -40 C to near zero above 95 C (+0.020 mV at 125 C at tt, +0.006 mV at ff_hot); at ss_cold the reference's 125 C point sits 0.1 mV off that trend. Before the curvature branch the same bench read 0.045 mV at tt. A transient of the reference deck of the ss_cold run at -40 C (reltol 1e-6, 100 us, its node voltages printed) gives VBE1, VBE3 and A1's offset within 1 uV of the model's, but A2's offset V(V) - V(A) at -0.238 mV, against -0.257 mV in A2's block run. A2's offset reaches VREF about five times through R2 and R4, so that 19 uV accounts for about 0.1 mV of the 0.132 mV; why A2's run reads it lower at cold has not been found.
 
 ## Noise
 
