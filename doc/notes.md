@@ -459,3 +459,12 @@ started in the state, and the recovery was slowest at ff devices and 4.0 V: 42.6
 ## Slow tc bench and operating points that the running check accepts
 
 The tc bench settled each of its 34 temperatures by a 100 us transient from its own operating point, and at every temperature but 27 C that operating point needed gmin stepping: about 3.4 s a temperature and 2 minutes a run, which the 30 seeds of trimmed_tc_mismatch would multiply. A DC sweep of temperature continued by Newton for only two or three points before it fell back on gmin stepping at each point, and at the tolerance that the box needs (reltol 1e-5 or tighter) it did so from the first step. Operating points by other routes were no safer: with `option gminsteps=6` the op at 80 C at tt ended, through source stepping and the transient fallback, at VREF 1.1766 V with KICK at 3.8 mV, 22 mV below the transient's 1.1989 V yet inside the window of `readout.is_running`. The bench now settles -40 C by transient and starts each later temperature from the last one's node voltages, by a 30 us `uic` transient with the voltages carried as `.ic` parameters; it solves no operating point after -40 C. In a chain of the same transients run by hand at tt and 3.3 V, every point lay within 0.43 uV of the former sweep, and the bench took 29 to 37 s at the three corners against 113 to 132 s (the record "tc bench run time").
+
+## Model bench: node V short of its level at ff_hot
+
+The first `signoff sim signoff/konref.toml model --corner ff_hot` with the curvature branch failed
+in the model: "the voltage across r2 at 35 temperatures runs outside the block run's range 0.1729 to
+0.7779". The core run holds F at 0 V, so node V feeds R2 and R4 in parallel, and with five times
+the forced current into node V it reached only 0.78 V on the low resistors of ff_hot, while A2 holds
+node V near 0.81 V at -40 C. The core run now feeds node V six times the forced current, which
+reaches about 0.93 V there (six times 3.6 uA into the R2 and R4 that the ff_hot run reads at -40 C), and the same run then gave its figure.
