@@ -468,3 +468,16 @@ in the model: "the voltage across r2 at 35 temperatures runs outside the block r
 the forced current into node V it reached only 0.78 V on the low resistors of ff_hot, while A2 holds
 node V near 0.81 V at -40 C. The core run now feeds node V six times the forced current, which
 reaches about 0.93 V there (six times 3.6 uA into the R2 and R4 that the ff_hot run reads at -40 C), and the same run then gave its figure.
+
+## Start-up at the crossings of the corrected core
+
+`make crossings` on the corrected core reads startup_enable or startup_ramp over 50 us at three
+crossings: 62.5 us at ss, -40 C, 2.5 V with low resistors, 64.9 and 59.2 us at ff, 125 C, 2.5 V,
+and 72.1 us for the ramp at ff, -40 C, 4.0 V with high resistors. In the last case (a deck of the
+start-up bench run by hand) VREF overshoots to 2.1 V at 11 us while the supply ramps and the
+injectors still pull PG, VG and VC. A1 then turns its output device off, PG rises to within a
+threshold of VDD, the cascode bias loses its current and VC rises to 2.7 V, which turns every
+cascode off; VREF sits near 0.1 V until the start-up gate fires again at about 35 us. At the three
+corners the locked rows hold with less than 3 us to spare (48.1 and 48.8 us at ss_cold, 48.4 us
+for the ramp at ff_hot). A stronger PG injector (0.42/12) and an earlier release (0.42/10) each
+made at least one corner worse and were not kept. The case stays in `signoff/pending`.
