@@ -1,10 +1,25 @@
 # tc bench run time
 
-The tc bench (`benches/tc.py`) trims at 27 C and 3.3 V from three test-pin readings, then steps the whole reference from -40 to 125 C in 5 C steps and prints the box of VREF. It now settles -40 C by a 100 us transient from its operating point and starts each later temperature from the node voltages that the last one ended on, by a 30 us `uic` transient (the continued sweep). The former sweep, a 100 us transient from its own operating point at every temperature, needs gmin stepping at each point and runs with `python3 benches/tc.py --method transient`. This record compares the two. It is a record of runs on a shared host, not a timed test.
+The tc bench (`benches/tc.py`) trims at 27 C and 3.3 V from three test-pin readings, then steps the whole reference from -40 to 125 C in 5 C steps and prints the box of VREF. It settles -40 C by a 100 us transient from its operating point. Each later temperature holds every node by `.ic` at a start state, solves the devices' inner nodes around it, and releases it into a transient (the continued sweep): 60 us from the node voltages that -40 C ended on for the first step, then 30 us from each node's end voltage stepped on by its change over the last step. The former sweep, a 100 us transient from its own operating point at every temperature, needs gmin stepping at each point and runs with `python3 benches/tc.py --method transient`. This record compares the two. It is a record of runs on a shared host, not a timed test.
 
-## Results
+## Results on the curvature-corrected core
 
-Each row ran on the extracted core with the other blocks as schematics, on a host of 8 cores shared with other simulations. The load column is the host's one-minute load average around the run.
+Each pair ran side by side, one core each (`taskset -c 6` for the former and `-c 7` for the continued sweep), by `python3 benches/tc.py [--method transient]` with `SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_VDD` set to a fresh folder with copies of the header and cells of a signoff run: `signoff sim signoff/konref.toml tc --corner tt --samples 30 --at vdd=3.3` for tt and its seeds 1 to 3, and `signoff sim signoff/konref.toml tc --corner ss_cold --at vdd=2.5 --samples 0` and the same at ff_hot and 4.0 V for the other corners. The cells hold the extracted core. The host ran other simulations at the same time (load about 4 to 10), so the times are a guide.
+
+| Case | Former box (ppm/C) | Continued box (ppm/C) | Difference | Former wall time | Continued wall time | Share |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, nominal | 2.8195 | 2.8232 | +0.0037 | 154.8 s | 50.6 s | 33 % |
+| ss_cold, 2.5 V, nominal | 6.4530 | 6.4520 | -0.0010 | 173.7 s | 46.7 s | 27 % |
+| ff_hot, 4.0 V, nominal | 8.1308 | 8.1374 | +0.0066 | 180.7 s | 51.2 s | 28 % |
+| tt, 3.3 V, seed 1 | 24.7173 | 24.7170 | -0.0003 | 266.5 s | 109.6 s | 41 % |
+| tt, 3.3 V, seed 2 | 10.7945 | 10.7957 | +0.0012 | 165.4 s | 54.4 s | 33 % |
+| tt, 3.3 V, seed 3 | 4.3806 | 4.3830 | +0.0024 | 172.0 s | 56.7 s | 33 % |
+
+The two sweeps agree within 0.007 ppm/C, against the 0.5 ppm/C asked. The continued sweep takes 27 to 41 % of the former's time here, not the quarter aimed at. On this core the loops ring for about 40 us after a step of the temperature, so a continued point that starts from the last end state needs 60 us (57 s for the whole tt sweep); the stepped-on start brings the later points back to 30 us, but the `alterparam` and `reset` of about 600 nodes at each point, the trim's three operating points and the -40 C settle remain. The 30 seeds of trimmed_tc_mismatch took 4.7 minutes on the host's 8 cores in `make tc-mismatch` (record "Trimmed box over mismatch seeds, curvature-corrected core").
+
+## Results on the first drawn core
+
+These runs used the first form of the continued sweep: every later temperature started a 30 us `uic` transient from the last end state, with the devices' inner nodes at 0 V. Each row ran on the extracted core with the other blocks as schematics, on a host of 8 cores shared with other simulations. The load column is the host's one-minute load average around the run.
 
 | Case | Former box (ppm/C) | Continued box (ppm/C) | Difference | Former wall time | Continued wall time | Load |
 |---|---|---|---|---|---|---|
