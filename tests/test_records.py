@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from konref import readout
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -56,26 +58,148 @@ def test_misses_found_in_either_order(tmp_path, boxes, misses):
 
 # Error budget
 
+POINT = (CASES / "budget_point.raw").read_text()
+SPAN = [-40.0, 27.0, 125.0]
+
+
 def test_sigma_known_answer():
     assert error_budget.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2909944)
     assert error_budget.sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(1.2909944)
 
 
-def test_budget_values_read():
-    values = error_budget.parse_printed((CASES / "budget_print.txt").read_text())
-    assert values["a1_mv"] == -0.6448
-    assert values["branch_pct"] == -1.2948
-    assert values["vref"] == 1.208504
+def test_sigma_needs_two_values():
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.sigma([1.0])
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("budget: kick = 0.0134\n", ""),
-    lambda text: text.replace("budget: vref = 1.208504", "budget: vref = nan"),
-    lambda text: text + "budget: a1_mv = 0.1\n",
+def test_point_read_from_the_last_row():
+    names, rows = readout.parse_raw(POINT)
+    values = error_budget.point_values(names, rows[-1])
+    print(f"budget point {values}")
+    assert values["vref"] == pytest.approx(1.2, abs=1e-12)
+    assert values["a1_mv"] == pytest.approx(0.5, abs=1e-9)
+    assert values["a2_mv"] == pytest.approx(-1.0, abs=1e-9)
+    assert values["copy_pct"] == pytest.approx(0.5, abs=1e-9)
+    assert values["branch_pct"] == pytest.approx(-1.0, abs=1e-9)
+    assert values["if_pct"] == pytest.approx(1.0, abs=1e-9)
+    assert values["ptat_pct"] == pytest.approx(0.25, abs=1e-9)
+    assert values["kp_pct"] == pytest.approx((4.01 / 3.98 - 1) * 100, abs=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("\t3\tv(xdut.tap)\tvoltage", "\t3\tv(xdut.tp)\tvoltage"),
+    ("xmfv_1.msky130", "xmfv_2.msky130"),
+    ("xmirror.xmb.", "xmirror.xmbc."),
 ])
-def test_missing_or_garbled_budget_values_fail(change):
-    with pytest.raises(ValueError):
-        error_budget.parse_printed(change((CASES / "budget_print.txt").read_text()))
+def test_point_missing_vector_fails(old, new):
+    assert old in POINT
+    names, rows = readout.parse_raw(POINT.replace(old, new))
+    with pytest.raises(error_budget.BudgetError, match="lacks"):
+        error_budget.point_values(names, rows[-1])
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "1.2"])
+def test_point_garbled_value_fails(value):
+    names, rows = readout.parse_raw(POINT)
+    row = list(rows[-1])
+    row[1] = value
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.point_values(names, row)
+
+
+def test_point_dead_mirror_fails():
+    names, rows = readout.parse_raw(POINT)
+    row = list(rows[-1])
+    row[names.index("i(@m.xdut.xmirror.xmv_1.msky130_fd_pr__pfet_g5v0d10v5[id])")] = 0.0
+    with pytest.raises(error_budget.BudgetError, match="no current"):
+        error_budget.point_values(names, row)
+
+
+def test_point_short_row_fails():
+    names, rows = readout.parse_raw(POINT)
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.point_values(names, rows[-1][:-1])
+
+
+@pytest.mark.parametrize("constant, slope", [(3.0, -2.0), (-3.0, 2.0), (6.0, 0.0)])
+def test_fit_known_answer(constant, slope):
+    temperatures = error_budget.TEMPERATURES
+    values = [constant + slope * (t + 273.15) / 300.15 for t in temperatures]
+    fitted, ptat, residual = error_budget.fit(temperatures, values)
+    print(f"fit {fitted:+.6f} {ptat:+.6f} {residual:.2e}")
+    assert fitted == pytest.approx(constant, abs=1e-9)
+    assert ptat == pytest.approx(slope, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_fit_constant_of_a_ptat_error_is_zero():
+    # An error in proportion to absolute temperature leaves no constant, which a fit in C would
+    fitted, ptat, _ = error_budget.fit(SPAN, [2.0 * (t + 273.15) / 300.15 for t in SPAN])
+    assert fitted == pytest.approx(0.0, abs=1e-9)
+    assert ptat == pytest.approx(2.0, abs=1e-9)
+
+
+def test_fit_reports_the_residual():
+    values = [1.0, 1.0, 1.0]
+    values[1] += 0.3
+    _, _, residual = error_budget.fit(SPAN, values)
+    assert 0.1 < residual < 0.3
+
+
+@pytest.mark.parametrize("temperatures, values", [
+    ([-40.0, 125.0], [1.0, 2.0]),
+    ([-40.0, 27.0, 125.0], [1.0, 2.0]),
+    ([-40.0, 27.0, 125.0], [1.0, float("nan"), 2.0]),
+    ([-40.0, 27.0, 125.0], [1.0, None, 2.0]),
+    ([27.0, 27.0, 27.0], [1.0, 2.0, 3.0]),
+])
+def test_fit_refuses_bad_sweeps(temperatures, values):
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.fit(temperatures, values)
+
+
+@pytest.mark.parametrize("values, index", [([1.0, -5.0, 3.0], 1), ([3.0, -5.0, 1.0], 1), ([-1.0, 5.0, -3.0], 1),
+                                           ([4.0, 2.0], 0), ([2.0, 4.0], 1)])
+def test_largest_magnitude_in_either_order(values, index):
+    assert error_budget.largest(values) == (index, values[index])
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.largest([])
+
+
+def sweep_of(vrefs, probe):
+    return [{"vref": vref, "a1_mv": value} for vref, value in zip(vrefs, probe)]
+
+
+def test_sensitivity_and_error_part_known_answer():
+    # A 1 mV offset lowers VREF by 10 mV at every temperature; a seed 0.5 mV out has E -5 mV
+    count = len(error_budget.TEMPERATURES)
+    nominal = sweep_of([1.2] * count, [0.0] * count)
+    perturbed = sweep_of([1.19] * count, [1.0] * count)
+    gains = error_budget.sensitivity(nominal, perturbed, "a1_mv")
+    assert gains == pytest.approx([-10.0] * count)
+    seed = sweep_of([1.195] * count, [0.5] * count)
+    assert error_budget.error_part(gains, nominal, seed, "a1_mv") == pytest.approx(-5.0)
+    seed = sweep_of([1.205] * count, [-0.5] * count)
+    assert error_budget.error_part(gains, nominal, seed, "a1_mv") == pytest.approx(5.0)
+
+
+def test_error_part_of_a_ptat_deviation_is_zero():
+    temperatures = error_budget.TEMPERATURES
+    count = len(temperatures)
+    nominal = sweep_of([1.2] * count, [0.0] * count)
+    gains = [-10.0] * count
+    seed = sweep_of([1.2] * count, [0.5 * (t + 273.15) / 300.15 for t in temperatures])
+    assert error_budget.error_part(gains, nominal, seed, "a1_mv") == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unmoved_probe_fails():
+    count = len(error_budget.TEMPERATURES)
+    nominal = sweep_of([1.2] * count, [0.0] * count)
+    with pytest.raises(error_budget.BudgetError, match="moved its probe"):
+        error_budget.sensitivity(nominal, sweep_of([1.19] * count, [0.0] * count), "a1_mv")
 
 
 def test_mismatch_switch_must_be_found():
@@ -83,3 +207,39 @@ def test_mismatch_switch_must_be_found():
     assert ".option seed=3" in error_budget.header(3, ".param MC_MM_SWITCH=0\n")
     with pytest.raises(SystemExit):
         error_budget.header(3, ".param MC_PR_SWITCH=0\n")
+
+
+@pytest.mark.parametrize("case", list(error_budget.CASES))
+def test_each_perturbation_changes_its_devices(tmp_path, case):
+    folder = error_budget.prepare(case, ROOT / "circuit", tmp_path)
+    block = error_budget.CASES[case][0]
+    before = (ROOT / "circuit" / f"{block}.spice").read_text().splitlines()
+    after = (folder / "circuit" / f"{block}.spice").read_text().splitlines()
+    changed = [line for line in after if line not in before]
+    print(f"{case}: {changed}")
+    assert len(changed) >= error_budget.CASES[case][3]
+
+
+def test_widened_copy_is_half_a_percent(tmp_path):
+    folder = error_budget.prepare("vbe_copy", ROOT / "circuit", tmp_path)
+    text = (folder / "circuit" / "konref_mirror.spice").read_text()
+    assert text.count("XMV_1 NV VG NV1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10.05 l=20") == 1
+    assert text.count("XMV_2 NV1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10.05 l=20") == 1
+    assert "XMVC V  VC NV  VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4" in text
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("a1_offset", "XPT16 ", "XPTX "),
+    ("vbe_copy", "XMV_2 ", "XMVS "),
+    ("if_copy", "XMFV_1 ", "XMFW_1 "),
+    ("branch", "XMA  ", "XMAP "),
+])
+def test_perturbation_of_a_renamed_device_fails(tmp_path, case, old, new):
+    circuit = tmp_path / "circuit"
+    shutil.copytree(ROOT / "circuit", circuit)
+    block = error_budget.CASES[case][0]
+    path = circuit / f"{block}.spice"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(SystemExit, match="changed"):
+        error_budget.prepare(case, circuit, tmp_path / "work")

@@ -83,7 +83,7 @@ saturation_margin is listed in `signoff/pending` with the devices that miss it. 
 
 ## Mismatch
 
-A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches VREF about ten times, and the ratio of the VBE copies into VREF and into R2 set the spread of the trimmed box. A1's pair is eight 20/15 units a side, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. `doc/mismatch.md` ranks each source by its sensitivity and its sigma (`make error-budget`).
+A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches E about twelve times, the pnps' mismatch, and the mirror ratios into VREF set the spread of the trimmed box. A1's pair is sixteen 20/15 units a side, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. `make error-budget` fits each seed's E over temperature and splits it by source; `doc/mismatch.md` explains it, and `doc/error_budget.md` is the record of its latest run (E sigma 7.70 mV over the 30 seeds, largest -23.94 mV).
 
 `make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's own trim procedure and records each seed's box:
 

@@ -79,9 +79,9 @@ Two scripts record the spread over mismatch outside CI, both on the fixed seeds 
 | Target | Script | What it writes |
 |---|---|---|
 | `make tc-mismatch` | `benches/tc_mismatch.py` | runs `signoff sim signoff/konref.toml tc --corner tt --samples 30 --at vdd=3.3` and writes each seed's readings, trim code and box to the record named by `RECORD` (default `doc/tc_mismatch_after.md`); a seed without a code or a box fails the record |
-| `make error-budget` | `benches/error_budget.py` | stand-alone operating points at tt of the schematic: each constant error's sensitivity at VREF (a 1 mV source in series with A1's or A2's input, a 0.5 % wider VBE copy or branch device, on a copy of the circuit in `build/error_budget/`) and its sigma over the seeds, in `build/error_budget.md`; `--circuit` budgets another folder of block files and `--seeds` takes more seeds |
+| `make error-budget` | `benches/error_budget.py` | sweeps the schematic at tt, 3.3 V and code 16, untrimmed, over 12 temperatures from -40 to 125 C (27 C among them), each circuit in one ngspice run: the nominal circuit, the same with each source perturbed alone (a 1 mV source at A1's or A2's input, or the VBE copy into R2, branch A, the IF copies or the PTAT copies into VREF 0.5 % wider, on copies of the circuit in `build/error_budget/`) and the fixed seeds, two runs at a time. Each seed's VREF(T) less the nominal's is fitted to E + P T/T0 (T in kelvin, T0 = 300.15 K); each source's deviation in the seed's own run, times the perturbed circuit's sensitivity at each temperature, is fitted the same way into that source's part of E. Writes the record named on the command line (`build/error_budget.md`); `--circuit` budgets another folder of block files and `--seeds` takes more seeds |
 
-`doc/mismatch.md` explains the budget and holds its tables.
+The budget's sweep starts at -40 C from a 100 us transient and continues in 5 C steps, each a 60 us `uic` transient from the last point's node voltages, as the tc bench does ("Trim and temperature benches") but twice as long, since a 30 us point still rang by 39 uV at -35 C on the present schematic. Every point must end running and with VREF moving under 20 uV over its last 10 us, every probed device must be in the rawfile, and each perturbation must change exactly its own devices; anything else fails the run. `doc/mismatch.md` explains the budget, and `doc/error_budget.md` is the record of its latest run.
 
 ## Run time
 

@@ -459,3 +459,26 @@ started in the state, and the recovery was slowest at ff devices and 4.0 V: 42.6
 ## Slow tc bench and operating points that the running check accepts
 
 The tc bench settled each of its 34 temperatures by a 100 us transient from its own operating point, and at every temperature but 27 C that operating point needed gmin stepping: about 3.4 s a temperature and 2 minutes a run, which the 30 seeds of trimmed_tc_mismatch would multiply. A DC sweep of temperature continued by Newton for only two or three points before it fell back on gmin stepping at each point, and at the tolerance that the box needs (reltol 1e-5 or tighter) it did so from the first step. Operating points by other routes were no safer: with `option gminsteps=6` the op at 80 C at tt ended, through source stepping and the transient fallback, at VREF 1.1766 V with KICK at 3.8 mV, 22 mV below the transient's 1.1989 V yet inside the window of `readout.is_running`. The bench now settles -40 C by transient and starts each later temperature from the last one's node voltages, by a 30 us `uic` transient with the voltages carried as `.ic` parameters; it solves no operating point after -40 C. In a chain of the same transients run by hand at tt and 3.3 V, every point lay within 0.43 uV of the former sweep, and the bench took 29 to 37 s at the three corners against 113 to 132 s (the record "tc bench run time").
+
+## Continued tc points still ringing at -35 C
+
+`signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3 --samples 0` on the present circuit
+(extracted core, the other cells as schematics) failed: VREF still moved by 38 uV over the last
+5 us of the 30 us continuation at -35 C, against the bench's 20 uV. A 60 us continuation of the
+same step on the schematic showed the cause. Each `uic` start begins with the devices' inner
+nodes at 0 V, and VREF then rings at about 50 kHz; it still moved by 39 uV between 25 and 30 us
+and by under 1 uV after 45 us. The error budget's sweep therefore continues each point for 60 us
+and checks its last 10 us. The tc bench keeps its 30 us and was not changed here, so
+trimmed_tc gives no figure at tt until its continuation is lengthened or the ring is damped.
+
+## Constant error from the pnps' XTI mismatch
+
+The fitted budget (`make error-budget`, record "Constant-error budget") left 5.91 mV sigma of E
+that no listed source explained, against 7.70 mV of E in all. The kit's pnp_05v5 card applies
+each unit's saturation-current mismatch to XTI as well (xti = 5.0 (1 + mm_is)), which puts on
+each VBE an error that is zero near 30 C and not PTAT, so the trim does not remove it. With only
+the pnp coefficients of the kit's mismatch on, the same sweep gave an E sigma of 5.80 mV and
+-15.82 mV at seed 27, following the remainder with a correlation of 0.99 (`doc/mismatch.md`).
+Q1, a single unit, acts as an offset at A1's input, which reaches E about twelve times. The fix
+is not made here: Q1 needs more units (Q2 scaled with it to keep the 1:8 ratio), or the core a
+lower gain from A1's input to E, and the budget a probe or a run of its own for the pnps.
