@@ -85,7 +85,7 @@ saturation_margin is listed in `signoff/pending` with the devices that miss it. 
 
 ## Mismatch
 
-A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt, once the curvature is cancelled. A1's offset reaches VREF about ten times, A2's about five times through R2 and R4, and the ratio of the VBE copies into VREF and into R2 acts on the bandgap voltage. A1's pair is sixteen 20/15 units a side with a 1280 um2 load a side, A2's eight units a side with the same load, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. Larger VBE copies, which the budget asks for, load A2's output line: 20/80 copies left A2's loop 20 degrees of margin at ff_hot (`doc/notes.md`), so the copies stay at about 0.23 % ratio sigma, the largest constant error left. `doc/error_budget.md` splits each seed's constant error by its source (`make error-budget`).
+A single trim at 27 C removes the PTAT errors and leaves every constant error E as a tilt of about 2.8 ppm/C a millivolt, once the curvature is cancelled. A1's offset reaches E about twelve times, A2's about six times through R2 and R4, and the mirror ratios into VREF and into R2 act on the bandgap voltage. The kit's pnp card also applies each unit's saturation-current mismatch to its XTI, which tilts that unit's VBE and so cannot be trimmed out. A1's pair is sixteen 20/15 units a side with a 1280 um2 load a side, A2's eight units a side with the same load, and the VBE copies are 10/40 units at a low gm/I, with the cascode bias set for their drain voltage at ss, -40 C, 2.5 V. Larger VBE copies load A2's output line: 20/80 copies left A2's loop 20 degrees of margin at ff_hot (`doc/notes.md`), so the copies stay at about 0.23 % ratio sigma. `make error-budget` fits each seed's E over temperature and splits it by source; `doc/mismatch.md` explains it, and `doc/error_budget.md` is the record of its latest run (E sigma 7.70 mV over the 30 seeds on the schematic, largest -23.94 mV at seed 27; the parts it measures add to 5.97 mV, and a run by hand with only the pnps' mismatch gave 5.80 mV of E sigma).
 
 `make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's own trim procedure and records each seed's box. The locked row trimmed_tc_mismatch judges the same 30 seeds in CI.
 

@@ -481,3 +481,26 @@ cascode off; VREF sits near 0.1 V until the start-up gate fires again at about 3
 corners the locked rows hold with less than 3 us to spare (48.1 and 48.8 us at ss_cold, 48.4 us
 for the ramp at ff_hot). A stronger PG injector (0.42/12) and an earlier release (0.42/10) each
 made at least one corner worse and were not kept. The case stays in `signoff/pending`.
+
+## Continued tc points still ringing at -35 C
+
+`signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3 --samples 0` on the present circuit
+(extracted core, the other cells as schematics) failed: VREF still moved by 38 uV over the last
+5 us of the 30 us continuation at -35 C, against the bench's 20 uV. A 60 us continuation of the
+same step on the schematic showed the cause. Each `uic` start begins with the devices' inner
+nodes at 0 V, and VREF then rings at about 50 kHz; it still moved by 39 uV between 25 and 30 us
+and by under 1 uV after 45 us. The error budget's sweep therefore continues each point for 60 us
+and checks its last 10 us. The tc bench keeps its 30 us and was not changed here, so
+trimmed_tc gives no figure at tt until its continuation is lengthened or the ring is damped.
+
+## Constant error from the pnps' XTI mismatch
+
+The fitted budget (`make error-budget`, record "Constant-error budget") left 5.91 mV sigma of E
+that no listed source explained, against 7.70 mV of E in all. The kit's pnp_05v5 card applies
+each unit's saturation-current mismatch to XTI as well (xti = 5.0 (1 + mm_is)), which puts on
+each VBE an error that is zero near 30 C and not PTAT, so the trim does not remove it. With only
+the pnp coefficients of the kit's mismatch on, the same sweep gave an E sigma of 5.80 mV and
+-15.82 mV at seed 27, following the remainder with a correlation of 0.99 (`doc/mismatch.md`).
+Q1, a single unit, acts as an offset at A1's input, which reaches E about twelve times. The fix
+is not made here: Q1 needs more units (Q2 scaled with it to keep the 1:8 ratio), or the core a
+lower gain from A1's input to E, and the budget a probe or a run of its own for the pnps.
