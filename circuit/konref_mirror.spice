@@ -36,10 +36,11 @@ XMVG  NVG VG NVGS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.
 XMVGS NVGS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVGC VG  VC NVG VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBE copies: each unit is four 20/20 in series, 20/80 at gm/I near 3 (the kit's longest bin is 20 um)
+* VBE copies: each unit is two 10/20 in series, 10/40 at gm/I near 3
 * The ratio into VREF against into R2 acts on the bandgap voltage as a constant error, which the
-* trim turns into tilt. A lower gm/I would leave the copies no drain voltage at ss, -40 C and
-* 2.5 V, so area does it: 1600 um2 a unit gives about 0.12 % ratio sigma, against 0.23 % at 400.
+* trim turns into tilt. 400 um2 a unit gives about 0.23 % ratio sigma. A lower gm/I would leave the
+* copies no drain voltage at ss, -40 C and 2.5 V, and 20/80 copies, for about 0.12 %, loaded VG
+* so far that A2's loop kept only 20 degrees of margin at ff_hot.
 
 * PV into R2
 XMV_1 NV VG NV1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58

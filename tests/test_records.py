@@ -58,7 +58,63 @@ def test_misses_found_in_either_order(tmp_path, boxes, misses):
 
 # Error budget
 
-POINT = (CASES / "budget_point.raw").read_text()
+# A small ngspice ASCII rawfile of one budget point, typed in
+POINT = """\
+Title: konref error budget point case
+Date: Fri Dec 25 23:00:00  2026
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 15
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(vref)	voltage
+	2	v(xdut.a)	voltage
+	3	v(xdut.tap)	voltage
+	4	v(xdut.v)	voltage
+	5	i(@m.xdut.xmirror.xma.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	6	i(@m.xdut.xmirror.xmb.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	7	i(@m.xdut.xmirror.xmf.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	8	i(@m.xdut.xmirror.xmfv_1.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	9	i(@m.xdut.xmirror.xmp.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	10	i(@m.xdut.xmirror.xmq1_1.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	11	i(@m.xdut.xmirror.xmq2_1.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	12	i(@m.xdut.xmirror.xmr1.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	13	i(@m.xdut.xmirror.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+	14	i(@m.xdut.xmirror.xmv_1.msky130_fd_pr__pfet_g5v0d10v5[id])	current
+Values:
+ 0	5.000000000000000e-05
+	1.199900000000000e+00
+	7.000000000000000e-01
+	7.000000000000000e-01
+	6.995000000000000e-01
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.055150000000000e-06
+	-1.990000000000000e-06
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.010000000000000e-06
+	-2.000000000000000e-06
+ 1	6.000000000000000e-05
+	1.200000000000000e+00
+	7.005000000000000e-01
+	7.000000000000000e-01
+	6.995000000000000e-01
+	-1.980000000000000e-06
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.055150000000000e-06
+	-1.990000000000000e-06
+	-2.020000000000000e-06
+	-2.000000000000000e-06
+	-2.000000000000000e-06
+	-2.010000000000000e-06
+	-2.000000000000000e-06
+"""
 SPAN = [-40.0, 27.0, 125.0]
 
 

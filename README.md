@@ -94,7 +94,7 @@ A single trim at 27 C removes the PTAT errors and leaves every constant error E 
 | `doc/tc_mismatch_before.md` | first cut, schematic | 19.1 to 101.4 ppm/C, sigma 16.9 | 3 (seeds 4, 15, 23) |
 | `doc/tc_mismatch_after.md` | after the resizing, schematic | 19.1 to 42.0 ppm/C, sigma 7.0 | none |
 | `doc/tc_mismatch_extracted.md` | Miller amplifiers, extracted core | 18.6 to 67.5 ppm/C, sigma 11.4 | 1 (seed 6, listed miss) |
-| `doc/tc_mismatch_curvature.md` | curvature-corrected core, extracted | RANGE_PLACEHOLDER | none |
+| `doc/tc_mismatch_curvature.md` | curvature-corrected core, extracted | 2.6 to 58.3 ppm/C, mean 18.5, sigma 14.7 | none |
 
 The netlists differ in the order of their devices, so the same seed draws another circuit in each record. With the curvature cancelled, the nominal box is under 3 ppm/C at tt, and the spread is tilt. In the first 30-seed run of the corrected core, on the schematic before its last re-centring, the four seeds whose curves were fitted (1, 3, 12 and 27) spanned only 3.1 to 3.7 ppm/C about their best straight lines, and seed 27 tilted by 77 uV/C, a constant error of about 23 mV.
 
