@@ -266,7 +266,10 @@ behavioural model of the kit's pnp (R3 cases). The buffer's cases wait for the b
      - A1 is at 0.26 mV sigma with its load (sixteen units a side), A2 at 0.34 mV (eight units a
        side, since sixteen slowed its start-up at ss_cold to 67 us), and the VBE copies stay at
        about 0.23 %, because larger copies left A2's loop 20 degrees of margin. E is fitted over
-       temperature for each seed in the error budget.
+       temperature for each seed in the error budget: 7.70 mV sigma over the 30 seeds on the
+       schematic, of which the measured sources make 5.97 mV. Most of the rest is the pnps' own
+       mismatch, which the kit's card applies to XTI as well as to the saturation current
+       (5.80 mV of E sigma with only the pnps' mismatch on, a run by hand).
      - ``doc/error_budget.md``, trimmed_tc_mismatch, model_yield
    * - R3-6
      - VREFB cannot hold 0.3 mV sigma against VREF.
