@@ -490,8 +490,10 @@ made at least one corner worse and were not kept. The case stays in `signoff/pen
 same step on the schematic showed the cause. Each `uic` start begins with the devices' inner
 nodes at 0 V, and VREF then rings at about 50 kHz; it still moved by 39 uV between 25 and 30 us
 and by under 1 uV after 45 us. The error budget's sweep therefore continues each point for 60 us
-and checks its last 10 us. The tc bench keeps its 30 us and was not changed here, so
-trimmed_tc gives no figure at tt until its continuation is lengthened or the ring is damped.
+and checks its last 10 us. The tc bench was mended apart from that: its `.ic` lines now work
+without `uic`, so the inner nodes are solved at each start; the first step runs 60 us, and each
+later one starts from every node's end voltage stepped on by its change over the last step, which
+lies within microvolts of the new state and settles in 30 us (record "tc bench run time").
 
 ## Constant error from the pnps' XTI mismatch
 
