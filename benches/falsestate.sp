@@ -44,7 +44,7 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 .control
 set num_threads=1
 save v(vref) v(xdut.a) v(xdut.kick)
-tran 100n 100u
+tran 100n 200u
 
 * check the start state
 let vref_start = v(vref)[0]
@@ -57,10 +57,10 @@ let vref_late = 0
 let a_final = 0
 let kick_final = 10
 let t_recovery = 0
-meas tran vref_final find v(vref) at=100u
-meas tran vref_late find v(vref) at=90u
-meas tran a_final find v(xdut.a) at=100u
-meas tran kick_final find v(xdut.kick) at=100u
+meas tran vref_final find v(vref) at=200u
+meas tran vref_late find v(vref) at=190u
+meas tran a_final find v(xdut.a) at=200u
+meas tran kick_final find v(xdut.kick) at=200u
 let error = abs(v(vref) - vref_final)
 meas tran t_recovery when error=1m cross=last
 let recovery_us = t_recovery*1e6

@@ -1,10 +1,12 @@
 Konref line regulation
 .include circuit/konref.spice
 
-* supply: the corner's level for 200 us, then 2.5 to 4.0 V in 0.1 V steps held 100 us each
+* supply: 2.5 V for 300 us from power-up, then up to 4.0 V in 0.1 V steps held 100 us each
 * A dc sweep of the supply is not used, because under ngspice's HSPICE mode its points
-* restart from gmin stepping and some land on states that are not solutions.
-Vsupply supply 0 pwl(0 {vdd} 200u {vdd} 201u 2.5 300u 2.5 301u 2.6 400u 2.6 401u 2.7 500u 2.7
+* restart from gmin stepping and some land on states that are not solutions. The run starts at
+* 2.5 V, not at the corner's level: a 0.8 V drop in 1 us at -40 C turns the corrected core's
+* cascode bias off for about 80 us, a recovery that the settled levels are not meant to measure.
+Vsupply supply 0 pwl(0 2.5 300u 2.5 301u 2.6 400u 2.6 401u 2.7 500u 2.7
 + 501u 2.8 600u 2.8 601u 2.9 700u 2.9 701u 3.0 800u 3.0 801u 3.1 900u 3.1 901u 3.2 1000u 3.2
 + 1001u 3.3 1100u 3.3 1101u 3.4 1200u 3.4 1201u 3.5 1300u 3.5 1301u 3.6 1400u 3.6 1401u 3.7
 + 1500u 3.7 1501u 3.8 1600u 3.8 1601u 3.9 1700u 3.9 1701u 4.0 1800u 4.0)
@@ -33,14 +35,12 @@ Ctester tester 0 100p
 
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
-* start near the running state at 2.5 V
-.nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)=1.0 v(xdut.vg)=1.0 v(vref)=1.2
-.nodeset v(xdut.kick)=0 v(xdut.vc)={0.4*vdd-0.8}
 
 .control
 set num_threads=1
 save v(vref) v(xdut.a) v(xdut.kick)
-tran 1u 1800u
+* power up from 0 V, with the enable and the trim pins following the supply, as the start-up bench's ramp
+tran 1u 1800u uic
 
 * sample each level at its end, and 20 us before to see it settled
 let vref_max = 0

@@ -222,12 +222,16 @@ behavioural model of the kit's pnp (R3 cases). The buffer's cases wait for the b
        bench started the circuit there.
      - serious
      - A transient at 125 C from KICK held at 1.2 V and VREF at 0.93 V must settle within 50 us;
-       the psrr and line benches require a running core with its start-up released.
+       the psrr and line benches require a running core with its start-up released. The
+       corrected core settles in 36.5 to 38.6 us except at ff_hot and 4.0 V, where it needs
+       86.6 us and the row is listed in ``signoff/pending``.
      - false_state_recovery at ff_hot and ss_cold, 2.5 and 4.0 V
    * - L6
      - The start-up draws 87.6 nA at ff, -40 C and 4.0 V, a margin of 12 % to 100 nA.
      - minor
-     - A pull-up stack of 60 devices and a release device of 0.42/15: 58.4 nA there.
+     - A pull-up stack of 60 devices and a release device of 0.42/15: 58.4 nA there. The
+       corrected core's start-up holds its rows at the corners with under 3 us to spare and
+       misses 50 us at three crossings, which are listed.
      - startup_release_fast_cold, startup_enable, startup_ramp
    * - L7
      - The loop margins were shown at code 16 only, while the tap's source resistance and node

@@ -39,49 +39,41 @@ R3's midpoint MID is a port of the core for a buffered output, which the macro d
 
 ## Results
 
-Each row has two figures at each corner. The schematic figure (sch) comes from `signoff sim signoff/konref.toml BENCH --corner C --schematic`, one bench at one corner, with every block as its schematic (transistors with junction areas; the blocks other than the core carry estimated wire loads). The extracted figure (ext) comes from the whole `signoff run signoff/konref.toml` of `make test`, which simulates the drawn core from Magic's extraction (`make layout`, then its netlist with the wiring capacitance) and the other blocks as schematics. That run ended SIGNOFF PASS, and `.ci/run` on a clean clone runs the same. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`) and were not run again after it. A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. Only konref_core is drawn, so each ext figure comes from the extracted core with the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour.
+The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit c8dda69 on 2026-12-25 (30.0 minutes). Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics with junction areas and estimated wire loads. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner.
 
-| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.1993 V | 1.1993 V | | | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.1993 V | 1.1993 V | 1.1961 V | 1.1961 V | 1.1956 V | 1.1956 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.44 mV | 1.41 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.35 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.6 ppm/C |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 24.6 ppm/C | 24.6 ppm/C | | | | |
-| line_regulation | at most 2 mV/V | 0.029 mV/V | 0.029 mV/V | 0.035 mV/V | 0.035 mV/V | 0.059 mV/V | 0.059 mV/V |
-| psrr_1khz | at least 50 dB | 67.0 dB | 67.0 dB | 65.6 dB | 65.6 dB | 65.3 dB | 65.3 dB |
-| supply_current | at most 40 uA | 29.4 uA | 29.5 uA | | | | |
-| powerdown_hot (stretch), 125 C | at most 100 nA | 2.2 nA | 2.3 nA | 1.6 nA | 1.7 nA | 3.1 nA | 3.2 nA |
-| test_mode_shift | at most 0.5 mV | 0.004 mV | 0.003 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
-| startup_enable | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.7 us |
-| startup_ramp | at most 50 us | 29.9 us | 29.3 us | 37.8 us | 37.9 us | 28.4 us | 29.2 us |
-| startup_release | at most 100 nA | 38.2 nA | 38.2 nA | 18.4 nA | 18.4 nA | 53.6 nA | 53.6 nA |
-| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | | | 87.6 nA | 87.6 nA |
-| trim_span_low | at least 40 mV | 44.9 mV | 44.9 mV | 44.9 mV | 44.9 mV | 45.0 mV | 45.0 mV |
-| trim_span_high | at least 40 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.1 mV | 42.1 mV |
-| trim_step | at most 3 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.32 mV | 0.44 mV | 0.34 mV | | 0.31 mV | |
-| loop_core_margin, tester off and on | at least 45 deg | 55.7 deg | 55.7 deg | 57.6 deg | 57.6 deg | 55.1 deg | 55.1 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 61.7 deg | 61.8 deg | 70.3 deg | 70.4 deg | 54.7 deg | 54.8 deg |
-| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | | 0.045 mV | | 0.155 mV | | 0.045 mV |
-| model_yield (stretch), 2,000 instances | printed | | 97.95 % | | | | |
-
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) have only a tt figure. `signoff run` takes amp_offset's 30 samples at tt only, while `signoff sim --corner` takes them at the corner it is given. The sigma moves with the order of the netlist's devices, since each instance draws its own mismatch in turn: 0.32 mV on the schematic and 0.44 mV on the extraction at tt, and 0.42 mV over 100 seeds of `benches/error_budget.py`. startup_release_fast_cold is the project's own row, kept from the crossing runs. The model's rows have only an extracted figure, since the model is compared with the extracted reference. `signoff/pending` lists the trim step that `make crossings` reads as 3.008 mV at fast devices and 2.5 V, with its reason.
-
-The rows below were added after that run, and the start-up rows' figures above were taken before the start-up's pull-up stack grew from 40 to 60 devices. Their figures come from `signoff sim signoff/konref.toml BENCH --corner C` on the extracted core, one bench at one corner, and not yet from a whole run.
+That run failed two rows, whose benches were then mended: line_regulation gave no figure at four of its nine points, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C (the bench now powers up at 2.5 V); and false_state_recovery gave no figure at ff_hot and 4.0 V, because the reference was still settling at the end of its 100 us run (now 200 us). Their figures below come from `signoff sim signoff/konref.toml BENCH --corner C` on the mended benches, one bench at one corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_enable | at most 50 us | 25.5 us | 37.0 us | 23.3 us |
-| startup_ramp | at most 50 us | 32.4 us | 40.1 us | 25.8 us |
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.2005 V | | |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.2005 V | 1.2017 V | 1.2006 V |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.41 mV | 1.40 mV | 1.54 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
+| trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
+| line_regulation (bench re-run) | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
+| psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
+| supply_current | at most 40 uA | 30.5 uA | | |
+| powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
+| test_mode_shift | at most 0.5 mV | 0.010 mV | 0.032 mV | 0.013 mV |
+| startup_enable | at most 50 us | 45.1 us | 48.1 us | 43.1 us |
+| startup_ramp | at most 50 us | 39.3 us | 48.9 us | 48.4 us |
 | startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
 | startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
-| loop_core_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 55.4 deg | 57.1 deg | 55.0 deg |
-| loop_vbe_margin_end_codes, codes 0 and 31, tester off and on | at least 45 deg | 61.1 deg | 69.5 deg | 54.2 deg |
-| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 142.6 mV | -29.9 mV (A2's tail), missed | -492.5 mV (PG master's cascode), missed |
-| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 19.4 us | 42.6 us |
+| trim_span_low | at least 40 mV | 45.4 mV | 45.4 mV | 45.7 mV |
+| trim_span_high | at least 40 mV | 42.2 mV | 42.1 mV | 42.5 mV |
+| trim_step | at most 3 mV | 2.99 mV | 2.85 mV | 2.87 mV |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.271 mV | | |
+| loop_core_margin, tester off and on | at least 45 deg | 54.8 deg | 59.1 deg | 50.4 deg |
+| loop_vbe_margin, tester off and on | at least 45 deg | 59.8 deg | 66.9 deg | 53.3 deg |
+| loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
+| loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
+| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
+| false_state_recovery, 125 C, 2.5 and 4.0 V (bench re-run) | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
+| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
+| model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
 
-saturation_margin is listed in `signoff/pending` with the devices that miss it. false_state_recovery starts from a state that the bench sets by holding the start-up gate and VREF (`benches/README.md`), since the present circuit's DC analyses no longer land on it.
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) and those that name tt (trimmed_tc_mismatch, amp_offset, model_yield) have only a tt figure. The trim step at tt reads 2.99 mV on the extraction against 2.86 mV on the schematic; the bench's operating points at a few codes converge by gmin stepping and sit about 0.1 mV off. Every planted fault was caught in that run. `signoff/pending` lists the false-state recovery at ff_hot and 4.0 V, and the start-up at three crossings that `make crossings` runs outside CI, each with its reason. saturation_margin judges every current source; the diode-connected PG and VG masters are printed but not judged, since their current is whatever the amplifier sinks: their cascodes keep only about 0.1 V at ff_hot (`konref/saturation.py`).
 
 ## Mismatch
 
@@ -105,7 +97,7 @@ The netlists differ in the order of their devices, so the same seed draws anothe
     f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   V(V) = VBE1 + Vos2,   IPV = V(V) / R2 + I4
     I4 = (V(V) - VBE3(IF + I4)) / R4,   IF = kfp IPTAT + kfv IPV,   VREF = R3 (kp IPTAT + kv IPV)
 
-with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.132 and 0.133 mV at tt, ss_cold and ff_hot, each from `signoff sim signoff/konref.toml model --corner C` on 2026-12-25, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (97.95 % at 60 ppm/C, and 75.60 % at 30 ppm/C on a line of its own) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.8 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.1 uV rms from 0.1 to 10 Hz). `doc/model.md` has the equations, the parameters and the breakdown. The bench takes about 11 minutes at tt and 3 at the other corners.
+with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.133 and 0.134 mV at tt, ss_cold and ff_hot in the CI run of the results table, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (99.35 % at 60 ppm/C, and 81.55 % at 30 ppm/C on a line of its own, in that CI run; a run of the same bench by hand on the circuit before its last re-centring gave 97.95 % and 75.60 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.7 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.0 uV rms from 0.1 to 10 Hz in the CI run). `doc/model.md` has the equations, the parameters and the breakdown. The bench took about 12 minutes at tt and 3 at the other corners in the CI run.
 
 The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the model's mirror run then reads kv of 1.0 instead of 2.0, and function_typical fails.
 

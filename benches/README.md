@@ -19,7 +19,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | dc | `vref_v` | VREF at code 16 after a 60 us transient, which must have settled to 0.1 mV over its last 10 us; an operating point must then agree within 1 mV |
 | supply | `idd_ua` | VDD current averaged over 30 to 40 us of a transient, EN high |
 | powerdown | `ipd_na` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV |
-| line | `reg_mv_per_v` | One transient with VDD at the corner's level for 200 us, then stepped from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
+| line | `reg_mv_per_v` | One transient that powers up from 0 V at 2.5 V (`uic`) and holds 2.5 V for 300 us, then steps VDD from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
 | psrr | `psrr_db` | AC on the supply source, -20 log10 of VREF over VDD at 1 kHz |
 | trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
@@ -30,7 +30,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | startup | `enable_us`, `ramp_us`, `leak_na` | Two transients on the probed top: EN rising at 5 us with VDD up, then VDD ramping from 0 in 10 us with EN and TRIM4 following it; the time after which VREF stays within 1 mV of its final value, and the start-up cell's current (VDD pin plus the PG and VC injectors) over the last 10 us of the first run |
 | offset | `vos_mv` | V(node A) minus V(TAP) in mV from an operating point; the row takes sigma over 30 mismatch samples |
 | loop | `pm_core_deg`, `pm_vbe_deg` | Tian's method on the probed top, a series voltage and a shunt current injection, two AC runs for each loop; A1's loop is broken between AOUT and PG, A2's between VOUT and VG, with the row's `sel` 0 or 2 and `code` (16 unless the row sets it, TRIM4 to TRIM0 from its bits) |
-| falsestate | `recovery_us` | A transient at the row's 125 C from the false state (KICK held at 1.2 V and VREF at 0.93 V by `.ic` without `uic`, every other node solved around them and both released at t = 0), which must start there (VREF 0.85 to 1.0 V, KICK above 0.3 V at t = 0) and end running (VREF 1.1 to 1.3 V, node A above 0.3 V, KICK below 0.3 V, drift under 0.1 mV over the last 10 us of 100 us); the time after which VREF stays within 1 mV of final (below) |
+| falsestate | `recovery_us` | A transient at the row's 125 C from the false state (KICK held at 1.2 V and VREF at 0.93 V by `.ic` without `uic`, every other node solved around them and both released at t = 0), which must start there (VREF 0.85 to 1.0 V, KICK above 0.3 V at t = 0) and end running (VREF 1.1 to 1.3 V, node A above 0.3 V, KICK below 0.3 V, drift under 0.1 mV over the last 10 us of 200 us); the time after which VREF stays within 1 mV of final (below) |
 | ramp_1ms, ramp_10ms | `settle_us`, `late_us`, `vref_v` | VDD ramps from 0 to the corner's level in 1 ms or 10 ms with EN and TRIM4 tied to it through 1 kohm, then holds for 300 us; the time from the ramp's start after which VREF stays within 1 mV of its final value, the part of it after the ramp's end (0 when VREF settled earlier), and the final VREF with the start-up released |
 | dip | `recovery_us`, `shift_mv`, `vref_v` | VDD falls from the corner's level to 0.8 V at 100 us for 50 us with 1 us edges, EN and TRIM4 tied to it; the time from the supply's return after which VREF stays within 1 mV of final, the change of VREF across the dip, and the final VREF |
 | toggle | `enable_us`, `shift_mv`, `vref_v` | EN is low from 100 to 105 us with 100 ns edges while the reference runs; the time from EN's rise after which VREF stays within 1 mV of final, the change of VREF, and the final VREF |

@@ -1,16 +1,16 @@
 # Konref datasheet
 
-Konref is a trimmable 1.2 V bandgap reference hard macro for SKY130. It runs from an unregulated 2.5 to 4.0 V rail, draws about 30 uA and drives gate loads of about 10 pF. You trim it once at 27 C from three readings on its test pin, and it then holds its output near 1.200 V from -40 to 125 C.
+Konref is a trimmable 1.2 V bandgap reference hard macro for SKY130. It runs from an unregulated 2.5 to 4.0 V rail, draws about 31 uA and drives gate loads of about 10 pF. You trim it once at 27 C from three readings on its test pin, and it then holds its output near 1.200 V from -40 to 125 C.
 
 ## Design
 
-The reference is current-mode. A 1:8 pair of pnp_05v5 devices and the error amplifier A1 make a PTAT current across RT in parallel with a tapped divider. A second amplifier, A2, copies the unit pnp's VBE onto node V across R2 and makes a VBE current. Cascoded PMOS mirrors add twice each current into the output resistor R3:
+The reference is current-mode. A 1:8 pair of pnp_05v5 devices and the error amplifier A1 make a PTAT current across RT in parallel with a tapped divider. A second amplifier, A2, holds node V at the unit pnp's VBE across R2 and makes a VBE current. A curvature branch joins node V through R4 to a third unit pnp, Q3, biased by a flat current IF. Cascoded PMOS mirrors add twice each current into the output resistor R3:
 
-    VREF = R3 (2 IPTAT + 2 IVBE),   IPTAT = dVBE / (f RT'),   IVBE = VBE1 / R2
+    VREF = R3 (2 IPTAT + 2 IVBE),   IPTAT = dVBE / (f RT'),   IVBE = VBE1 / R2 + (VBE1 - VBE3) / R4
 
-The 5-bit trim code picks the divider tap f that A1 senses, so it sets the PTAT gain. No trim switch carries current, so the switches' resistance does not reach VREF. A start-up circuit kicks the core until it conducts and then draws under 100 nA. With EN low, every gate line goes to its rail and VREF, VPTAT and the core nodes are pulled to VSS. The output has a source resistance of about 136 kohm (R3), so VREF must drive gates only. Buffer it for a switched-capacitor load.
+The R4 term bends against the curvature of VBE1, so the output's curvature cancels and the trimmed box is set by constant errors. The 5-bit trim code picks the divider tap f that A1 senses, so it sets the PTAT gain. No trim switch carries current, so the switches' resistance does not reach VREF. A start-up circuit kicks the core until it conducts and then draws under 100 nA. With EN low, every gate line goes to its rail and VREF, VPTAT and the core nodes are pulled to VSS. The output has a source resistance of about 153 kohm (R3), so VREF must drive gates only. Buffer it for a switched-capacitor load.
 
-The core (pnp array, resistor rows and A1's input pair) is drawn in `layout/konref_core.py`. Every figure below that says "extracted" comes from Magic's extraction of that layout, with capacitance, and the other blocks as schematics.
+The core (pnp array with Q3, resistor rows with R4 and A1's input pair) is drawn in `layout/konref_core.py`. Every figure below that says "extracted" comes from Magic's extraction of that layout, with capacitance, and the other blocks as schematics.
 
 ## Pins
 
@@ -39,57 +39,59 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-The figures come from the project's CI run of `make test` recorded in the README's results table: the extracted figure (ext) from `signoff run signoff/konref.toml`, which ended SIGNOFF PASS, and the schematic figure (sch) from `signoff sim signoff/konref.toml BENCH --corner C --schematic`. The schematic figures were taken before the pin logic's restored nodes were renamed apart from its pins (`doc/notes.md`). A figure is the worst over the row's conditions (supply, temperature, test selection, mismatch samples) at that corner. The report of `signoff run` calls every figure "met on the schematic", although each run simulates the extracted core, and `signoff/pending` keeps that as a `tool:` row.
+The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone on 2026-12-25, which the README's results table also gives, with the extracted core and the other blocks as schematics. Two rows come from `signoff sim` on benches mended after that run (marked), as the README says. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
 
-| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| VREF at code 16, typical | 1.18 to 1.22 V | 1.1993 V | 1.1993 V | | | | |
-| VREF at code 16, corners | 1.16 to 1.24 V | 1.1993 V | 1.1993 V | 1.1961 V | 1.1961 V | 1.1956 V | 1.1956 V |
-| Output after trim at 27 C and 3.3 V, 30 mismatch samples | at most 4 mV from 1.200 V | 1.44 mV | 1.41 mV | 1.43 mV | 1.35 mV | 1.25 mV | 1.35 mV |
-| Box temperature coefficient after trim, 2.5 to 4.0 V | at most 60 ppm/C | 24.9 ppm/C | 24.9 ppm/C | 25.5 ppm/C | 25.5 ppm/C | 29.9 ppm/C | 29.6 ppm/C |
-| Box temperature coefficient after trim, 3.3 V (stretch) | at most 30 ppm/C | 24.6 ppm/C | 24.6 ppm/C | | | | |
-| Line regulation, 2.5 to 4.0 V | at most 2 mV/V | 0.029 mV/V | 0.029 mV/V | 0.035 mV/V | 0.035 mV/V | 0.059 mV/V | 0.059 mV/V |
-| PSRR at 1 kHz, 10 pF on VREF | at least 50 dB | 67.0 dB | 67.0 dB | 65.6 dB | 65.6 dB | 65.3 dB | 65.3 dB |
-| Supply current, 3.3 V, 27 C | at most 40 uA | 29.4 uA | 29.5 uA | | | | |
-| Power-down current, 125 C (stretch) | at most 100 nA | 2.2 nA | 2.3 nA | 1.6 nA | 1.7 nA | 3.1 nA | 3.2 nA |
-| Output shift 200 us after a test selection | at most 0.5 mV | 0.004 mV | 0.003 mV | 0.009 mV | 0.009 mV | 0.011 mV | 0.011 mV |
-| Start-up after EN, to within 1 mV | at most 50 us | 24.8 us | 26.7 us | 35.8 us | 36.5 us | 24.4 us | 22.7 us |
-| Start-up after a 10 us supply ramp, to within 1 mV | at most 50 us | 29.9 us | 29.3 us | 37.8 us | 37.9 us | 28.4 us | 29.2 us |
-| Start-up circuit current once running | at most 100 nA | 38.2 nA | 38.2 nA | 18.4 nA | 18.4 nA | 53.6 nA | 53.6 nA |
-| Start-up circuit current, ff devices at -40 C and 4.0 V | at most 100 nA | | | | | 87.6 nA | 87.6 nA |
-| Trim reach below code 16 | at least 40 mV | 44.9 mV | 44.9 mV | 44.9 mV | 44.9 mV | 45.0 mV | 45.0 mV |
-| Trim reach above code 16 | at least 40 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.0 mV | 42.1 mV | 42.1 mV |
-| Largest trim step | at most 3 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV | 2.81 mV |
-| A1 input offset, sigma of 30 samples | at most 1.2 mV | 0.32 mV | 0.44 mV | 0.34 mV | | 0.31 mV | |
-| Core loop phase margin, tester off and on | at least 45 deg | 55.7 deg | 55.7 deg | 57.6 deg | 57.6 deg | 55.1 deg | 55.1 deg |
-| VBE loop phase margin, tester off and on | at least 45 deg | 61.7 deg | 61.8 deg | 70.3 deg | 70.4 deg | 54.7 deg | 54.8 deg |
-| Model against the extracted output across temperature | at most 1.5 mV | | 0.045 mV | | 0.155 mV | | 0.045 mV |
-| Model yield over 2,000 mismatch instances meeting both trimmed rows (stretch) | none | | 97.95 % | | | | |
-| Noise density at 10 Hz (estimate from .noise) | none | | 13.3 uV/sqrt(Hz) | | | | |
-| Noise density at 1 kHz (estimate from .noise) | none | | 1.48 uV/sqrt(Hz) | | | | |
-| Noise, 0.1 to 10 Hz (estimate from .noise) | none | | 89.7 uV rms | | | | |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.2005 V | | |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.2005 V | 1.2017 V | 1.2006 V |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.41 mV | 1.40 mV | 1.54 mV |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
+| trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
+| line_regulation (bench re-run) | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
+| psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
+| supply_current | at most 40 uA | 30.5 uA | | |
+| powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
+| test_mode_shift | at most 0.5 mV | 0.010 mV | 0.032 mV | 0.013 mV |
+| startup_enable | at most 50 us | 45.1 us | 48.1 us | 43.1 us |
+| startup_ramp | at most 50 us | 39.3 us | 48.9 us | 48.4 us |
+| startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
+| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
+| trim_span_low | at least 40 mV | 45.4 mV | 45.4 mV | 45.7 mV |
+| trim_span_high | at least 40 mV | 42.2 mV | 42.1 mV | 42.5 mV |
+| trim_step | at most 3 mV | 2.99 mV | 2.85 mV | 2.87 mV |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.271 mV | | |
+| loop_core_margin, tester off and on | at least 45 deg | 54.8 deg | 59.1 deg | 50.4 deg |
+| loop_vbe_margin, tester off and on | at least 45 deg | 59.8 deg | 66.9 deg | 53.3 deg |
+| loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
+| loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
+| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
+| false_state_recovery, 125 C, 2.5 and 4.0 V (bench re-run) | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
+| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
+| model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
+| Noise density at 10 Hz (estimate from .noise) | none | 18.7 uV/sqrt(Hz) | | |
+| Noise density at 1 kHz (estimate from .noise) | none | 2.00 uV/sqrt(Hz) | | |
+| Noise, 0.1 to 10 Hz (estimate from .noise) | none | 127.0 uV rms | | |
 
-The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. Outside CI, `make crossings` reads a largest trim step of 3.008 mV at fast devices, 2.5 V and 27 C, from operating points that converged by gmin stepping. The same deck with every code solved by a transient reads 2.810 mV, and the case stays listed in `signoff/pending`.
-
-The model's rows come from the bench `model` (`signoff sim signoff/konref.toml model --corner C`, run on 2026-12-25), which builds the model from block runs on the extracted core at each corner and compares it with the whole reference; they have no schematic figure. `doc/model.md` describes the model.
+The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. The false-state recovery at ff_hot and 4.0 V misses its 50 us, and `make crossings` reads start-up times of 59 to 72 us at three crossings outside the signed-off corners; both are listed in `signoff/pending`. The model's rows come from the bench `model`, which builds the model from block runs on the extracted core at each corner and compares it with the whole reference. `doc/model.md` describes the model.
 
 ### Noise
 
-The three noise figures are estimates from ngspice's `.noise` at tt, 3.3 V and 27 C, code 16 with the test off, on the extracted core. They come from `python3 -m konref.noise` inside `make datasheet` (`doc/datasheet_record.md`), and the same command on the header and cells of `signoff sim signoff/konref.toml tc --corner tt --at vdd=3.3` gave the same figures. The kit's flicker noise of the pnp_05v5 sets them: the unit pnp Q1 alone gives 65 % of the noise power at 10 Hz and the eight units of Q2 31 %. Above about 10 kHz the MOS channel noise, chiefly of A1's load, and the resistors' thermal noise take over, until the density rolls off above 100 kHz.
+The three noise figures are estimates from ngspice's `.noise` at tt, 3.3 V and 27 C, code 16 with the test off, on the extracted core. They come from `python3 -m konref.noise` inside `make datasheet` (`doc/datasheet_record.md`). The pnps' flicker noise sets them. With the curvature branch the density at 10 Hz rose from 13.3 to 18.7 uV/sqrt(Hz) (the first drawn core against this one), since Q3's noise reaches VREF through R4 as well; the share of each device was not run again for this core.
 
-The kit's MOS model gets the channel noise of a switch wrong. At zero drain voltage a channel makes 4kT gds, while the kit gives 16 fully-on NMOS in the pin logic a negative noise and the five NMOS of the trim selector, which sit in A1's input path, 29 times less than 4kT gds. The estimate therefore takes each conducting MOS at zero drain voltage (82 at this point) as 4kT gds times its transfer to VREF, which `konref/noise.py` measures by a unit current across the device. This raises the density at 1 kHz from the kit's 1.467 to 1.475 uV/sqrt(Hz) and leaves 10 Hz unchanged. The run also checks that one res_high_po segment makes 4kTR in `.noise` (ratio 1.000).
+The kit's MOS model gets the channel noise of a switch wrong. At zero drain voltage a channel makes 4kT gds, while the kit gives fully-on NMOS a negative noise and the trim selector's NMOS far less than 4kT gds. The estimate therefore takes each conducting MOS at zero drain voltage (82 at this point) as 4kT gds times its transfer to VREF, which `konref/noise.py` measures by a unit current across the device. The run also checks that one res_high_po segment makes 4kTR in `.noise` (ratio 1.000).
 
 ## Mismatch
 
-A single trim at 27 C removes the PTAT errors and leaves every constant error as a tilt of about 2.8 ppm/C a millivolt. A1's offset, which reaches VREF about ten times, and the ratio of the VBE copies set the spread of the trimmed box. `make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's trim procedure (`signoff sim signoff/konref.toml tc --corner tt --samples 30 --at vdd=3.3`):
+A single trim at 27 C removes the PTAT errors and leaves every constant error as a tilt of about 2.8 ppm/C a millivolt. A1's offset, the pnps' own mismatch (which the kit's card applies to XTI as well as to the saturation current) and the mirror ratios into VREF set the spread of the trimmed box. `make tc-mismatch` trims 30 fixed seeds at tt and 3.3 V with the product's trim procedure (`signoff sim signoff/konref.toml tc --corner tt --samples 30 --at vdd=3.3`), and the locked row trimmed_tc_mismatch judges the same seeds:
 
 | Record | Netlist | Box over the 30 seeds | Mean | Sigma | Seeds over 60 ppm/C |
 |---|---|---|---|---|---|
-| `doc/tc_mismatch_after.md` | schematic | 19.1 to 42.0 ppm/C | 29.0 ppm/C | 7.0 ppm/C | none |
-| `doc/tc_mismatch_extracted.md` | extracted core | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C), a listed miss |
-| model, 2,000 instances at 3.3 V (`doc/model.md`) | model of the extracted core | up to 77.9 ppm/C | 31.1 ppm/C | 10.2 ppm/C | 2.05 % |
+| `doc/tc_mismatch_extracted.md` | first drawn core, extracted | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C) |
+| `doc/tc_mismatch_curvature.md` | curvature-corrected core, extracted | 2.6 to 58.3 ppm/C | 18.5 ppm/C | 14.7 ppm/C | none |
 
-The two netlists list their devices in another order, so the same seed draws another circuit in each. Seed 6 of the extracted record has A1's offset and the PTAT branches' ratio both about two sigma out, with the same sign. `doc/mismatch.md` breaks that seed down and ranks every source. Over the same seeds the trimmed output stays within 1.41 mV of 1.200 V on the extracted core at tt (trimmed_output above). The model trims 2,000 instances with the same procedure; 97.95 % of them meet both trimmed rows, with the box taken at 2.5, 3.3 and 4.0 V, and A1's offset adds the most to the box.
+The two netlists list their devices in another order, so the same seed draws another circuit in each. The fitted constant error of the corrected core has 7.70 mV sigma over the seeds on the schematic (`doc/error_budget.md`). The model trims 2,000 instances with the same procedure (`doc/model.md`); in the CI run of the table above, 99.35 % of them meet both trimmed rows at 60 ppm/C and 81.55 % stay within 30 ppm/C.
 
 ## Trim and test mode
 
@@ -102,7 +104,7 @@ A production tester trims each part at 27 C and 3.3 V, through the test pin and 
 5. Run `python3 -m konref.trim --vref VREF --vbe VBE --vptat VPTAT` with the three readings in volts. It prints `code = N` and the predicted VREF.
 6. Program TRIM[4:0] with N (binary, TRIM4 the most significant bit) and set SEL[1:0] = 00.
 
-The procedure holds each reading to its own window at 27 C (VREF 1.10 to 1.30 V, VBE 0.62 to 0.78 V, VPTAT 0.44 to 0.60 V), so two swapped readings are caught. It also requires VREF to agree with a VBE + VPTAT within 15 mV, where a = 2 R3/R2 = 0.9714. It then predicts VREF at every code from the tap table and returns the code nearest 1.200 V. A missing, garbled, out-of-window or inconsistent reading prints `trim error: ...` and exits with status 2, and the part must not be programmed. The readings of the nominal extracted core are VREF 1.1993 V, VBE 0.6966 V and VPTAT 0.5226 V, which give code 16.
+The procedure holds each reading to its own window at 27 C (VREF 1.10 to 1.30 V, VBE 0.62 to 0.78 V, VPTAT 0.44 to 0.60 V), so two swapped readings are caught. It also requires VREF to agree with a VBE + VPTAT + T within 15 mV, where a = 2 R3/R2 = 1.0807 and T = -90.3 mV is the R4 term of the design, which no reading shows (its mean over the 30 seeds of the extracted core, sigma 3.0 mV). It then predicts VREF at every code from the tap table, with the R4 term's change with the code (about 4 mV at code 0), and returns the code nearest 1.200 V. A missing, garbled, out-of-window or inconsistent reading prints `trim error: ...` and exits with status 2, and the part must not be programmed. The readings of the nominal extracted core are VREF 1.2005 V, VBE 0.6946 V and VPTAT 0.5405 V, which give code 16.
 
 The tester's load (1 kohm into 100 pF) on node V or on VREF moves VREF by at most 0.011 mV 200 us after a selection, and the VBE loop keeps at least 54.7 degrees of margin with it.
 
@@ -120,23 +122,23 @@ The tester's load (1 kohm into 100 pF) on node V or on VREF moves VREF by at mos
 
 ![Trimmed VREF against temperature](curve_temperature.png)
 
-Trimmed by the procedure above (code 16), VREF stays within 1.1946 to 1.1995 V from -40 to 125 C at each supply, a box of 24.6 to 24.9 ppm/C, with each temperature settled by a transient.
+Trimmed by the procedure above (code 16), VREF stays within 1.2002 to 1.2008 V from -40 to 125 C at each supply, a box of 2.8 to 3.0 ppm/C, with each temperature settled by a transient. The curve has the S shape of a curvature-corrected bandgap; the rise above 110 C is the pnps' and junctions' leakage.
 
 ![VREF against supply](curve_supply.png)
 
-From 2.5 to 4.0 V, VREF at code 16 moves by 9 uV (0.006 mV/V at 27 C), each point settled by a transient.
+From 2.5 to 4.0 V, VREF at code 16 moves by 0.09 mV (0.057 mV/V at 27 C), each point settled by a transient.
 
 ![Supply rejection](curve_psrr.png)
 
-The rejection is 77.4 dB at 1 kHz and 3.3 V. It falls to -1.1 dB near 160 kHz, above the loops' crossover, where VREF follows supply ripple.
+The rejection is 69.6 dB at 1 kHz and 3.3 V. It falls to -1.1 dB near 160 kHz, above the loops' crossover, where VREF follows supply ripple.
 
 ![Start-up after a supply ramp](curve_startup.png)
 
-After a 10 us ramp of VDD to 3.3 V, with EN and code 16 following the supply through 1 kohm, VREF stays within 1 mV of its final 1.1993 V from 29.6 us.
+After a 10 us ramp of VDD to 3.3 V, with EN and code 16 following the supply through 1 kohm, VREF stays within 1 mV of its final 1.2005 V from 39.4 us.
 
 ![VREF against trim code](curve_trim.png)
 
-VREF runs from 1.1544 V at code 0 to 1.2413 V at code 31, with the largest step 2.82 mV.
+VREF runs from 1.1551 V at code 0 to 1.2427 V at code 31, with the largest step 2.86 mV.
 
 ![Output noise density](curve_noise.png)
 
