@@ -1,12 +1,15 @@
 Konref line regulation
 .include circuit/konref.spice
 
-* supply: 2.5 V for 300 us from power-up, then up to 4.0 V in 0.1 V steps held 100 us each
+* supply: power-up at the bottom of the range, held 300 us, then up to 4.0 V in 0.1 V steps held
+* 100 us each
 * A dc sweep of the supply is not used, because under ngspice's HSPICE mode its points
-* restart from gmin stepping and some land on states that are not solutions. The run starts at
-* 2.5 V, not at the corner's level: a 0.8 V drop in 1 us at -40 C turns the corrected core's
-* cascode bias off for about 80 us, a recovery that the settled levels are not meant to measure.
-Vsupply supply 0 pwl(0 2.5 300u 2.5 301u 2.6 400u 2.6 401u 2.7 500u 2.7
+* restart from gmin stepping and some land on states that are not solutions. The run powers up
+* at 2.5 V, or at the corner's supply if that is lower, instead of starting at the corner's
+* level and dropping to 2.5 V: the corrected core loses its cascode bias for about 80 us when
+* VDD falls by 0.8 V, even over 100 us, which `doc/notes.md` records and the settled levels
+* are not meant to measure.
+Vsupply supply 0 pwl(0 {min(vdd,2.5)} 300u {min(vdd,2.5)} 301u 2.6 400u 2.6 401u 2.7 500u 2.7
 + 501u 2.8 600u 2.8 601u 2.9 700u 2.9 701u 3.0 800u 3.0 801u 3.1 900u 3.1 901u 3.2 1000u 3.2
 + 1001u 3.3 1100u 3.3 1101u 3.4 1200u 3.4 1201u 3.5 1300u 3.5 1301u 3.6 1400u 3.6 1401u 3.7
 + 1500u 3.7 1501u 3.8 1600u 3.8 1601u 3.9 1700u 3.9 1701u 4.0 1800u 4.0)

@@ -16,7 +16,7 @@ from konref import blocks, design, model, noise, readout, trim  # noqa: E402
 # Yield run
 INSTANCES = 2000
 YIELD_SEED = 20261225
-SEED_WORKERS = 3
+SEED_WORKERS = 6
 
 # Box limit of the stretch yield, printed beside the judged one, in ppm/C
 STRETCH_BOX_LIMIT = 30.0

@@ -41,7 +41,7 @@ R3's midpoint MID is a port of the core for a buffered output, which the macro d
 
 The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit c8dda69 on 2026-12-25 (30.0 minutes). Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics with junction areas and estimated wire loads. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner.
 
-That run failed two rows, whose benches were then mended: line_regulation gave no figure at four of its nine points, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C (the bench now powers up at 2.5 V); and false_state_recovery gave no figure at ff_hot and 4.0 V, because the reference was still settling at the end of its 100 us run (now 200 us). Their figures below come from `signoff sim signoff/konref.toml BENCH --corner C` on the mended benches, one bench at one corner.
+That run failed two rows, whose benches were then mended: line_regulation gave no figure at four of its nine points, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C (the bench now powers up at 2.5 V, and the drop is listed as supply_drop); and false_state_recovery gave no figure at ff_hot and 4.0 V, because the reference was still settling at the end of its 100 us run (now 200 us). Their figures below come from `signoff sim signoff/konref.toml BENCH --corner C` on the mended benches, one bench at one corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -19,7 +19,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | dc | `vref_v` | VREF at code 16 after a 60 us transient, which must have settled to 0.1 mV over its last 10 us; an operating point must then agree within 1 mV |
 | supply | `idd_ua` | VDD current averaged over 30 to 40 us of a transient, EN high |
 | powerdown | `ipd_na` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV |
-| line | `reg_mv_per_v` | One transient that powers up from 0 V at 2.5 V (`uic`) and holds 2.5 V for 300 us, then steps VDD from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
+| line | `reg_mv_per_v` | One transient that powers up from 0 V at 2.5 V, or at the corner's supply if that is lower (`uic`), and holds it for 300 us, then steps VDD from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
 | psrr | `psrr_db` | AC on the supply source, -20 log10 of VREF over VDD at 1 kHz |
 | trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
