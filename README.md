@@ -39,9 +39,9 @@ R3's midpoint MID is a port of the core for a buffered output, which the macro d
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit c8dda69 on 2026-12-25 (30.0 minutes). Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics with junction areas and estimated wire loads. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner.
+The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit e9452a5 on 2026-12-26 with an empty HOME (29.4 minutes in all; `signoff run` ended SIGNOFF OPEN, with only false_state_recovery failing, which `signoff/pending` lists, and the drawn core's configuration SIGNOFF PASS). Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics with junction areas and estimated wire loads. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner.
 
-That run failed two rows, whose benches were then mended: line_regulation gave no figure at four of its nine points, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C (the bench now powers up at 2.5 V, and the drop is listed as supply_drop); and false_state_recovery gave no figure at ff_hot and 4.0 V, because the reference was still settling at the end of its 100 us run (now 200 us). Their figures below come from `signoff sim signoff/konref.toml BENCH --corner C` on the mended benches, one bench at one corner.
+An earlier CI run (commit c8dda69) failed line_regulation, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C. The bench now powers up at 2.5 V and steps upward, and the drop is listed as supply_drop in `signoff/pending` (`doc/notes.md`). false_state_recovery printed no figure there, because its run then ended at 100 us, before the reference had settled at ff_hot and 4.0 V (now 200 us). Every other figure of that run equals this one's.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ That run failed two rows, whose benches were then mended: line_regulation gave n
 | trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
 | trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
 | trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
-| line_regulation (bench re-run) | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
+| line_regulation | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
 | psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
 | supply_current | at most 40 uA | 30.5 uA | | |
 | powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
@@ -69,7 +69,7 @@ That run failed two rows, whose benches were then mended: line_regulation gave n
 | loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
 | loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
 | saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
-| false_state_recovery, 125 C, 2.5 and 4.0 V (bench re-run) | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
+| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
 | model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
 | model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
 
@@ -97,7 +97,7 @@ The netlists differ in the order of their devices, so the same seed draws anothe
     f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   V(V) = VBE1 + Vos2,   IPV = V(V) / R2 + I4
     I4 = (V(V) - VBE3(IF + I4)) / R4,   IF = kfp IPTAT + kfv IPV,   VREF = R3 (kp IPTAT + kv IPV)
 
-with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.133 and 0.134 mV at tt, ss_cold and ff_hot in the CI run of the results table, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (99.35 % at 60 ppm/C, and 81.55 % at 30 ppm/C on a line of its own, in that CI run; a run of the same bench by hand on the circuit before its last re-centring gave 97.95 % and 75.60 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.7 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.0 uV rms from 0.1 to 10 Hz in the CI run). `doc/model.md` has the equations, the parameters and the breakdown. The bench took about 12 minutes at tt and 3 at the other corners in the CI run.
+with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.133 and 0.134 mV at tt, ss_cold and ff_hot in the CI run of the results table, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (99.35 % at 60 ppm/C, and 81.55 % at 30 ppm/C on a line of its own, in that CI run; a run of the same bench by hand on the circuit before its last re-centring gave 97.95 % and 75.60 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.7 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.0 uV rms from 0.1 to 10 Hz in the CI run). `doc/model.md` has the equations, the parameters and the breakdown. The bench took about 12.5 minutes at tt and 3 at the other corners in the CI run.
 
 The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the model's mirror run then reads kv of 1.0 instead of 2.0, and function_typical fails.
 

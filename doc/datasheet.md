@@ -39,7 +39,7 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone on 2026-12-25, which the README's results table also gives, with the extracted core and the other blocks as schematics. Two rows come from `signoff sim` on benches mended after that run (marked), as the README says. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
+The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone of commit e9452a5 on 2026-12-26, which the README's results table also gives, with the extracted core and the other blocks as schematics. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/ru
 | trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
 | trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
 | trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
-| line_regulation (bench re-run) | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
+| line_regulation | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
 | psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
 | supply_current | at most 40 uA | 30.5 uA | | |
 | powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
@@ -67,7 +67,7 @@ The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/ru
 | loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
 | loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
 | saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
-| false_state_recovery, 125 C, 2.5 and 4.0 V (bench re-run) | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
+| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
 | model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
 | model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
 | Noise density at 10 Hz (estimate from .noise) | none | 18.7 uV/sqrt(Hz) | | |
