@@ -518,3 +518,20 @@ line bench now powers up at the bottom of its range and steps upward only, which
 passes (0.085 mV/V at most at tt, 0.075 at ss_cold, 0.155 at ff_hot). The drop itself, which a
 chip's supply can make, is listed in `signoff/pending` as supply_drop, beside the start-up rows
 whose collapse of PG and VC it shares.
+
+## Small IF copies tilted the trimmed box
+
+The first 30-seed run of the corrected core (schematic, `signoff sim signoff/konref.toml tc --corner
+tt --samples 30 --at vdd=3.3 --schematic`) reached 67.2 ppm/C at seed 27, whose R4 term sat 5.8 mV
+from the mean with both amplifiers' offsets small. IF was then made of two master-sized copies
+(4/8 on PG, 4/16 on VG). Their ratio error reaches VREF as b VT times it, which would be PTAT if it
+held still over temperature, but a small copy's error moves with its overdrive. With the IF copies
+made full units like those into VREF, the same seeds reached 54.4 ppm/C.
+
+## Re-centring after the amplifier changes
+
+After the IF copies and A2's Miller capacitor changed, VREF at code 16 rose to 1.2018 V at tt, the
+trim picked code 15, and the nominal trimmed box rose from 3.3 to 16.8 ppm/C: a whole code of PTAT
+is about 8 ppm/C of tilt. R2, R4 and F16 were corrected together from a sweep of VREF over
+temperature at code 16 (slope -13.5 uV/C, VREF +1.8 mV), which brought VREF to 1.2005 V and the box
+at code 16 to 2.8 ppm/C at tt, 1.8 at ss_cold and 8.1 at ff_hot.
