@@ -38,15 +38,19 @@ Vsense_vc vc startup_vc 0
 
 .control
 set num_threads=1
-save v(vref) v(xdut.a) i(vsense_vdd) i(vsense_pg) i(vsense_vc)
+save v(vref) v(xdut.a) v(xdut.kick) i(vsense_vdd) i(vsense_pg) i(vsense_vc)
 
 * enable with the supply up
 tran 200n 125u
 let vref_final = 0
 let vref_late = 0
 let a_final = 0
+let kick_final = 10
+let vref_before = 10
 let leak = 1
 let t_enable = 0
+meas tran vref_before max v(vref) from=0 to=5u
+meas tran kick_final find v(xdut.kick) at=125u
 meas tran vref_final find v(vref) at=125u
 meas tran vref_late find v(vref) at=115u
 meas tran a_final find v(xdut.a) at=125u
@@ -57,9 +61,11 @@ meas tran t_enable when error=1m cross=last
 let enable_us = (t_enable - 5u)*1e6
 let leak_na = leak*1e9
 let drift_enable = abs(vref_final - vref_late)
-echo "startup: enable run, VREF $&vref_final V, drift $&drift_enable V, node A $&a_final V"
+echo "startup: enable run, VREF $&vref_before V before the enable and $&vref_final V at the end, drift $&drift_enable V, node A $&a_final V, start-up gate $&kick_final V"
+
+* judge only a start from a dead reference that ends running, settled and released
 set enable_ok = 0
-if (vref_final > 0.5) & (a_final > 0.3) & (drift_enable < 1e-4) & (t_enable > 5u) & (abs(leak) < 1e-3)
+if (vref_before < 0.1) & (vref_final > 1.1) & (vref_final < 1.3) & (kick_final < 0.3) & (a_final > 0.3) & (drift_enable < 1e-4) & (t_enable > 5u) & (abs(leak) < 1e-3)
   set enable_ok = 1
 end
 
@@ -71,7 +77,9 @@ tran 200n 120u
 let vref_final = 0
 let vref_late = 0
 let a_final = 0
+let kick_final = 10
 let t_ramp = 0
+meas tran kick_final find v(xdut.kick) at=120u
 meas tran vref_final find v(vref) at=120u
 meas tran vref_late find v(vref) at=110u
 meas tran a_final find v(xdut.a) at=120u
@@ -79,18 +87,18 @@ let error = abs(v(vref) - vref_final)
 meas tran t_ramp when error=1m cross=last
 let ramp_us = t_ramp*1e6
 let drift_ramp = abs(vref_final - vref_late)
-echo "startup: ramp run, VREF $&vref_final V, drift $&drift_ramp V, node A $&a_final V"
+echo "startup: ramp run, VREF $&vref_final V at the end, drift $&drift_ramp V, node A $&a_final V, start-up gate $&kick_final V"
 
 if $enable_ok = 1
   echo "enable_us = $&tran1.enable_us"
   echo "leak_na = $&tran1.leak_na"
 else
-  echo "startup: enable run did not settle with the core conducting; no figure"
+  echo "startup: enable run did not start dead and end running, settled and released; no figure"
 end
-if (vref_final > 0.5) & (a_final > 0.3) & (drift_ramp < 1e-4) & (t_ramp > 0)
+if (vref_final > 1.1) & (vref_final < 1.3) & (kick_final < 0.3) & (a_final > 0.3) & (drift_ramp < 1e-4) & (t_ramp > 0)
   echo "ramp_us = $&ramp_us"
 else
-  echo "startup: ramp run did not settle with the core conducting; no figure"
+  echo "startup: ramp run did not end running, settled and released; no figure"
 end
 .endc
 .end
