@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/konref.toml
 CORE_CONFIG := signoff/konref_core.toml
 
-.PHONY: all netlists models layout layout-png reference verilog taps test signoff blocks crossings tc-mismatch error-budget datasheet clean
+.PHONY: all netlists models layout layout-png reference verilog taps test signoff blocks crossings tc-mismatch error-budget noise datasheet clean
 
 all: netlists models layout
 
@@ -74,8 +74,13 @@ error-budget: models
 crossings: all
 	$(PYTHON) benches/crossings.py
 
+# Estimate the output noise at tt on the extracted core and split it by device group, outside CI
+NOISE_RECORD ?= build/noise.md
+noise: all
+	$(PYTHON) benches/noise.py $(NOISE_RECORD)
+
 # Simulate the datasheet's curves at tt on the extracted core into doc/, outside CI
-datasheet: all
+datasheet: all noise
 	$(PYTHON) doc/datasheet.py
 
 clean:

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from konref import blocks, design, model, noise, readout, trim  # noqa: E402
+from konref import blocks, design, model, readout, trim  # noqa: E402
 
 # Yield run
 INSTANCES = 2000
@@ -226,14 +226,6 @@ def typical_runs(header, netlist, folder, nominal, core, metal):
     code = trim.trim_code(vref, vbe, vptat)
     say(f"model: nominal readings VREF {vref:.6f} V, code {code}")
 
-    # State the output noise from .noise of the whole reference, as the estimate it is
-    say("model: output noise, .noise of the whole reference at code 16, 3.3 V and 27 C")
-    result = noise.measure(header, netlist, os.path.join(folder, "noise"), readout.TRIM_SUPPLY,
-                           design.TRIM_TEMPERATURE, report=say)
-    say(f"model: noise estimate {result['density_10hz'] * 1e6:.2f} uV/sqrt(Hz) at 10 Hz,"
-        f" {result['density_1khz'] * 1e6:.3f} uV/sqrt(Hz) at 1 kHz, {result['rms_0p1_10hz'] * 1e6:.1f} uV rms"
-        " from 0.1 to 10 Hz (an estimate from .noise, with the switches' channel noise as 4kT gds)")
-
     deviations = spread(header, netlist, nominal, os.path.join(folder, "seeds"))
     say(f"model: yield over {INSTANCES} instances with the series metal, trimmed at 27 C and 3.3 V, boxes at "
         f"{', '.join(f'{s:g}' for s in model.BOX_SUPPLIES)} V")
@@ -307,7 +299,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BlockError, model.ModelError, noise.NoiseError, readout.ReadoutError, trim.TrimError,
-            KeyError, ValueError) as error:
+    except (blocks.BlockError, model.ModelError, readout.ReadoutError, trim.TrimError, KeyError, ValueError) as error:
         print(f"model: failed, {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -45,9 +44,10 @@ ACTIVE_OPTIONS = ".options reltol=1e-5 vntol=1e-8 abstol=1e-14"
 SEEDS = 24
 SEED_TEMPERATURES = np.array([-40.0, 27.0, 125.0])
 
-# Fallback of a self-biased run where gmin and source stepping fail
-# ngspice's own transient fallback runs only 10 us, which ends before the start-up has released.
-FALLBACK = "optran 1 1 1 100n 300u 0"
+# Operating-point search of a self-biased run: straight to gmin stepping, then source stepping
+# The transient fallback that optran also sets (300 us, long enough for the start-up to release)
+# is never taken as a result: readout.run_batch fails a run whose log shows it.
+OP_SEARCH = "optran 1 1 1 100n 300u 0"
 
 # A resistor that is as good as open, in ohm
 OPEN_RESISTANCE = 1e15
@@ -258,7 +258,7 @@ def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         f"Btap tap 0 V = v(a) + {SERVO_RESISTANCE:g} * (i(vsense) - 1e-6 * v(target))",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 0.8:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7",
     ]
-    return deck("Konref A1 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [FALLBACK, *points])
+    return deck("Konref A1 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [OP_SEARCH, *points])
 
 
 def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
@@ -283,29 +283,21 @@ def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         "Ipg pg 0 2u",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 1.5:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7 v(v)=0.7",
     ]
-    return deck("Konref A2 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [FALLBACK, *points])
+    return deck("Konref A2 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [OP_SEARCH, *points])
 
 
 def run(text, folder, name):
-    """Write and run one deck in folder, and return what ngspice printed."""
+    """Write and run one deck in folder, and return what ngspice printed on stdout."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     # Keep ngspice's notes, on stderr, out of the printed rows, on stdout
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        log.write(result.stdout + "\n* stderr\n" + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {folder}/{name}.log")
     try:
-        readout.check_errors(result.stdout + "\n" + result.stderr)
+        stdout, _ = readout.run_batch(deck, folder, os.path.join(folder, f"{name}.log"))
     except readout.ReadoutError as error:
-        raise BlockError(f"{name}: {error}, see {folder}/{name}.log") from None
-    return result.stdout
+        raise BlockError(f"{name}: {error}") from None
+    return stdout
 
 
 def parse_points(text, label, width, count):

@@ -1,10 +1,10 @@
 """Konref output noise."""
 
 import argparse
+import bisect
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -42,6 +42,42 @@ METHOD_RESISTOR = "rsupply"
 
 SUBSOURCE_SEPARATORS = (".", "_")
 STATE_PARAMETERS = ("vds", "vgs")
+
+# Breakdown by device group: its frequencies in Hz, and how closely the groups must add up
+BREAKDOWN_FREQUENCIES = (1.0, 1e3)
+BREAKDOWN_TOLERANCE = 1e-3
+LARGEST_DEVICES = 5
+
+# Groups in print order; a device that no rule names falls into "others"
+GROUPS = [
+    "Q1 and Q2 pnps", "Q3", "A1 pair", "A1 load", "A1 tail, output stage and filter", "A2 pair", "A2 load",
+    "A2 tail and output stage", "PTAT branches A and B", "PTAT copies into VREF and Rp", "VBE copies", "IF copies",
+    "PG and VG masters", "cascodes and bias", "R2", "R3", "R4", "RT", "divider", "Rp", "tap selector", "start-up",
+    "others", "bench sources",
+]
+
+# Schematic devices of the blocks that are not drawn, by cell instance and device name
+# Each pattern is matched against the device name inside the cell, in order.
+NAMED = {
+    "xea": [(r"xl[at]\d+", "A1 load"), (r".*", "A1 tail, output stage and filter")],
+    "xvi": [(r"xp[av]\d+", "A2 pair"), (r"xl[at]\d+", "A2 load"), (r".*", "A2 tail and output stage")],
+    "xmirror": [
+        (r"xm[ab]", "PTAT branches A and B"),
+        (r"xmr\d+|xmp", "PTAT copies into VREF and Rp"),
+        (r"xmv_\d+|xmq\d+_\d+", "VBE copies"),
+        (r"xmf|xmfv_\d+", "IF copies"),
+        (r"xmpg|xmvg|xmvgs", "PG and VG masters"),
+        (r"xm\w*c|xmn|xnd\d+|xns\d+|xcb", "cascodes and bias"),
+    ],
+    "xtrim": [(r".*", "tap selector")],
+    "xstartup": [(r".*", "start-up")],
+}
+
+# Core nets, as the listing names them: inside the top's instance, and VREF as the bench's pin node
+CORE = "xcore"
+GROUND = "0"
+CORE_NETS = {name: f"xdut.{name}" for name in ("a", "tap", "tail1", "d", "v", "f", "mid", "vptat")} | {"vref": "vref"}
+TAP_NET = re.compile(r"^xdut\.tap\d+$")
 
 
 class NoiseError(RuntimeError):
@@ -100,13 +136,21 @@ def read_raw(path):
 def contribution_tree(names):
     """Split the output-noise vectors into leaves (single sources) and parents (their sums)."""
     vectors = [name for name in names if name.startswith("onoise") and name != "onoise_spectrum"]
+    position = {name: index for index, name in enumerate(vectors)}
+    ordered = sorted(vectors)
+
+    # Find each vector's children by its prefix in the sorted names, kept in the rawfile's order
     parents = {}
     for name in vectors:
-        children = [
-            other for other in vectors if any(other.startswith(name + separator) for separator in SUBSOURCE_SEPARATORS)
-        ]
+        children = []
+        for separator in SUBSOURCE_SEPARATORS:
+            prefix = name + separator
+            index = bisect.bisect_left(ordered, prefix)
+            while index < len(ordered) and ordered[index].startswith(prefix):
+                children.append(ordered[index])
+                index += 1
         if children:
-            parents[name] = children
+            parents[name] = sorted(children, key=position.get)
     leaves = [name for name in vectors if name not in parents]
     return leaves, parents
 
@@ -265,6 +309,205 @@ def corrected_power(names, values, switches, transfers, conductances, temperatur
     return finite + estimate, kit, negative, estimate
 
 
+def parse_elements(text):
+    """Nodes of every element in ngspice's expanded listing, as {name: (node, ...)}.
+
+    MOS and bipolar devices have four nodes, every other element its first two.
+    """
+    elements = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*\d+\s*:\s*([a-z]\S*)\s+(.*)$", line.strip().lower())
+        if not match:
+            continue
+        name, words = match.group(1), match.group(2).split()
+        count = 4 if name[0] in "mq" else 2
+        if len(words) < count:
+            raise NoiseError(f"listing line {line.strip()!r} has fewer than {count} nodes")
+        elements[name] = tuple(words[:count])
+    if not elements:
+        raise NoiseError("the expanded listing names no element")
+    return elements
+
+
+def device_of(leaf, owners):
+    """The listed element that a noise vector belongs to, given each source's device vector."""
+    vector = owners.get(leaf, leaf)
+    for prefix in ("onoise.", "onoise_"):
+        if vector.startswith(prefix):
+            return vector[len(prefix):]
+    raise NoiseError(f"{leaf} is no output-noise vector")
+
+
+def device_powers(names, values, switches, transfers, conductances, temperature):
+    """Output power density of each element, with each switch's channel noise as 4kT gds |H|^2."""
+    column = {name: index for index, name in enumerate(names)}
+    leaves, parents = contribution_tree(names)
+    owners = {child: parent for parent, children in parents.items() for child in children}
+    powers = {}
+    for leaf in leaves:
+        device = device_of(leaf, owners)
+
+        # Leave out each switch's channel noise, which the kit may give as negative
+        if leaf.endswith(".id") and device in switches:
+            continue
+        part = values[:, column[leaf]]
+        if not np.all(np.isfinite(part)):
+            raise NoiseError(f"{leaf} is not finite, and it is no switch's channel noise")
+        powers[device] = powers.get(device, 0.0) + part**2
+
+    # Add each switch's channel as 4kT gds |H|^2
+    for device in switches:
+        powers[device] = powers.get(device, 0.0) + thermal_power(conductances[device], transfers[device], temperature)
+    return powers
+
+
+def resistor_chains(elements):
+    """Chains of poly resistor segments in the core, as {segment instance: frozenset of end nodes}.
+
+    A segment's instance is the kit cell around its head and body. Two segments join where a node
+    touches those two alone, apart from capacitors, so a chain ends on a device or a branch.
+    """
+    # Take each segment's two ends, leaving out the nodes inside its own cell
+    segments = {}
+    for name, nodes in elements.items():
+        if name.startswith(f"r.xdut.{CORE}.") and name.rsplit(".", 1)[-1] in ("rhead", "rbody"):
+            instance = name.rsplit(".", 1)[0]
+            ends = [node for node in nodes if not node.startswith(instance[2:] + ".")]
+            segments.setdefault(instance, []).extend(ends)
+    for instance, ends in segments.items():
+        if len(ends) != 2:
+            raise NoiseError(f"resistor {instance} has ends {ends}, not two")
+
+    # Count what touches each node, resistor segments and other devices apart
+    touches = {}
+    for instance, ends in segments.items():
+        for node in ends:
+            touches.setdefault(node, [0, 0])[0] += 1
+    for name, nodes in elements.items():
+        if name[0] == "c" or (name[0] == "r" and name.rsplit(".", 1)[0] in segments):
+            continue
+        for node in nodes:
+            if node in touches:
+                touches[node][1] += 1
+    passing = {node for node, (resistors, others) in touches.items() if resistors == 2 and others == 0 and node != GROUND}
+
+    # Join segments through passing nodes
+    chain = {instance: instance for instance in segments}
+
+    def root(instance):
+        while chain[instance] != instance:
+            instance = chain[instance]
+        return instance
+
+    by_node = {}
+    for instance, ends in segments.items():
+        for node in ends:
+            by_node.setdefault(node, []).append(instance)
+    for node in passing:
+        first, second = by_node[node]
+        chain[root(first)] = root(second)
+    ends = {}
+    for instance, nodes in segments.items():
+        ends.setdefault(root(instance), []).extend(node for node in nodes if node not in passing)
+    return {instance: frozenset(ends[root(instance)]) for instance in segments}
+
+
+def core_group(name, nodes, chains, q2_emitters):
+    """Group of a device in the core, found by its nets, since the extraction renumbers it."""
+    net = CORE_NETS
+    if name[0] == "q":
+        emitter = nodes[2]
+        if emitter == net["f"]:
+            return "Q3"
+        return "Q1 and Q2 pnps" if emitter in (net["a"], *q2_emitters) else "others"
+    if name[0] == "m":
+        drain, gate, source, _ = nodes
+        if gate in (net["a"], net["tap"]) and net["tail1"] in (drain, source) and drain != source:
+            return "A1 pair"
+        return "others"
+    if name[0] == "r" and name.rsplit(".", 1)[0] in chains:
+        ends = chains[name.rsplit(".", 1)[0]]
+        if any(TAP_NET.match(node) for node in ends):
+            return "divider"
+        rules = {
+            "R2": [{net["v"], GROUND}],
+            "R3": [{net["vref"], GROUND}, {net["vref"], net["mid"]}, {net["mid"], GROUND}],
+            "R4": [{net["v"], net["f"]}],
+            "Rp": [{net["vptat"], GROUND}],
+            "RT": [{net["d"], emitter} for emitter in q2_emitters],
+        }
+        for group, sets in rules.items():
+            if set(ends) in sets:
+                return group
+    return "others"
+
+
+def group_of(name, elements, chains, q2_emitters):
+    """Device group of one listed element."""
+    parts = name.split(".")
+    if len(parts) < 3 or parts[1] != "xdut":
+        return "bench sources"
+    cell = parts[2]
+    if cell == CORE:
+        return core_group(name, elements.get(name, ()), chains, q2_emitters)
+    for pattern, group in NAMED.get(cell, []):
+        if len(parts) > 3 and re.fullmatch(pattern, parts[3]):
+            return group
+    return "others"
+
+
+def q2_emitter_nets(elements):
+    """Emitter nets of the core's pnps other than Q1 (node A), Q3 (F) and the dummies (VSS)."""
+    emitters = {nodes[2] for name, nodes in elements.items() if name.startswith(f"q.xdut.{CORE}.")}
+    return sorted(emitters - {CORE_NETS["a"], CORE_NETS["f"], GROUND})
+
+
+def breakdown(powers, elements, frequencies, total):
+    """Each group's output power at the breakdown's frequencies, their total, and the largest devices.
+
+    Raises NoiseError unless the groups add up to the total within BREAKDOWN_TOLERANCE, or when a
+    device that makes noise is not in the listing.
+    """
+    chains = resistor_chains(elements)
+    q2_emitters = q2_emitter_nets(elements)
+    if len(q2_emitters) != 1:
+        raise NoiseError(f"the core's pnps give {len(q2_emitters)} emitter nets for Q2, not one")
+    indices = {frequency: grid_index(frequencies, frequency) for frequency in BREAKDOWN_FREQUENCIES}
+    table = {group: dict.fromkeys(BREAKDOWN_FREQUENCIES, 0.0) for group in GROUPS}
+    for device, power in powers.items():
+        if device not in elements and device.split(".")[1:2] == ["xdut"]:
+            raise NoiseError(f"{device} makes noise but is not in the listing")
+        group = group_of(device, elements, chains, q2_emitters)
+        for frequency, index in indices.items():
+            table[group][frequency] += float(power[index])
+    sums = {frequency: float(total[index]) for frequency, index in indices.items()}
+    for frequency in BREAKDOWN_FREQUENCIES:
+        added = sum(row[frequency] for row in table.values())
+        if abs(added / sums[frequency] - 1) > BREAKDOWN_TOLERANCE:
+            raise NoiseError(f"the groups add up to {added:.4g} V^2/Hz at {frequency:g} Hz, not the total {sums[frequency]:.4g}")
+    largest = {frequency: sorted(((device, float(power[index])) for device, power in powers.items()),
+                                 key=lambda item: -item[1])[:LARGEST_DEVICES]
+               for frequency, index in indices.items()}
+    return table, sums, largest
+
+
+def report_breakdown(table, sums, largest, report):
+    """Print each group's density and share at the breakdown's frequencies, largest at the first."""
+    first = BREAKDOWN_FREQUENCIES[0]
+    heads = "  ".join(f"{frequency:>8g} Hz (nV/sqrt(Hz), %)" for frequency in BREAKDOWN_FREQUENCIES)
+    report(f"noise: breakdown by device group {heads}")
+    for group in sorted(table, key=lambda name: -table[name][first]):
+        cells = "  ".join(f"{math.sqrt(table[group][frequency]) * 1e9:14.2f} {100 * table[group][frequency] / sums[frequency]:6.1f} %"
+                          for frequency in BREAKDOWN_FREQUENCIES)
+        report(f"noise:   {group:34s} {cells}")
+    shares = "  ".join(f"{100 * sum(row[frequency] for row in table.values()) / sums[frequency]:.2f} % at {frequency:g} Hz"
+                       for frequency in BREAKDOWN_FREQUENCIES)
+    report(f"noise: the groups add up to {shares} of the total (tolerance {100 * BREAKDOWN_TOLERANCE:g} %)")
+    for frequency in BREAKDOWN_FREQUENCIES:
+        report(f"noise: largest devices at {frequency:g} Hz: " + ", ".join(
+            f"{device} {100 * power / sums[frequency]:.1f} %" for device, power in largest[frequency]))
+
+
 def switch_table(names, values, switches, transfers, conductances, temperature, index):
     """Each switch's kit channel noise and its 4kT gds |H|^2 at one point, largest estimate first."""
     column = {name: position for position, name in enumerate(names)}
@@ -316,8 +559,7 @@ def running_commands(temperature):
         "set width=1000",
         "set filetype=ascii",
         f"option temp={temperature:.6g}",
-        "* fall back on a 300 us transient where gmin and source stepping fail",
-        "* ngspice's own fallback runs only 10 us, which ends before the start-up has released.",
+        "* seek the point by gmin, then source stepping; a point that needs the transient fallback fails",
         "optran 1 1 1 100n 300u 0",
         "op",
         "let konref_vref = v(vref)",
@@ -329,16 +571,11 @@ def running_commands(temperature):
 
 def run_deck(path, folder, log):
     """Run a deck in batch under the HSPICE mode, return what ngspice printed, raise on any error."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(
-        ["ngspice", "-b", os.path.abspath(path)], cwd=folder, capture_output=True, text=True, timeout=600
-    )
-    text = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(text)
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice exited with {result.returncode} on {path}; see {log}")
+    try:
+        stdout, stderr = readout.run_batch(path, folder, log, timeout=600)
+    except readout.ReadoutError as error:
+        raise NoiseError(f"{error} on {path}") from None
+    text = stdout + stderr
     check_output(text, log)
     return text
 
@@ -396,7 +633,7 @@ def parse_printed(text, names):
 
 
 def survey(bench, folder, temperature):
-    """Switches at the checked operating point, and every MOS's nodes."""
+    """Every MOS's nodes, every element's nodes, and the switches at the checked operating point."""
     deck = write(
         os.path.join(folder, "listing.sp"),
         "Konref device listing\n"
@@ -405,7 +642,8 @@ def survey(bench, folder, temperature):
         + "\n".join(running_commands(temperature) + ["listing expand"])
         + "\n.endc\n.end\n",
     )
-    devices = parse_listing(run_deck(deck, folder, os.path.join(folder, "listing.log")))
+    listing = run_deck(deck, folder, os.path.join(folder, "listing.log"))
+    devices, elements = parse_listing(listing), parse_elements(listing)
 
     # Solve the operating point, then read node voltages and conductances
     deck = write(
@@ -420,7 +658,7 @@ def survey(bench, folder, temperature):
     check_running(parse_printed(text, ["konref_vref", "konref_node_a", "konref_kick"]), "survey")
     names, values = read_raw(os.path.join(folder, "survey.raw"))
     conductances = {key[1:-5]: value for key, value in split_state(text, "gds").items()}
-    return devices, find_switches(devices, node_voltages(names, values), conductances)
+    return devices, elements, find_switches(devices, node_voltages(names, values), conductances)
 
 
 def node_voltages(names, values):
@@ -528,7 +766,8 @@ def check_method(names, values, frequencies, method, temperature):
 
 
 def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/konref.spice", report=print):
-    """VREF noise of the whole reference at code 16, test off: densities at 10 Hz and 1 kHz, rms over 0.1 to 10 Hz."""
+    """VREF noise of the whole reference at code 16, test off: densities at 10 Hz and 1 kHz, rms over 0.1 to 10 Hz,
+    and each device group's share at 1 Hz and 1 kHz."""
     started = time.monotonic()
     supply = readout.check_supply(supply)
     os.makedirs(folder, exist_ok=True)
@@ -539,7 +778,7 @@ def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/
 
     # Solve and check the operating point, and find the switches
     bench = bench_text(header, netlist, top, supply)
-    devices, switches = survey(bench, folder, temperature)
+    devices, elements, switches = survey(bench, folder, temperature)
     report(f"noise: running state at {supply:g} V and {temperature:g} C; {len(switches)} of {len(devices)} MOS are switches on at zero drain voltage")
 
     # Run the sweep and the switches' transfers
@@ -566,6 +805,16 @@ def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/
     if abs(band_check / band_kit - 1) > INTEGRAL_AGREEMENT:
         raise NoiseError(f"band integral {band_check:.4g} V disagrees with ngspice's {band_kit:.4g} V")
     low, high = grid_index(frequencies, SPOT_LOW), spot
+
+    # Split the estimate by device group
+    # ngspice's own total may fall short of its listed sources by the switches' negative channel
+    # noise, but must not exceed them
+    for frequency in BREAKDOWN_FREQUENCIES:
+        index = grid_index(frequencies, frequency)
+        if negative[index] > BREAKDOWN_TOLERANCE * kit[index]:
+            raise NoiseError(f"ngspice's total at {frequency:g} Hz exceeds the sources it lists by {negative[index]:.3g} V^2/Hz")
+    powers = device_powers(names, values, switches, transfers, conductances, temperature)
+    groups, group_total, largest = breakdown(powers, elements, frequencies, total)
     table = switch_table(names, values, switches, transfers, conductances, temperature, high)
     result = {
         "density_10hz": math.sqrt(total[low]),
@@ -585,6 +834,9 @@ def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/
         "frequencies": frequencies,
         "density": np.sqrt(total),
         "kit_density": np.sqrt(np.maximum(kit, 0.0)),
+        "breakdown": groups,
+        "breakdown_total": group_total,
+        "largest": largest,
         "seconds": time.monotonic() - started,
     }
 
@@ -605,6 +857,7 @@ def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/
         f"{result['density_1khz'] * 1e9:.2f} nV/sqrt(Hz) at 1 kHz, {result['rms_0p1_10hz'] * 1e6:.3f} uV rms over 0.1 to 10 Hz "
         f"({result['seconds']:.0f} s)"
     )
+    report_breakdown(groups, group_total, largest, report)
     return result
 
 

@@ -52,6 +52,25 @@ SELECT_PINS = ["sel1", "sel0"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Init of every ngspice run, which ngspice reads from the folder it starts in
+SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# ngspice's notes when an operating point falls back on a transient
+# After gmin and source stepping have failed, ngspice-45 takes the end of a short transient as the
+# operating point and says so only in these two notes on stderr (tests/cases/fallback_log.txt).
+# That point need not be a DC solution: a self-biased loop can sit dead there, or the start-up
+# half on.
+FALLBACK_NOTES = ("Note: Transient op started", "Note: Transient op finished successfully")
+FALLBACK_WORDS = "transient op"
+
+# Lines about stepping, each stepping's start and its outcomes, as ngspice-45 prints them
+# Any other line about stepping, a cut one among them, fails the log.
+STEPPING = "stepp"
+STEPPING_START = re.compile(r"^Note: Starting (dynamic gmin|true gmin|gmin|source) stepping$", re.IGNORECASE)
+STEPPING_END = re.compile(r"^(?:Note|Warning): (dynamic gmin|true gmin|gmin|source) stepping (completed|failed)$",
+                          re.IGNORECASE)
+ANALYSIS_NOTE = "Doing analysis at TEMP"
+
 
 class ReadoutError(RuntimeError):
     """A simulation that failed or printed no usable value."""
@@ -179,6 +198,85 @@ def check_errors(text):
             raise ReadoutError(f"ngspice: {stripped}")
 
 
+def check_operating_points(text, where="ngspice", analysed=True):
+    """Raise ReadoutError if a log shows the transient fallback, or is no whole log of a run.
+
+    Every stepping that the log starts must end there, a failed stepping must be followed by
+    ngspice's next step (another stepping, an error or the fallback), and a line about stepping
+    must be one that ngspice prints. With analysed, the log must show an analysis. Returns the
+    number of analyses.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise ReadoutError(f"{where}: no ngspice log to check for the transient fallback")
+    opened = None
+    failed = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        lowered = stripped.lower()
+
+        # Fail the fallback in any wording
+        if FALLBACK_WORDS in lowered:
+            raise ReadoutError(f"{where}: an operating point needed ngspice's transient fallback ({stripped!r})")
+        if re.match(r"^(Error|ERROR)\b", stripped):
+            failed = None
+        if STEPPING not in lowered:
+            continue
+
+        # Pair each stepping's start with its outcome
+        start, end = STEPPING_START.match(stripped), STEPPING_END.match(stripped)
+        if start:
+            if opened:
+                raise ReadoutError(f"{where}: {stripped!r} inside {opened} stepping; the log is garbled")
+            opened, failed = start.group(1).lower(), None
+        elif end:
+            if end.group(1).lower() != opened:
+                raise ReadoutError(f"{where}: {stripped!r} ends no stepping that the log started; the log is garbled")
+            opened = None
+            failed = stripped if end.group(2).lower() == "failed" else None
+        else:
+            raise ReadoutError(f"{where}: unknown stepping line {stripped!r}")
+    if opened:
+        raise ReadoutError(f"{where}: the log ends inside {opened} stepping; it is cut short")
+    if failed:
+        raise ReadoutError(f"{where}: the log ends at {failed!r}, before ngspice's next step; it is cut short")
+    analyses = sum(1 for line in text.splitlines() if line.strip().startswith(ANALYSIS_NOTE))
+    if analysed and analyses == 0:
+        raise ReadoutError(f"{where}: the log shows no analysis")
+    return analyses
+
+
+def write_init(folder):
+    """Write the run's .spiceinit: one thread and the kit's HSPICE mode."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(SPICE_INIT)
+
+
+def run_batch(deck, folder, log, timeout=None):
+    """Run a deck through ngspice in batch mode in folder and return (stdout, stderr).
+
+    Writes both streams to log. Raises ReadoutError on a non-zero exit, an error or a failed
+    analysis, a time-out, and an operating point that needed the transient fallback.
+    """
+    write_init(folder)
+    try:
+        result = subprocess.run(["ngspice", "-b", os.path.abspath(deck)], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ReadoutError(f"ngspice ran over {timeout:g} s on {deck}") from None
+    with open(log, "w") as handle:
+        handle.write(result.stdout + "\n* stderr\n" + result.stderr)
+    if result.returncode != 0:
+        raise ReadoutError(f"ngspice exited with {result.returncode}, see {log}")
+
+    # Check both streams, since ngspice's notes go to stderr
+    try:
+        check_errors(result.stdout + "\n" + result.stderr)
+        check_operating_points(result.stdout + "\n" + result.stderr, "ngspice")
+    except ReadoutError as error:
+        raise ReadoutError(f"{error}, see {log}") from None
+    return result.stdout, result.stderr
+
+
 def is_running(vref, node_a, kick):
     """True for a state the chip settles in: core conducting and start-up released."""
     return RUNNING_VREF_LOW < vref < RUNNING_VREF_HIGH and node_a > RUNNING_NODE_A and kick < RELEASED_KICK
@@ -220,8 +318,8 @@ class Simulator:
         self.count = 0
 
         # Write the run's own init, since ngspice reads it from the folder it starts in
-        with open(os.path.join(folder, ".spiceinit"), "w") as init:
-            init.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        write_init(folder)
+        self.path = log
         self.process = subprocess.Popen(
             ["ngspice", "-p", os.path.abspath(deck)],
             cwd=folder,
@@ -255,6 +353,7 @@ class Simulator:
         self.log.write(text)
         self.log.flush()
         check_errors(text)
+        check_operating_points(text, f"ngspice before {marker}", analysed=False)
         return text
 
     def close(self):
@@ -270,6 +369,10 @@ class Simulator:
             self.log.close()
         if code != 0:
             raise ReadoutError(f"ngspice exited with {code}")
+
+        # Check the whole log again, the notes after the last command among them
+        with open(self.path) as log:
+            check_operating_points(log.read(), f"ngspice log {self.path}")
 
     def __enter__(self):
         return self

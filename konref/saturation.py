@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 
 from konref import readout
 
@@ -163,7 +162,7 @@ def control_lines(found):
     lines = [
         "set num_threads=1",
         "set numdgt=8",
-        # ngspice's own fallback runs only 10 us, which ends before the start-up has released
+        # Seek the point by gmin, then source stepping; a point that needs the transient fallback fails
         "optran 1 1 1 100n 300u 0",
         "op",
         "let saturation_vref = v(vref)",
@@ -250,16 +249,8 @@ def write_deck(path, header, netlist, top, supply, found):
 
 def run(deck, folder):
     """Run the deck in batch mode and return what ngspice printed on stdout."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", os.path.abspath(deck)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    with open(os.path.join(folder, "saturation.log"), "w") as log:
-        log.write(result.stdout + "\n* stderr\n" + result.stderr)
-    if result.returncode != 0:
-        raise SaturationError(f"ngspice exited with {result.returncode}, see {folder}/saturation.log")
     try:
-        readout.check_errors(result.stdout + "\n" + result.stderr)
+        stdout, _ = readout.run_batch(deck, folder, os.path.join(folder, "saturation.log"))
     except readout.ReadoutError as error:
-        raise SaturationError(f"{error}, see {folder}/saturation.log") from None
-    return result.stdout
+        raise SaturationError(str(error)) from None
+    return stdout

@@ -354,3 +354,162 @@ def test_noise_of_the_schematic(tmp_path):
     assert 0 < result["rms_0p1_10hz"] < 1e-2
     assert result["switches"] >= 5
     assert result["switch_1khz"] > 0 and result["resistor_1khz"] > 0
+
+
+# Breakdown by device group
+
+BREAKDOWN_LISTING = (CASES / "noise_breakdown_listing.txt").read_text()
+PNP = "qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+PFET = "msky130_fd_pr__pfet_g5v0d10v5"
+NFET = "msky130_fd_pr__nfet_g5v0d10v5"
+
+# Each device of the typed listing, its group, and its output noise power at 1 Hz and 1 kHz, in
+# units of 1e-16 V^2/Hz; the powers at 1 Hz add up to 100 units, at 1 kHz to 10
+BREAKDOWN_POWERS = {
+    f"q.xdut.xcore.x37.{PNP}": ("Q1 and Q2 pnps", 30.0, 1.0),
+    f"q.xdut.xcore.x15.{PNP}": ("Q1 and Q2 pnps", 20.0, 1.0),
+    f"q.xdut.xcore.x164.{PNP}": ("Q3", 10.0, 0.5),
+    f"q.xdut.xcore.x109.{PNP}": ("others", 0.0, 0.0),
+    f"m.xdut.xcore.x101.{PFET}": ("A1 pair", 12.0, 0.5),
+    f"m.xdut.xcore.x102.{PFET}": ("others", 1.0, 0.0),
+    "r.xdut.xcore.x1.x0.rbody": ("R2", 2.0, 1.0),
+    "r.xdut.xcore.x2.x0.rhead": ("R2", 1.0, 0.5),
+    "r.xdut.xcore.x3.x0.rbody": ("R4", 4.0, 1.0),
+    "r.xdut.xcore.x4.x0.rbody": ("RT", 2.0, 0.5),
+    "r.xdut.xcore.x5.x0.rbody": ("RT", 1.0, 0.5),
+    "r.xdut.xcore.x6.x0.rbody": ("divider", 0.5, 0.25),
+    "r.xdut.xcore.x8.x0.rbody": ("divider", 0.5, 0.25),
+    "r.xdut.xcore.x9.x0.rbody": ("R3", 3.0, 1.0),
+    "r.xdut.xcore.x10.x0.rbody": ("R3", 1.0, 0.5),
+    f"m.xdut.xmirror.xmv_1.{PFET}": ("VBE copies", 5.0, 0.5),
+    f"m.xdut.xmirror.xmbc.{PFET}": ("cascodes and bias", 1.0, 0.25),
+    f"m.xdut.xmirror.xmr1.{PFET}": ("PTAT copies into VREF and Rp", 2.0, 0.25),
+    f"m.xdut.xea.xla1.{NFET}": ("A1 load", 2.0, 0.25),
+    f"m.xdut.xvi.xpa1.{PFET}": ("A2 pair", 1.0, 0.25),
+    f"m.xdut.xvi.xpv1.{PFET}": ("A2 pair", 0.0, 0.0),
+    "rsupply": ("bench sources", 1.0, 0.0),
+}
+
+
+def breakdown_case():
+    """Output-noise vectors of the typed listing's devices, split into sources as ngspice names them."""
+    names, columns = ["frequency", "onoise_spectrum"], [[1.0, 1e3], [0.0, 0.0]]
+    total = np.zeros(2)
+    for device, (_, low, high) in BREAKDOWN_POWERS.items():
+        power = np.array([low, high]) * 1e-16
+        total += power
+        if device.startswith("m."):
+            parent, parts = "onoise." + device, [".1overf", ".id"]
+        else:
+            parent, parts = "onoise_" + device, ["_1overf", "_thermal"]
+        names.append(parent)
+        columns.append(np.sqrt(power))
+        for part in parts:
+            names.append(parent + part)
+            columns.append(np.sqrt(power / len(parts)))
+    columns[1] = np.sqrt(total)
+    return names, np.array(columns).T, total
+
+
+def test_breakdown_known_answer():
+    names, values, total = breakdown_case()
+    elements = noise.parse_elements(BREAKDOWN_LISTING)
+    powers = noise.device_powers(names, values, {}, {}, {}, 27.0)
+    table, sums, largest = noise.breakdown(powers, elements, values[:, 0], total)
+    noise.report_breakdown(table, sums, largest, print)
+    expected = {}
+    for group, low, high in BREAKDOWN_POWERS.values():
+        expected.setdefault(group, [0.0, 0.0])
+        expected[group][0] += low * 1e-16
+        expected[group][1] += high * 1e-16
+    for group in noise.GROUPS:
+        low, high = expected.get(group, [0.0, 0.0])
+        assert table[group][1.0] == pytest.approx(low, rel=1e-9, abs=1e-30), group
+        assert table[group][1e3] == pytest.approx(high, rel=1e-9, abs=1e-30), group
+    assert 100 * table["Q1 and Q2 pnps"][1.0] / sums[1.0] == pytest.approx(50.0)
+    assert largest[1.0][0] == (f"q.xdut.xcore.x37.{PNP}", pytest.approx(30e-16))
+
+
+def test_chains_join_through_passing_nodes_only():
+    chains = noise.resistor_chains(noise.parse_elements(BREAKDOWN_LISTING))
+    print(chains)
+    assert chains["r.xdut.xcore.x1.x0"] == chains["r.xdut.xcore.x2.x0"] == {"xdut.v", "0"}
+    assert chains["r.xdut.xcore.x4.x0"] == {"xdut.d", "xdut.xcore.b"}
+    assert chains["r.xdut.xcore.x9.x0"] == {"vref", "0"}
+    assert chains["r.xdut.xcore.x8.x0"] == chains["r.xdut.xcore.x6.x0"] == {"xdut.xcore.b", "xdut.tap1"}
+
+
+def test_r3_split_by_a_gate_on_mid_stays_r3():
+    listing = BREAKDOWN_LISTING + f"  2954 : m.xdut.xbuffer.xp1.{PFET} xdut.xbuffer.o xdut.mid xdut.xbuffer.t vdd xdut.xbuffer.xp1:phv_model\n"
+    elements = noise.parse_elements(listing)
+    chains = noise.resistor_chains(elements)
+    assert chains["r.xdut.xcore.x9.x0"] == {"vref", "xdut.mid"}
+    assert noise.group_of("r.xdut.xcore.x9.x0.rbody", elements, chains, ["xdut.xcore.b"]) == "R3"
+    assert noise.group_of("r.xdut.xcore.x10.x0.rhead", elements, chains, ["xdut.xcore.b"]) == "R3"
+    assert noise.group_of(f"m.xdut.xbuffer.xp1.{PFET}", elements, chains, ["xdut.xcore.b"]) == "others"
+
+
+def test_switch_channel_replaced_in_the_breakdown():
+    names, values, total = breakdown_case()
+    device = f"m.xdut.xtrim.xn_1.{NFET}"
+    names += ["onoise." + device, "onoise." + device + ".1overf", "onoise." + device + ".id"]
+    values = np.column_stack([values, [np.nan, np.nan], [0.0, 0.0], [np.nan, np.nan]])
+    transfer = np.array([1e3, 1e3])
+    powers = noise.device_powers(names, values, {device: ("xdut.tap16", "xdut.xtrim.level1")}, {device: transfer}, {device: 1e-6}, 27.0)
+    assert powers[device] == pytest.approx(FOUR_KT * 1e-6 * 1e6, rel=1e-9)
+    elements = noise.parse_elements(BREAKDOWN_LISTING)
+    table, _, _ = noise.breakdown(powers, elements, values[:, 0], total + powers[device])
+    assert table["tap selector"][1.0] == pytest.approx(FOUR_KT, rel=1e-9)
+
+
+def test_groups_that_miss_the_total_raise():
+    names, values, total = breakdown_case()
+    elements = noise.parse_elements(BREAKDOWN_LISTING)
+    powers = noise.device_powers(names, values, {}, {}, {}, 27.0)
+    with pytest.raises(noise.NoiseError, match="add up"):
+        noise.breakdown(powers, elements, values[:, 0], total * 1.01)
+
+
+def test_unlisted_noisy_device_raises():
+    names, values, total = breakdown_case()
+    elements = noise.parse_elements(BREAKDOWN_LISTING.replace("xmv_1", "xmv_9", 1))
+    powers = noise.device_powers(names, values, {}, {}, {}, 27.0)
+    with pytest.raises(noise.NoiseError, match="not in the listing"):
+        noise.breakdown(powers, elements, values[:, 0], total)
+
+
+def test_second_q2_emitter_net_raises():
+    names, values, total = breakdown_case()
+    elements = noise.parse_elements(BREAKDOWN_LISTING.replace("0 0 0 0 xdut.xcore.x109", "0 0 xdut.xcore.b2 0 xdut.xcore.x109"))
+    powers = noise.device_powers(names, values, {}, {}, {}, 27.0)
+    with pytest.raises(noise.NoiseError, match="emitter nets"):
+        noise.breakdown(powers, elements, values[:, 0], total)
+
+
+def test_non_finite_source_off_a_switch_raises():
+    names, values, total = breakdown_case()
+    values[:, names.index(f"onoise_r.xdut.xcore.x1.x0.rbody_thermal")] = np.nan
+    with pytest.raises(noise.NoiseError, match="not finite"):
+        noise.device_powers(names, values, {}, {}, {}, 27.0)
+
+
+def test_record_lists_every_group_and_the_total(tmp_path):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("noise_record", ROOT / "benches" / "noise.py")
+    record = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(record)
+    names, values, total = breakdown_case()
+    powers = noise.device_powers(names, values, {}, {}, {}, 27.0)
+    table, sums, largest = noise.breakdown(powers, noise.parse_elements(BREAKDOWN_LISTING), values[:, 0], total)
+    result = {"density_10hz": 1e-6, "density_1khz": 1e-7, "rms_0p1_10hz": 1e-5, "switches": 0,
+              "breakdown": table, "breakdown_total": sums, "largest": largest}
+    path = tmp_path / "noise.md"
+    record.record(path, result, "python3 benches/noise.py case.md", 1.0)
+    text = path.read_text()
+    print(text)
+    rows = [line for line in text.splitlines() if line.startswith("| ") and line.count("|") == 6]
+    shares = [float(row.split("|")[3]) for row in rows if not row.startswith("| Group") and not row.startswith("| total")]
+    assert len(shares) == len(noise.GROUPS)
+    assert sum(shares) == pytest.approx(100.0, abs=0.5)
+    assert "| Q1 and Q2 pnps | 70.7 | 50.0 | 14.1 | 20.0 |" in text
