@@ -121,7 +121,7 @@ def main(argv=None):
     header, cells = netlist()
     say(f"output noise, .noise of the whole reference at code 16, {readout.TRIM_SUPPLY:g} V and {design.TRIM_TEMPERATURE:g} C")
     result = noise.measure(header, cells, os.path.join(FOLDER, "run"), readout.TRIM_SUPPLY, design.TRIM_TEMPERATURE,
-                           top=TOP, report=say)
+                           top=TOP, report=lambda text: print(text, flush=True))
     minutes = (time.monotonic() - started) / 60
     record(arguments.record, result, " ".join(["python3", "benches/noise.py"] + sys.argv[1:]), minutes)
     say(f"wrote {arguments.record}; done in {minutes:.1f} minutes")

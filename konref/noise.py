@@ -37,6 +37,11 @@ INTEGRAL_AGREEMENT = 0.02
 CHECK_RESISTOR = "sky130_fd_pr__res_high_po w=1.41 l=35.65"
 CHECK_CURRENT = 1e-6
 
+# Longest run of one noise deck, in s
+# The noise deck, with a transfer run for each of about 80 switches, takes about 7 minutes alone
+# on one core; the limit only stops a run that hangs.
+RUN_LIMIT = 1800
+
 # Bench resistor that checks the injection method against ngspice's own noise
 METHOD_RESISTOR = "rsupply"
 
@@ -572,9 +577,9 @@ def running_commands(temperature):
 def run_deck(path, folder, log):
     """Run a deck in batch under the HSPICE mode, return what ngspice printed, raise on any error."""
     try:
-        stdout, stderr = readout.run_batch(path, folder, log, timeout=600)
+        stdout, stderr = readout.run_batch(path, folder, log, timeout=RUN_LIMIT)
     except readout.ReadoutError as error:
-        raise NoiseError(f"{error} on {path}") from None
+        raise NoiseError(str(error)) from None
     text = stdout + stderr
     check_output(text, log)
     return text

@@ -261,8 +261,13 @@ def run_batch(deck, folder, log, timeout=None):
     try:
         result = subprocess.run(["ngspice", "-b", os.path.abspath(deck)], cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.PIPE, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ReadoutError(f"ngspice ran over {timeout:g} s on {deck}") from None
+    except subprocess.TimeoutExpired as expired:
+        # Keep what ngspice printed before it was stopped; the streams come back as bytes here
+        parts = [part.decode(errors="replace") if isinstance(part, bytes) else part or ""
+                 for part in (expired.stdout, expired.stderr)]
+        with open(log, "w") as handle:
+            handle.write(parts[0] + "\n* stderr\n" + parts[1] + f"\n* stopped after {timeout:g} s\n")
+        raise ReadoutError(f"ngspice ran over {timeout:g} s on {deck}, see {log}") from None
     with open(log, "w") as handle:
         handle.write(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:

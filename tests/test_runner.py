@@ -176,3 +176,12 @@ def test_bench_runners_fail_the_fallback(tmp_path, call, error):
     needs_ngspice()
     with pytest.raises(error, match="transient fallback"):
         call(str(tmp_path))
+
+
+def test_runner_fails_a_run_over_its_time(tmp_path):
+    needs_ngspice()
+    deck = tmp_path / "long.sp"
+    deck.write_text((CASES / "clean_probe.sp").read_text().replace("op\n", "op\ntran 1p 1m\n"))
+    with pytest.raises(readout.ReadoutError, match="ran over"):
+        readout.run_batch(str(deck), str(tmp_path), str(tmp_path / "long.log"), timeout=0.5)
+    assert "stopped after 0.5 s" in (tmp_path / "long.log").read_text()
