@@ -10,7 +10,7 @@ Once the core is drawn, both configurations simulate its extraction. The drawn c
 
 Every bench drives VDD from `{vdd}` through 10 ohm and every control pin (EN, TRIM4 to TRIM0, SEL1 and SEL0) through 1 kohm. A pin that switches has 100 ns edges. A pin that stays put is held by a DC source, and the mid code 16 is TRIM4 high. VREF carries its 10 pF gate load and VTEST the tester, 1 kohm into 100 pF.
 
-An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels (the start-up gate KICK at 0 V and the cascode bias VC at 0.4 VDD - 0.8 V among them) and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop, trimrange) also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. Where gmin and source stepping both fail, ngspice falls back on a transient operating point of 10 us, which ends before the start-up releases, so the benches built on an operating point set `optran 1 1 1 100n 300u 0` to make that fallback 300 us long. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
+An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels (the start-up gate KICK at 0 V and the cascode bias VC at 0.4 VDD - 0.8 V among them) and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop) and the trimrange bench also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. Where gmin and source stepping both fail, ngspice falls back on a transient operating point of 10 us, which ends before the start-up releases, so the benches built on an operating point set `optran 1 1 1 100n 300u 0` to make that fallback 300 us long. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
 
 ## Benches
 
@@ -21,7 +21,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | powerdown | `ipd_na` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV |
 | line | `reg_mv_per_v` | One transient that powers up from 0 V at 2.5 V, or at the corner's supply if that is lower (`uic`), and holds it for 300 us, then steps VDD from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
 | psrr | `psrr_db` | AC on the supply source, -20 log10 of VREF over VDD at 1 kHz |
-| trimrange | `low_mv`, `high_mv`, `step_max_mv` | An operating point at each of the 32 codes, set from a control loop, and a 100 us transient for a code whose operating point is not the running state; the reach below and above code 16 and the largest step between adjacent codes |
+| trimrange | `low_mv`, `high_mv`, `step_max_mv` | One transient that starts from the operating point at code 0 and steps the code from 0 to 31, one code every 50 us, as a tester trims a running part; each code is read at the end of its 50 us and must have moved under 10 uV over its last 10 us; the reach below and above code 16 and the largest step between adjacent codes |
 | trim | `error_mv` | Command bench `benches/trim.py`, one ngspice run a sample (below) |
 | tc | `box_ppm` | Command bench `benches/tc.py`, one ngspice run a supply (below) |
 | saturation | `margin_mv` | Command bench `benches/saturation.py`: an operating point at code 16 with the test pin off, which must be the running state; Vds minus Vdsat (magnitudes, from the kit's BSIM4 devices) of every current source in mV, each printed, and the worst named before the figure (below) |
@@ -85,4 +85,4 @@ The budget's sweep starts at -40 C from a 100 us transient and continues in 5 C 
 
 ## Run time
 
-Each operating point of the present circuit needs ngspice's gmin stepping, and so does each point of a DC sweep, which costs about 3 s and 7 s of one core respectively. The benches built on many such points (line and trimrange) take minutes, while the transient and AC benches take seconds, and tc about half a minute. The latest figures and wall times are in the sign-off report.
+Each operating point of the present circuit needs ngspice's gmin stepping, and so does each point of a DC sweep, which costs about 3 s and 7 s of one core respectively. The line bench, built on many such points, and the trimrange bench, a 1.8 ms transient, take minutes, while the transient and AC benches take seconds, and tc about half a minute. The latest figures and wall times are in the sign-off report.

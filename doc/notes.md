@@ -535,3 +535,16 @@ trim picked code 15, and the nominal trimmed box rose from 3.3 to 16.8 ppm/C: a 
 is about 8 ppm/C of tilt. R2, R4 and F16 were corrected together from a sweep of VREF over
 temperature at code 16 (slope -13.5 uV/C, VREF +1.8 mV), which brought VREF to 1.2005 V and the box
 at code 16 to 2.8 ppm/C at tt, 1.8 at ss_cold and 8.1 at ff_hot.
+
+## Operating points at single codes landed 0.17 mV off
+
+With the start-up that watches the cascode bias leg, trim_step read 3.020 mV at ss_cold against 3 mV
+(`signoff sim signoff/konref.toml trimrange --corner ss_cold`). The bench took an operating point
+at each code. At codes 1 and 7 the solver, through gmin stepping or the 300 us transient fallback,
+ended on a state with VREF 0.17 mV above the one that a step of the code from a running part reaches
+(1.159603 against 1.159435 V at code 1, from a run of the deck by hand with the sign-off's
+ngspice settings), so one step read 3.02 mV and the next 2.69 mV. A 60 us transient from that
+operating point did not leave it. The same deck run without the HSPICE mode gave 2.853 mV, so the
+state depends on the solver's path. The bench now walks the code on one transient, 50 us a code, as
+a tester trims a running part, and requires each code to have moved under 10 uV over its last 10 us.
+It reads 2.853 mV at ss_cold in about 2 minutes of one core.
