@@ -36,6 +36,10 @@ SUPPLY_RUNS = [
     ("whole reference", "dip", {}),
     ("whole reference", "toggle", {}),
 ]
+# The supply steps run in CI at the locked corners, so here at the crossings alone
+STEP_RUNS = [
+    ("whole reference", "supplystep", {}),
+]
 
 # Benches run side by side, each bench's runs one after another in its own run folder
 WORKERS = 4
@@ -57,7 +61,7 @@ def plan():
     """Every run: the block and supply benches at the crossing corners, the supply benches at the locked ones."""
     runs = []
     for corner in CROSSING_CORNERS:
-        runs += [(corner, *run) for run in BLOCK_RUNS + SUPPLY_RUNS]
+        runs += [(corner, *run) for run in BLOCK_RUNS + SUPPLY_RUNS + STEP_RUNS]
     for corner in LOCKED_CORNERS:
         runs += [(corner, *run) for run in SUPPLY_RUNS]
     return runs
@@ -121,7 +125,8 @@ def write_record(records, wall_seconds):
         "with the hot end and low resistors. The specification's ranges also allow the crossings below, where "
         "a block can stop working while every locked corner passes. Each block's shortest bench runs once at "
         "each crossing corner, and the supply benches (ramps of 1 ms and 10 ms, a dip to 0.8 V for 50 us and "
-        "enable off for 5 us) run at the crossing and the locked corners. Every run simulates the drawn core's "
+        "enable off for 5 us) run at the crossing and the locked corners, and the supply-step bench at the crossings "
+        "(CI runs it at the locked ones). Every run simulates the drawn core's "
         "extraction with the other blocks as schematics. These runs are outside CI. You repeat them with",
         "",
         "    make crossings",
@@ -132,7 +137,8 @@ def write_record(records, wall_seconds):
         "corner it is given, whatever corners the row names, although function_typical is held at tt alone in "
         "CI. signoff exits 1 from a run in which a row is missed. The lines below are signoff's, as it printed them. The supply benches have no row "
         "of their own; their nearest rows are startup_ramp and startup_enable (50 us) for the settling times "
-        "and function_corners for the final VREF.",
+        "and function_corners for the final VREF. The supply-step bench's rows, supply_step_recovery and "
+        "supply_step_excursion, are the project's own and are copied into the crossings' configuration.",
         "",
         "| Corner | Process | Supply | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -149,7 +155,7 @@ def write_record(records, wall_seconds):
         "| test multiplexer | testmode at sel 1, 2 and 3 |",
         "| trim tree and logic | trimrange, which signoff runs at 27 C, where the trim rows hold |",
         "| power-down | powerdown |",
-        "| whole reference | ramp_1ms, ramp_10ms, dip, toggle |",
+        "| whole reference | ramp_1ms, ramp_10ms, dip, toggle, supplystep |",
         "",
     ]
     for corner in CROSSING_CORNERS + LOCKED_CORNERS:

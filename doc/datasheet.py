@@ -164,11 +164,43 @@ def startup_curve(header, cells):
     return times, vrefs, supplies, settle
 
 
-def footnote(figure, stamp):
-    figure.text(0.01, 0.01, f"doc/datasheet.py, {CORNER}, netlist: extracted core, {stamp}", fontsize=6, color="0.4")
+STEP_CORNER = "ss_cold"
+STEP_TEMPERATURE = -40
+STEP_BENCH = os.path.join(ROOT, "benches", "supplystep.sp")
 
 
-def plot(name, stamp, draw):
+def supply_step_curve(cells):
+    """VREF through the supply-step bench's sequence at ss_cold and -40 C."""
+    # Take the bench's circuit and supply sequence, and replace its judging by a waveform dump
+    bench = open(STEP_BENCH).read()
+    circuit = bench.split("\n", 1)[1].split(".control", 1)[0].replace(".include circuit/konref.spice", f".include {TOP}")
+    header = os.path.join(FOLDER, f"header_{STEP_CORNER}.spice")
+    with open(header, "w") as handle:
+        handle.write(models.header(STEP_CORNER) + f".temp {STEP_TEMPERATURE}\n")
+    text = (
+        f"Konref supply steps for the datasheet, {STEP_CORNER}, {STEP_TEMPERATURE} C\n.include {header}\n.include {cells}\n"
+        + circuit
+        + ".control\nset num_threads=1\nsave v(vdd) v(vref)\ntran 100n 2244u uic\nlinearize\nwrdata supplystep.txt v(vref) v(vdd)\n.endc\n.end\n"
+    )
+    deck = os.path.join(FOLDER, "supplystep.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    noise.run_deck(deck, FOLDER, os.path.join(FOLDER, "supplystep.log"))
+    table = np.loadtxt(os.path.join(FOLDER, "supplystep.txt"), ndmin=2)
+    times, vrefs, supplies = table[:, 0], table[:, 1], table[:, 3]
+    settled = vrefs[(times > 140e-6) & (times < 160e-6)]
+    if not len(settled) or not readout.RUNNING_VREF_LOW < settled.mean() < readout.RUNNING_VREF_HIGH:
+        raise DatasheetError(f"VREF does not run before the first step at {STEP_CORNER}")
+    late = times > 150e-6
+    say(f"  VREF from {vrefs[late].min():.4f} to {vrefs[late].max():.4f} V after the first 150 us")
+    return times, vrefs, supplies
+
+
+def footnote(figure, stamp, corner=CORNER):
+    figure.text(0.01, 0.01, f"doc/datasheet.py, {corner}, netlist: extracted core, {stamp}", fontsize=6, color="0.4")
+
+
+def plot(name, stamp, draw, corner=CORNER):
     """Draw one small PNG into doc/ and check its size."""
     import matplotlib
 
@@ -179,7 +211,7 @@ def plot(name, stamp, draw):
     draw(axes)
     axes.grid(True, color="0.85", linewidth=0.6)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footnote(figure, stamp)
+    footnote(figure, stamp, corner)
     path = os.path.join(DOC, name)
     figure.savefig(path)
     pyplot.close(figure)
@@ -206,6 +238,8 @@ def main():
     ramp_times, ramp_vrefs, ramp_supplies, settle = startup_curve(header, cells)
     say("stepping the trim code")
     codes, code_vrefs = trim_curve(header, cells)
+    say(f"running the supply-step sequence at {STEP_CORNER} and {STEP_TEMPERATURE} C")
+    step_times, step_vrefs, step_supplies = supply_step_curve(cells)
     say("running .noise")
     figures = noise.measure(header, cells, os.path.join(FOLDER, "noise"), top=TOP, report=say)
 
@@ -232,6 +266,12 @@ def main():
         axes.set(xlabel="Time (us)", ylabel="Voltage (V)", title=f"Start-up after a 10 us ramp, within 1 mV at {settle * 1e6:.1f} us")
         axes.legend(fontsize=8)
 
+    def supply_steps(axes):
+        axes.plot(step_times * 1e6, step_supplies, label="VDD", linewidth=0.8)
+        axes.plot(step_times * 1e6, step_vrefs, label="VREF", linewidth=0.8)
+        axes.set(xlabel="Time (us)", ylabel="Voltage (V)", title=f"Supply steps of 0.8 V in 1 us and 100 us, {STEP_CORNER}, {STEP_TEMPERATURE} C")
+        axes.legend(fontsize=8)
+
     def codes_plot(axes):
         axes.plot(codes, np.array(code_vrefs) * 1e3, marker=".")
         axes.set(xlabel="Trim code", ylabel="VREF (mV)", title="VREF against trim code, 3.3 V, 27 C")
@@ -247,6 +287,7 @@ def main():
     plot("curve_psrr.png", stamp, rejection)
     plot("curve_startup.png", stamp, startup)
     plot("curve_trim.png", stamp, codes_plot)
+    plot("curve_supply_steps.png", stamp, supply_steps, corner=f"{STEP_CORNER}, {STEP_TEMPERATURE} C")
     plot("curve_noise.png", stamp, density)
 
     # Record the figures that the curves show
@@ -269,6 +310,7 @@ def main():
         f"| VREF at code 16, 2.5 to 4.0 V, 27 C | {min(supply_vrefs):.5f} to {max(supply_vrefs):.5f} V, {(max(supply_vrefs) - min(supply_vrefs)) * 1e3 / 1.5:.3f} mV/V |",
         f"| PSRR at 1 kHz, 3.3 V | {at_1khz:.1f} dB |",
         f"| start-up after a 10 us ramp to 3.3 V, within 1 mV of final | {settle * 1e6:.1f} us |",
+        f"| VREF through the supply steps at {STEP_CORNER} and {STEP_TEMPERATURE} C, after the first 150 us | {step_vrefs[step_times > 150e-6].min():.4f} to {step_vrefs[step_times > 150e-6].max():.4f} V |",
         f"| VREF at codes 0, 16 and 31, 27 C | {code_vrefs[0]:.4f}, {code_vrefs[16]:.4f} and {code_vrefs[31]:.4f} V, largest step {steps.max():.2f} mV |",
         f"| noise density at 10 Hz (estimate) | {figures['density_10hz'] * 1e9:.0f} nV/sqrt(Hz) |",
         f"| noise density at 1 kHz (estimate) | {figures['density_1khz'] * 1e9:.0f} nV/sqrt(Hz) |",
