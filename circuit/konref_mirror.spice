@@ -66,8 +66,11 @@ XMFV_2 NFV1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=2
 XMFVC F VC NFV VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias: PTAT copy into an NMOS diode, copied into a weak PMOS diode
-XMN  NN PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNC NBIAS VC NN VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The copy that sets NBIAS has no cascode, so its current does not depend on VC. With a cascode
+* on VC, a step that starved PG let VC rise, the cascode shut the copy, NBIAS fell further and VC
+* stayed at VDD. Its 1.4 to 2.9 V of drain voltage, against the master's 0.8 V, raises its
+* current by about 1 %, which moves VC by a few millivolts; the copy's match does not reach VREF.
+XMN  NBIAS PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS1 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,6 +79,12 @@ XNS2 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 * 0.7 V of drain voltage and the cascodes into VREF keep 0.6 V. At 1/20 the sinks XNS1 and XNS2
 * kept only 49 mV of their 0.18 V Vdsat; the extra 6 % of width lifts VC by about 30 mV.
 XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.06 l=20 ad=0.31 as=0.31 pd=2.7 ps=2.7
+
+* VC's tracking capacitor
+* The weak diode lifts VC and the sinks pull it down with about a microampere, so through a 1 us
+* step of 0.8 V VDD - VC left its settled value by 111 mV. About 4 pF to VDD carries VC with the
+* supply: 17 mV at tt, -40 C, against 45 mV with 2 pF.
+XCV VC VDD sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * power-down: gate lines to VDD, NMOS bias to VSS
 XUPG PG ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
