@@ -51,6 +51,14 @@ The supply benches and each block's shortest bench also run outside CI at the cr
 
 and the whole record with `make crossings`, which runs `benches/crossings.py` (four benches side by side, each bench's runs in turn, since they share its run folder) and writes signoff's printed lines into `doc/crossings.md`. The supply benches have no rows of their own, so signoff prints their figures unjudged, and the record names their nearest rows. `make crossings` fails only when a run gives no figure line.
 
+## Held start-up run
+
+`benches/records/supplystep_held.sp` repeats the supplystep bench with KICK and the injectors' gate KBIAS pulled to VSS from 150 us, after the core has settled, so that the reference must come back from every step on its own bias. Its configuration, `benches/records/konref_records.toml`, is kept out of `signoff/` so that CI does not run it, and its bench has no rows, so signoff prints the figures unjudged. You run it one corner at a time with
+
+    signoff sim benches/records/konref_records.toml supplystep_held --corner tt --at temp=-40,27,125
+
+`doc/held_injectors.md` holds the record.
+
 ## Probed top
 
 `benches/konref_probed.spice` holds the top's instances with five joints brought out as ports: A1's output AOUT apart from PG, A2's output VOUT apart from VG, and the start-up cell's VDD, PG and VC pins. The startup bench ties each pair through an ammeter or directly, and the loop bench inserts its probes there. `tests/test_probed.py` fails when the probed top differs from `circuit/konref.spice` in anything else, so you must edit both files together.
