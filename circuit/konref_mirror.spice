@@ -69,7 +69,8 @@ XMFVC F VC NFV VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * The copy that sets NBIAS has no cascode, so its current does not depend on VC. With a cascode
 * on VC, a step that starved PG let VC rise, the cascode shut the copy, NBIAS fell further and VC
 * stayed at VDD. Its 1.4 to 2.9 V of drain voltage, against the master's 0.8 V, raises its
-* current by about 1 %, which moves VC by a few millivolts; the copy's match does not reach VREF.
+* current a little: VC sits 5 to 21 mV lower at tt, -40 C, and the sinks keep 66 mV of margin at
+* ss_cold, against 72 mV with the cascode. The copy's match does not reach VREF.
 XMN  NBIAS PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XND2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,7 +12,7 @@ The leg that sets NBIAS now draws a current that does not depend on VC, so the c
 | XCB | weak PMOS diode, 1.06/20, VC to VDD | holds VC about 2.25 V below VDD at ss, -40 C, 2.5 V |
 | XCV | MIM capacitor of about 4 pF, VC to VDD | carries VC with a supply step |
 
-Before this change, XMN's drain reached NBIAS through a cascode XMNC whose gate was VC. A step that starved PG let VC rise towards VDD, the cascode shut XMN, NBIAS fell further and VC stayed high: the leg fed itself through its own output. Without XMNC that loop is gone. XMN's drain now sees 1.4 to 2.9 V instead of the master's 0.8 V, which raises its current by about 1 % and moves VC by a few millivolts; its match does not reach VREF. The saturation bench judges XMN alone now, since XMNC is gone.
+Before this change, XMN's drain reached NBIAS through a cascode XMNC whose gate was VC. A step that starved PG let VC rise towards VDD, the cascode shut XMN, NBIAS fell further and VC stayed high: the leg fed itself through its own output. Without XMNC that loop is gone. XMN's drain now sees 1.4 to 2.9 V instead of the master's 0.8 V, which raises its current a little: VC sits 5 to 21 mV lower at tt and -40 C over 2.5 to 4.0 V, and the worst saturation margin at ss_cold, on the VC sinks XNS1 and XNS2, falls from 72.4 to 66.3 mV (limit 50 mV). Its match does not reach VREF. The saturation bench judges XMN alone now, since XMNC is gone.
 
 ## The run
 
