@@ -82,9 +82,10 @@ XNS2 VC NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 XCB VC VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.06 l=20 ad=0.31 as=0.31 pd=2.7 ps=2.7
 
 * VC's tracking capacitor
-* The weak diode lifts VC and the sinks pull it down with about a microampere, so through a 1 us
-* step of 0.8 V VDD - VC left its settled value by 111 mV. About 4 pF to VDD carries VC with the
-* supply: 17 mV at tt, -40 C, against 45 mV with 2 pF.
+* The weak diode lifts VC and the sinks pull it down with about a microampere, too little to move
+* VC with a 1 us step of 0.8 V. About 4 pF to VDD carries VC with the supply: VDD - VC left its
+* band by 32 mV at tt, -40 C, against 114 mV without it and with the cascoded copy (both runs
+* with the Miller capacitors returned to nodes that follow VDD).
 XCV VC VDD sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * power-down: gate lines to VDD, NMOS bias to VSS
