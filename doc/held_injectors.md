@@ -28,7 +28,7 @@ Every run below simulated the drawn core's Magic extraction (from `make layout`)
 
 ## Results with the Miller return
 
-This is the circuit that the issue asks for: commit 0a854be's mirror together with the Miller capacitors returned to regulated common-gate sources (branch work-h4, commit ecbb97a, which changes konref_ea, konref_vi and the top), assembled in a scratch copy because work-h4 has not landed yet.
+This is the circuit that the issue asks for: commit 0a854be's mirror (later commits change only its comments) together with the Miller capacitors returned to regulated common-gate sources (branch work-h4, commit ecbb97a, which changes konref_ea, konref_vi and the top), assembled in a scratch copy because work-h4 has not landed yet.
 
 | Corner | Temperature | recovery_us | excursion_mv | pg_track_mv | vg_track_mv | vc_track_mv | Steps running at the end | Detector fired |
 |---|---|---|---|---|---|---|---|---|
