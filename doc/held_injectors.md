@@ -18,7 +18,7 @@ Before this change, XMN's drain reached NBIAS through a cascode XMNC whose gate 
 
 `benches/records/supplystep_held.sp` is a copy of `benches/supplystep.sp` with the same supply sequence, loads, measures and checks. Two kit NMOS switches (nfet_g5v0d10v5, w=10 l=0.5) pull KICK and the injectors' shared gate KBIAS to VSS from 150 us, after the core has settled and 10 us before the first edge. Neither the injectors nor the amplifiers' kick devices can then help any step, and a step after which the core does not run counts the rest of the run as its recovery. The product netlist is not changed; the switches reach the nodes as `xdut.kick` and `xdut.xstartup.kbias`. Each step's line also prints the least NBIAS, whether the start-up's detector fired against the hold (FIREB below half the supply) and the most that KICK rose.
 
-The configuration `benches/records/konref_records.toml` is kept out of `signoff/`, so CI does not run it. Its bench has no rows, so signoff prints the figures unjudged; the limits below are the rows of the product bench. You run one corner at a time, since signoff refuses a call over corners of different supplies for a deck that never uses `{vdd}` (the sequence is the bench's own):
+The configuration `benches/records/konref_records.toml` is kept out of `signoff/`, so CI does not run it. Its bench has no rows, so signoff prints the figures unjudged; the limits below are the rows of the product bench. You run one corner at a time: signoff refused `--corner ss_cold,ff_hot` in one call, saying that the deck never uses `{vdd}` (the sequence is the bench's own, so the corner's supply does not apply), and ran each corner alone:
 
     signoff sim benches/records/konref_records.toml supplystep_held --corner tt --at temp=-40,27,125
     signoff sim benches/records/konref_records.toml supplystep_held --corner ss_cold --at temp=-40,125
