@@ -80,7 +80,7 @@ noise: all
 	$(PYTHON) benches/noise.py $(NOISE_RECORD)
 
 # Simulate the datasheet's curves at tt on the extracted core into doc/, outside CI
-datasheet: all noise
+datasheet: all
 	$(PYTHON) doc/datasheet.py
 
 clean:

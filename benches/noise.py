@@ -54,21 +54,6 @@ def netlist():
     return header, CELLS
 
 
-def share_rows(result):
-    """Table rows of each group's share at the breakdown's frequencies, largest at 1 Hz first."""
-    table = result["breakdown"]
-    first = noise.BREAKDOWN_FREQUENCIES[0]
-    rows = []
-    for group in sorted(table, key=lambda name: -table[name][first]):
-        cells = []
-        for frequency in noise.BREAKDOWN_FREQUENCIES:
-            power = table[group][frequency]
-            total = result["breakdown_total"][frequency]
-            cells.append(f"{np.sqrt(power) * 1e9:.1f} | {100 * power / total:.1f}")
-        rows.append(f"| {group} | " + " | ".join(cells) + " |")
-    return rows
-
-
 def record(path, result, command, minutes):
     """Write the estimate and its breakdown as a Markdown record."""
     frequencies = noise.BREAKDOWN_FREQUENCIES
@@ -98,7 +83,7 @@ def record(path, result, command, minutes):
         "| Group | " + " | ".join(f"{frequency:g} Hz (nV/sqrt(Hz)) | share (%)" for frequency in frequencies) + " |",
         "|---|" + "---|---|" * len(frequencies),
     ]
-    lines += share_rows(result)
+    lines += noise.share_rows(result)
     lines.append("| total | " + " | ".join(f"{np.sqrt(result['breakdown_total'][frequency]) * 1e9:.1f} | 100.0"
                                             for frequency in frequencies) + " |")
     lines += ["", "Largest single devices:", ""]

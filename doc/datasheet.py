@@ -316,6 +316,14 @@ def main():
         f"| noise density at 1 kHz (estimate) | {figures['density_1khz'] * 1e9:.0f} nV/sqrt(Hz) |",
         f"| noise over 0.1 to 10 Hz (estimate) | {figures['rms_0p1_10hz'] * 1e6:.1f} uV rms |",
         "",
+        "## Noise by device group",
+        "",
+        "Each group's part of the estimated output noise density (its own sources alone) and its share of the output noise power.",
+        "",
+        "| Group | " + " | ".join(f"{frequency:g} Hz (nV/sqrt(Hz)) | share (%)" for frequency in noise.BREAKDOWN_FREQUENCIES) + " |",
+        "|---|" + "---|---|" * len(noise.BREAKDOWN_FREQUENCIES),
+        *noise.share_rows(figures),
+        "",
     ]
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines))

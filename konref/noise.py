@@ -770,6 +770,21 @@ def check_method(names, values, frequencies, method, temperature):
     return ratio
 
 
+def share_rows(result):
+    """Table rows of each group's share at the breakdown's frequencies, largest at 1 Hz first."""
+    table = result["breakdown"]
+    first = BREAKDOWN_FREQUENCIES[0]
+    rows = []
+    for group in sorted(table, key=lambda name: -table[name][first]):
+        cells = []
+        for frequency in BREAKDOWN_FREQUENCIES:
+            power = table[group][frequency]
+            total = result["breakdown_total"][frequency]
+            cells.append(f"{np.sqrt(power) * 1e9:.1f} | {100 * power / total:.1f}")
+        rows.append(f"| {group} | " + " | ".join(cells) + " |")
+    return rows
+
+
 def measure(header, netlist, folder, supply=3.3, temperature=27.0, top="circuit/konref.spice", report=print):
     """VREF noise of the whole reference at code 16, test off: densities at 10 Hz and 1 kHz, rms over 0.1 to 10 Hz,
     and each device group's share at 1 Hz and 1 kHz."""
