@@ -548,3 +548,18 @@ operating point did not leave it. The same deck run without the HSPICE mode gave
 state depends on the solver's path. The bench now walks the code on one transient, 50 us a code, as
 a tester trims a running part, and requires each code to have moved under 10 uV over its last 10 us.
 It reads 2.853 mV at ss_cold in about 2 minutes of one core.
+
+## Miller return to a common-gate source: first two tries
+
+The issue on supply steps asks that each Miller capacitor return to a node that follows VDD, the
+source of a PMOS common-gate device that feeds the first-stage output, with an equal bias current
+into the load's diode side. Two tries on block benches, on worktrees that were not merged, failed.
+In the first, the common-gate device's bias current came from NBIAS; at power-up NBIAS is at VSS
+until the core runs, so the common-gate source had no current, the first stage could not pull PG
+down, and the reference latched off. In the second, the bias currents came from the PTAT gate line
+(PG, or a copy of it on a new line TG); that current flowed in the first stage's output at all
+frequencies and flattened the loop gain, and the core loop read a phase margin of -94 degrees at
+ss_cold, while at half the tail's bias the running state did not hold. The third try holds the
+common-gate source a VGS below VDD by a small regulator whose sink runs from NBIAS, takes the bias
+currents from A1's filtered tail gate, and lets KICK hold both common-gate devices on until the
+core runs.
