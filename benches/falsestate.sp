@@ -30,6 +30,9 @@ Ctester tester 0 100p
 
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
+* The run prints recovery_us, the time from the release to VREF within 1 mV of its final value,
+* and detect_us, the time from the release to KICK above half the supply, where the start-up fires.
+
 * start in the false state: start-up half on, VREF near 0.93 V
 * The operating points and DC sweeps that landed there no longer do so on this circuit, so the
 * state is set by its two levels instead. Without uic, ngspice solves the initial point with KICK
@@ -43,7 +46,7 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 sel1 sel0 vref vtest konref
 
 .control
 set num_threads=1
-save v(vref) v(xdut.a) v(xdut.kick)
+save v(vref) v(xdut.a) v(xdut.kick) v(vdd)
 tran 100n 200u
 
 * check the start state
@@ -65,6 +68,13 @@ let error = abs(v(vref) - vref_final)
 meas tran t_recovery when error=1m cross=last
 let recovery_us = t_recovery*1e6
 let drift = abs(vref_final - vref_late)
+
+* time from the release to KICK high, where the start-up fires
+* Taken from the samples, not by a measure, since a start-up that never fires is a valid outcome.
+let kick_half = v(vdd)[0]/2
+let kick_high = v(xdut.kick) gt kick_half
+let t_detect = vecmin(time*kick_high + (1 - kick_high))
+let detect_us = t_detect*1e6
 echo "falsestate: end VREF $&vref_final V, drift $&drift V, node A $&a_final V, start-up gate $&kick_final V"
 
 * judge only a run that started in the false state and ended running
@@ -75,6 +85,11 @@ else
     echo "recovery_us = $&recovery_us"
   else
     echo "falsestate: the reference did not settle running with its start-up released; no figure"
+  end
+  if t_detect < 1
+    echo "detect_us = $&detect_us"
+  else
+    echo "falsestate: the start-up did not fire after the release; no detection time"
   end
 end
 .endc
