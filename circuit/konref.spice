@@ -16,13 +16,13 @@ Xtrim VDD VSS T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B TAP
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_trim
 
-* amplifiers
-Xea VDD VSS ENA ENB KICK PG TAIL1 DA DT PG konref_ea
-Xvi VDD VSS ENA ENB KICK PG A V VG konref_vi
+* amplifiers, their kick devices on the start-up's limited line KICKA
+Xea VDD VSS ENA ENB KICKA PG TAIL1 DA DT PG konref_ea
+Xvi VDD VSS ENA ENB KICKA PG A V VG konref_vi
 
 * mirrors and start-up
 Xmirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V F konref_mirror
-Xstartup VDD VSS ENA ENB PG VC NBIAS KICK konref_startup
+Xstartup VDD VSS ENA ENB PG VC NBIAS KICK KICKA TAIL1 konref_startup
 
 * test multiplexer
 Xtestmux VDD VSS VREF V VPTAT VTEST S1 S1B S2 S2B S3 S3B SOFF konref_testmux

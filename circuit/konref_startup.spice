@@ -1,6 +1,6 @@
 * Konref start-up
 
-.subckt konref_startup VDD VSS ENA ENB PG VC NBIAS KICK
+.subckt konref_startup VDD VSS ENA ENB PG VC NBIAS KICK KICKA TAIL1
 
 * The cell watches the cascode bias leg for as long as the reference is enabled. A weak stack
 * pulls SENSE up and a copy of the NBIAS diode pulls it down. When the leg collapses, SENSE
@@ -139,6 +139,27 @@ XRB KICK KBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=850 ; about 0.85 Mohm at t
 XMB KBIAS KBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, near a threshold at a microamp
 XIN1 PG KBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, so that its copy changes little with PG's level
 XIN2 VC KBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XIN1; the weak VC diode limits it at 2.5 V
+
+* start-up precharge: the amplifiers' kick line KICKA
+* KICK through a resistor into three diodes. With their body effect the diodes clamp only near the
+* top of the range: KICKA settles 0.04 to 0.15 V under KICK (tt, 3.3 V to ss, -40 C, 4.0 V). What
+* the line gives is its lag. On a short re-fire KICKA reached 2.0 V while KICK was at 3.5 V, so the
+* followers do not lift DT and DT2 again by a full rail. With the amplifiers on KICK itself the
+* start-up after enable took 82.8 us at ss, -40 C, 4.0 V, against 53.2 us on KICKA.
+XRA KICK KICKA VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; about 0.5 Mohm, at most 3 uA and only while KICK is high
+XDA1 KICKA KICKA KM1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMB, near a threshold at a microamp
+XDA2 KM1 KM1 KM2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XDA1
+XDA3 KM2 KM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XDA1
+
+* start-up precharge: A1's tail boost
+* While KICK is high a copy of the injector current feeds A1's tail, so the first stage has current
+* before the core does and its load and output nodes reach their levels within the kick. Without it
+* the start-up after enable read up to 56.7 us (ss, 125 C, 2.5 V) against 53.2 us, and one ramp at
+* ss, 27 C, 2.5 V did not settle within its run. After release A1's tail, a copy of PG, is still
+* starved while the core current is low, and DT slews back through Cm; that is where the time goes.
+XBN BP KBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; XMB's size, so the boost equals the PG injector's current
+XBP BP BP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode; off with KBIAS at VSS, so nothing flows once released
+XB1 TAIL1 BP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 with XBP
 
 * estimated wire loads
 * SENSE has 9.9 to 12.3 fF in all in the block bench: this wire, XSI's and XCL's gates, and the

@@ -91,11 +91,11 @@ def testmux_lines():
     ]
 
 
-def loaded_lines(d="d"):
+def loaded_lines(d="d", tail="tail1"):
     """The mirrors, the start-up and the test multiplexer around an amplifier's run."""
     return [
         f"Xmirror vdd 0 ena enb pg vg vc nbias a {d} vref vptat v f konref_mirror",
-        "Xstartup vdd 0 ena enb pg vc nbias kick konref_startup",
+        f"Xstartup vdd 0 ena enb pg vc nbias kick kicka {tail} konref_startup",
         *testmux_lines(),
     ]
 
@@ -251,7 +251,7 @@ def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
     body = [
         core_line(d="d"),
         "Vsense dm d 0",
-        "Xea vdd 0 ena enb kick pg tail1 da dt pg konref_ea",
+        "Xea vdd 0 ena enb kicka pg tail1 da dt pg konref_ea",
         *loaded_lines("dm"),
         "* servo: the tap follows node A, off by what branch B misses its target (in uA) by",
         "Vtarget target 0 2",
@@ -277,8 +277,8 @@ def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         ]
     body = [
         core_line(tap="0", tail="0", drains="0 0"),
-        "Xvi vdd 0 ena enb kick pg a v vg konref_vi",
-        *loaded_lines(),
+        "Xvi vdd 0 ena enb kicka pg a v vg konref_vi",
+        *loaded_lines(tail="0"),
         "* A1's output as an ideal sink",
         "Ipg pg 0 2u",
         f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 1.5:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7 v(v)=0.7",

@@ -52,11 +52,15 @@ CwireVC vc 0 100f
 * KICK's load: the amplifiers' kick gates, about 30 um2 of 5 V gate
 XKL 0 kick 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
+* KICKA's load as KICK's; A1's tail node as a resistor, about 1 V at the boost's current
+XKAL 0 kicka 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+Rtail tail1 0 500k
+
 * Cell, with its supply and injector pins through ammeters
 Vmeter_vdd vdd cell_vdd 0
 Vmeter_pg pg cell_pg 0
 Vmeter_vc vc cell_vc 0
-xdut cell_vdd 0 ena enb cell_pg cell_vc nbias kick konref_startup
+xdut cell_vdd 0 ena enb cell_pg cell_vc nbias kick kicka tail1 konref_startup
 
 .csparam supply_level={supply}
 

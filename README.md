@@ -21,7 +21,7 @@ where f is the divider tap that the 5-bit trim code selects, and VBE1 - VBE3 = V
    EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ───────────┘
 ```
 
-Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns A1's capacitor to VSS). Each Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one: A2's second stage has a gain of only about 1.6, and A1's large load puts its mirror pole near 100 kHz. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads.
+Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns A1's capacitor to VSS). Each Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one: A2's second stage has a gain of only about 1.6, and A1's large load puts its mirror pole near 100 kHz. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads. The amplifiers' kick devices take KICKA, a copy of KICK behind a 0.5 Mohm resistor and three diodes, and while KICK is high a copy of the injector current feeds A1's tail (XBN, XBP and XB1 in `konref_startup`).
 
 R3's midpoint MID is a port of the core for a buffered output, which the macro does not have yet; only gates may load it.
 
