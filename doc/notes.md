@@ -563,3 +563,36 @@ ss_cold, while at half the tail's bias the running state did not hold. The third
 common-gate source a VGS below VDD by a small regulator whose sink runs from NBIAS, takes the bias
 currents from A1's filtered tail gate, and lets KICK hold both common-gate devices on until the
 core runs.
+
+## Start-up set by A1's starved tail
+
+After the start-up that watches the core, the start-up over the range read up to 55.3, 68.2 and
+51.3 us after enable at tt, ss_cold and ff_hot, and up to 70.8 and 57.6 us after a ramp at tt and
+ff_hot (`signoff sim signoff/konref.toml startup`), against 50 us and the 25 us target. Waveforms at
+the slowest points showed three causes. A1's tail is a copy of PG, so it is small while the core
+current is low, and after the release DT slews back through Cm with PG at 0.02 to 0.06 V/us for 10
+to 20 us. The loop undershoots after the release, the leg falls under the detector's trip point
+and the start-up fires again, six times at tt, -40 C, 4.0 V after enable. After a ramp at -40 C and
+4.0 V, VREF reaches 1.21 V and then slides into a low state for about 12 us before the detector
+fires. Three changes were kept: the amplifiers' kick devices take a copy of KICK through 0.5 Mohm
+(KICKA), whose lag holds them back on a short re-fire (without it ss, -40 C, 4.0 V read 82.8 us),
+and a copy of the injector current feeds A1's tail while KICK is high. The worst figures became
+44.4, 53.2 and 43.8 us after enable and 62.9, 70.9 and 60.9 us after a ramp. Not kept: a boost of
+2 or 4 uA held to 20 us after the release, since a microampere of tail moves VREF by 3 to 8 mV
+through A1's offset and the boost's end starts a new settling; an injector current that decays
+over 0.5 to 1 us after KICK falls, which lost two points; a doubled release device, two or four
+diodes on KICKA, and a doubled boost. An ideal extra microampere in A1's tail at all times gave 26
+to 42 us, and a doubled tail 19 to 31 us but a loop that rang at 125 C, so the remaining time is
+A1's tail current, which the amplifier's compensation must allow first.
+
+## The cascode bias leg latched itself off
+
+The NBIAS leg was a PTAT copy through a cascode whose gate is VC. A step that starved PG let VC rise
+towards VDD, the cascode shut the copy, NBIAS fell further and VC stayed high. The copy now drains
+straight into the NBIAS diode, so its current follows PG alone, and about 4 pF of MIM from VC to
+VDD carries VC with a supply step (VC's tracking 438 against 922 mV at tt, -40 C, on the present
+amplifiers). With the start-up held off after the core had settled
+(`doc/held_injectors.md`), this leg alone did not keep the core through a 1 us fall at -40 C: A1's
+Miller current starved PG, node A fell to 0.25 V and the core settled in its zero-current state
+while NBIAS dipped only from 1.11 to 0.90 V. A probe with VC forced 2.30 V below VDD failed the
+same way, so the fall is the Miller path's, not the bias leg's.
