@@ -1,6 +1,6 @@
 * Konref core amplifier A1
 
-.subckt konref_ea VDD VSS ENA ENB KICK PG NBIAS TAIL1 DA DT AOUT
+.subckt konref_ea VDD VSS ENA ENB KICK PG NBIAS TAIL1 DA DT AOUT TG
 
 * tail from the PTAT gate line, half a unit's W/L
 * Half the master's current halves gm1, so Cm and the feedback path's flat gain halve with it.
@@ -11,7 +11,9 @@ XTAIL TAIL1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4
 * PG carries the core loop's own signal. Fed straight to the tail, it reaches DT as a common-mode
 * current that the load mirror removes only below its pole; with a cancelling capacitor on the
 * diode side, which lowered that pole, the core margin fell to 38 degrees. The filter's
-* capacitor returns to VDD, so the tail gate follows the supply at every frequency.
+* capacitor returns to VDD, so the tail gate follows the supply at every frequency. TG is a port:
+* A2's tail and both amplifiers' bias currents take it too, so PG's loop signal reaches them only
+* below the filter's corner.
 XRF PG TG VSS sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 1 Mohm, narrow for area; its value is not critical
 XCF TG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.2 pF, corner near 50 kHz, at the crossover
 
@@ -44,11 +46,15 @@ XO2B O2 DT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.7 l=20 ad=3.1 as=3.1 pd=21.
 * so when XCM drags ST down both sides lose their bias current together and DT is not pulled
 * off alone. XRA holds ST against X (a regulated cascode), which keeps ST's impedance low up to
 * the crossover; above it the path's flat gain is gm1 (XRZ + 1/gm of XCT), kept well under one.
-XIT1 IT1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias current, an eighth of the master's as two 2/16 in series
-XIT2 ST TG IT1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIT1 IT1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias current, an eighth of the master's, as four 4/16 in series
+XIT2 IT2 TG IT1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 256 um2 a side: two 2/16 gave 2.0 nA sigma between the sides, 0.22 mV at A1's input
+XIT3 IT3 TG IT2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIT4 ST TG IT3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCT DT X ST ST sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, in its own well, to leave 0.15 V across it at ss, -40 C, 2.5 V
-XIA1 IA1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; equal bias current into the diode side
-XIA2 SA TG IA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIA1 IA1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; equal bias current into the diode side, as XIT
+XIA2 IA2 TG IA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIA3 IA3 TG IA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIA4 SA TG IA3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA DA X SA SA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; equal to XCT, so SA sits at ST and both sources match
 XCM ST CM sky130_fd_pr__cap_mim_m3_1 w=34 l=34 ; about 2.3 pF, crossover near 55 kHz with the halved tail
 XRZ CM AOUT VSS sky130_fd_pr__res_high_po w=1.41 l=2000 ; about 460 kohm, zero near 150 kHz; 1.9 pF with 390 kohm kept 44 degrees at ff_hot, 125 C, 2.5 V
@@ -64,9 +70,10 @@ XRX X XR VSS sky130_fd_pr__res_high_po w=1.41 l=1740 ; about 400 kohm, zero near
 
 * recovery of ST
 * A diode on ST and an equal one on SA recharge XCM when PG's start-up swing drags ST far below
-* its level; at that level each carries about 1/320 of the master's current, equal on both sides.
-XSUT ST ST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSUA SA SA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its level; at that level each carries about 3 nA at tt, 1/600 of the master's current, so their
+* mismatch adds little to the offset.
+XSUT ST ST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long: a 1/4 diode carried 17 nA at tt and put 2.0 nA sigma between the sides
+XSUA SA SA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKX X KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds both common-gate devices on while KICK is high
 
 * tail gate kick

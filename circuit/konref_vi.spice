@@ -1,11 +1,11 @@
 * Konref VBE amplifier A2
 
-.subckt konref_vi VDD VSS ENA ENB KICK PG NBIAS A V VOUT
+.subckt konref_vi VDD VSS ENA ENB KICK TG NBIAS A V VOUT
 
-* tail from the PTAT gate line, half a unit's W/L
+* tail from TG, A1's filtered PTAT gate line, half a unit's W/L
 * With the full unit the VBE loop's gain stayed near one from 200 kHz to 1 MHz at ss, -40 C and
 * A2 oscillated at about 330 kHz; half the tail halves gm1, Cm and that flat gain.
-XTAIL TAIL2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL TAIL2 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, own n-well tied to the tail
 * Eight 20/15 units a side, as A1's first pair, about 0.34 mV sigma with the load. With R4 on
@@ -45,12 +45,16 @@ XO2 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.
 * Miller capacitor returned to a regulated common-gate source, as in A1
 * VOUT is the VG gate line. XCM returns to ST2, which XRA holds a VGS below VDD, so a supply step
 * moves both plates together; XCT passes the signal current into DT2 and XCA an equal bias
-* current into DA2. The bias currents come from PG, as the tail does.
-XIT1 IT1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias current, an eighth of the master's as two 2/16 in series
-XIT2 ST2 PG IT1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current into DA2. The bias currents come from TG, A1's filtered PG, as the tail does.
+XIT1 IT1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias current, an eighth of the master's, as four 4/16 in series
+XIT2 IT2 TG IT1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 256 um2 a side: two 2/16 gave 2.0 nA sigma between the sides, 0.22 mV at A1's input
+XIT3 IT3 TG IT2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIT4 ST2 TG IT3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCT DT2 X2 ST2 ST2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, in its own well, for headroom at ss, -40 C, 2.5 V
-XIA1 IA1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; equal bias current into the diode side
-XIA2 SA2 PG IA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIA1 IA1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; equal bias current into the diode side, as XIT
+XIA2 IA2 TG IA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIA3 IA3 TG IA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIA4 SA2 TG IA3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA DA2 X2 SA2 SA2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; equal to XCT
 XCM ST2 CM sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 ; about 2.1 pF, half the former 4.2 pF with half the tail
 XRZ CM VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=260 ; about 60 kohm; at 150 kohm the loop's gain flattened above one
@@ -61,8 +65,11 @@ XRS X2 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.
 XCX XR2 VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; about 0.5 pF, X2 follows a supply step
 XRX X2 XR2 VSS sky130_fd_pr__res_high_po w=1.41 l=1740 ; about 400 kohm, zero in the regulator's loop
 
-* recovery of ST2, as A1's
-XSUT ST2 ST2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* recovery of ST2, as A1's, with shorter diodes
+* The 17 nA that each 1/4 diode carries at tt loads ST2 enough to damp the regulator. With 1/20
+* diodes, as A1's, the VBE loop's gain peaked at 7.5 near 500 kHz at ss, -40 C, 4.0 V, test off.
+* They add about 2 nA sigma between DT2 and DA2, which A2's offset carries.
+XSUT ST2 ST2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short, unlike A1's: its conductance damps the regulator
 XSUA SA2 SA2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKX X2 KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds both common-gate devices on while KICK is high
 
