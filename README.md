@@ -21,7 +21,7 @@ where f is the divider tap that the 5-bit trim code selects, and VBE1 - VBE3 = V
    EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ───────────┘
 ```
 
-Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns A1's capacitor to VSS). Each Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one: A2's second stage has a gain of only about 1.6, and A1's large load puts its mirror pole near 100 kHz. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads.
+Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor returns to a node that follows VDD too: the source of a PMOS common-gate device that feeds the first-stage output, held a VGS below VDD by a small regulator biased from NBIAS, with an equal bias current through a twin device into the load's diode side. A supply step then moves both plates of the capacitor together, and no cancelling capacitor is needed (the planted fault `miller_to_supply` returns A1's capacitor to VDD instead, which costs the core loop its compensation). Both tails carry half a unit's current, with Miller capacitors halved to match, so that the feedback path's gain above the crossover stays under one. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal, and that filtered line TG also feeds A2's tail and both amplifiers' bias currents; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads.
 
 R3's midpoint MID is a port of the core for a buffered output, which the macro does not have yet; only gates may load it.
 
