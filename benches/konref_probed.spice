@@ -22,8 +22,8 @@ Xtrim VDD VSS T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B TAP
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_trim
 
 * amplifiers, outputs split
-Xea VDD VSS ENA ENB KICKA PG NBIAS TAIL1 DA DT AOUT TG konref_ea
-Xvi VDD VSS ENA ENB KICKA TG NBIAS A V VOUT konref_vi
+Xea VDD VSS ENA ENB KICKA PG TAIL1 DA DT AOUT konref_ea
+Xvi VDD VSS ENA ENB KICKA PG A V VOUT konref_vi
 
 * mirrors, and start-up with its supply, PG and VC pins split
 Xmirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V F konref_mirror

@@ -17,8 +17,8 @@ Xtrim VDD VSS T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B TAP
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 konref_trim
 
 * amplifiers, their kick devices on the start-up's limited line KICKA
-Xea VDD VSS ENA ENB KICKA PG NBIAS TAIL1 DA DT PG TG konref_ea
-Xvi VDD VSS ENA ENB KICKA TG NBIAS A V VG konref_vi
+Xea VDD VSS ENA ENB KICKA PG TAIL1 DA DT PG konref_ea
+Xvi VDD VSS ENA ENB KICKA PG A V VG konref_vi
 
 * mirrors and start-up
 Xmirror VDD VSS ENA ENB PG VG VC NBIAS A D VREF VPTAT V F konref_mirror

@@ -1,11 +1,9 @@
 * Konref VBE amplifier A2
 
-.subckt konref_vi VDD VSS ENA ENB KICK TG NBIAS A V VOUT
+.subckt konref_vi VDD VSS ENA ENB KICK PG A V VOUT
 
-* tail from TG, A1's filtered PTAT gate line, half a unit's W/L
-* With the full unit the VBE loop's gain stayed near one from 200 kHz to 1 MHz at ss, -40 C and
-* A2 oscillated at about 330 kHz; half the tail halves gm1, Cm and that flat gain.
-XTAIL TAIL2 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail from the PTAT gate line, one unit's W/L in a small area
+XTAIL TAIL2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own n-well tied to the tail
 * Eight 20/15 units a side, as A1's first pair, about 0.34 mV sigma with the load. With R4 on
@@ -42,36 +40,16 @@ XLT4 LT3 DA2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=3
 XO1 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO2 VOUT DT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller capacitor returned to a regulated common-gate source, as in A1
-* VOUT is the VG gate line. XCM returns to ST2, which XRA holds a VGS below VDD, so a supply step
-* moves both plates together; XCT passes the signal current into DT2 and XCA an equal bias
-* current into DA2. The bias currents come from TG, A1's filtered PG, as the tail does.
-XIT1 IT1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias current, an eighth of the master's, as four 4/16 in series
-XIT2 IT2 TG IT1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 256 um2 a side: two 2/16 gave 2.0 nA sigma between the sides, 0.22 mV at A1's input
-XIT3 IT3 TG IT2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIT4 ST2 TG IT3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCT DT2 X2 ST2 ST2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, in its own well, for headroom at ss, -40 C, 2.5 V
-XIA1 IA1 TG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; equal bias current into the diode side, as XIT
-XIA2 IA2 TG IA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIA3 IA3 TG IA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIA4 SA2 TG IA3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCA DA2 X2 SA2 SA2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; equal to XCT
-XCM ST2 CM sky130_fd_pr__cap_mim_m3_1 w=32.5 l=32.5 ; about 2.1 pF, half the former 4.2 pF with half the tail
-XRZ CM VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=260 ; about 60 kohm; at 150 kohm the loop's gain flattened above one
-
-* regulator of ST2, as A1's
-XRA X2 ST2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low VGS
-XRS X2 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a quarter of the master's current
-XCX XR2 VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; about 0.5 pF, X2 follows a supply step
-XRX X2 XR2 VSS sky130_fd_pr__res_high_po w=1.41 l=1740 ; about 400 kohm, zero in the regulator's loop
-
-* recovery of ST2, as A1's, with shorter diodes
-* The 17 nA that each 1/4 diode carries at tt loads ST2 enough to damp the regulator. With 1/20
-* diodes, as A1's, the VBE loop's gain peaked at 7.5 near 500 kHz at ss, -40 C, 4.0 V, test off.
-* They add about 2 nA sigma between DT2 and DA2, which A2's offset carries.
-XSUT ST2 ST2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short, unlike A1's: its conductance damps the regulator
-XSUA SA2 SA2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKX X2 KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds both common-gate devices on while KICK is high
+* Miller compensation with supply-ripple cancellation
+* VOUT is the VG gate line, which follows VDD, so XCM injects j w Cm v(VDD) into DT2; XCN injects
+* the same current into the load's diode side, and the mirror takes it back out of DT2.
+* The second stage's gain is only about 1.6, so the Miller zero gm/Cm would sit just above
+* crossover; XRZ, about 2/gm of XO1 and XO2, moves it into the left half plane. XRN equals XRZ, so
+* the two branches keep the same phase at 1 kHz and the cancellation holds.
+XCM DT2 CM sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; Miller capacitor, about 4.2 pF, for the IF copy on VG
+XRZ CM VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; about 150 kohm, 2/gm of the output device
+XCN VDD CN sky130_fd_pr__cap_mim_m3_1 w=46 l=46 ; cancelling capacitor, equal to XCM
+XRN CN DA2 VSS sky130_fd_pr__res_high_po w=1.41 l=650 ; equal to XRZ
 
 * start-up precharge of the first-stage output
 * While KICK is high this follower lifts DT2 to about a threshold, so the output device is ready
@@ -89,9 +67,6 @@ XPRA VDD KICK DA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd
 XPD1 DT2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD2 DA2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD3 TAIL2 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XUST ST2 ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUSA SA2 ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUX X2 ENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; X2 to VDD, so the common-gate devices do not feed the clamps on DT2 and DA2
 
 * estimated wire loads
 CwireT DT2 VSS 20f

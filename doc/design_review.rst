@@ -89,8 +89,8 @@ plan and the specification. Each case below is a failing case found by hand calc
      - Both amplifiers keep their Miller capacitor and get an equal capacitor from VDD into the
        load mirror's diode side, which the mirror subtracts at the first-stage output (RV2).
        The first cut's capacitor to VSS was no Miller amplifier.
-     - psrr_1khz, loop_core_margin, loop_vbe_margin; the planted fault miller_to_supply,
-       which returns A1's Miller capacitor to VDD instead of the common-gate source
+     - psrr_1khz, loop_core_margin, loop_vbe_margin; the planted fault miller_to_gate_line,
+       which returns A1's cancelling capacitor to VSS
    * - S2
      - With the tester on node V, R2 and 100 pF put a pole at 5.7 kHz; no single compensation
        suits both loads and the 50 us start-up.
@@ -134,7 +134,7 @@ hand from the first cut's sizes. RV1 to RV3 come from runs, RV4 to RV7 from that
      - Miller capacitor to the gate line with an equal cancelling capacitor from VDD into the
        load mirror's diode side; A1's tail gate is filtered from PG so that the cancelling
        capacitor's lower mirror pole does not cost the core margin.
-     - psrr_1khz, loop_core_margin, loop_vbe_margin; the fault miller_to_supply
+     - psrr_1khz, loop_core_margin, loop_vbe_margin; the fault miller_to_gate_line
    * - RV3
      - At ss_cold A2's first stage slewed its 9.8 pF for about 17 us while VG held at VDD;
        startup_ramp was 32.3 us.

@@ -251,7 +251,7 @@ def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
     body = [
         core_line(d="d"),
         "Vsense dm d 0",
-        "Xea vdd 0 ena enb kicka pg nbias tail1 da dt pg tg konref_ea",
+        "Xea vdd 0 ena enb kicka pg tail1 da dt pg konref_ea",
         *loaded_lines("dm"),
         "* servo: the tap follows node A, off by what branch B misses its target (in uA) by",
         "Vtarget target 0 2",
@@ -277,7 +277,7 @@ def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
         ]
     body = [
         core_line(tap="0", tail="0", drains="0 0"),
-        "Xvi vdd 0 ena enb kicka pg nbias a v vg konref_vi",
+        "Xvi vdd 0 ena enb kicka pg a v vg konref_vi",
         *loaded_lines(tail="0"),
         "* A1's output as an ideal sink",
         "Ipg pg 0 2u",

@@ -13,8 +13,7 @@ CELLS = {"xcore": "konref_core", "xea": "konref_ea", "xvi": "konref_vi", "xmirro
 
 # Current sources by schematic name, as (top instance, device, role)
 # A series stack of equal units is one device, judged at its drain-side unit: the units below it
-# (XMVGS, XMV_2, XMQ1_2, XMQ2_2, XMFV_2, XLA2 to XLA4, XLT2 to XLT4, XO1B, XO2B, XIT1 to XIT3,
-# XIA1 to XIA3) run in triode by
+# (XMVGS, XMV_2, XMQ1_2, XMQ2_2, XMFV_2, XLA2 to XLA4, XLT2 to XLT4, XO1B, XO2B) run in triode by
 # design. A pair is judged at its first unit a side, since every unit shares its nodes.
 SOURCES = [
     ("xmirror", "xma", "branch A copy"),
@@ -48,11 +47,6 @@ SOURCES = [
     ("xea", "xlt1", "A1 load, output side"),
     ("xea", "xo1a", "A1 output device"),
     ("xea", "xo2a", "A1 output device"),
-    ("xea", "xit4", "A1 bias current into ST"),
-    ("xea", "xia4", "A1 bias current into SA"),
-    ("xea", "xct", "A1 common-gate device into DT"),
-    ("xea", "xca", "A1 common-gate device into DA"),
-    ("xea", "xrs", "A1 regulator sink"),
     ("xvi", "xtail", "A2 tail"),
     ("xvi", "xpa1", "A2 pair, node A side"),
     ("xvi", "xpv1", "A2 pair, node V side"),
@@ -60,11 +54,6 @@ SOURCES = [
     ("xvi", "xlt1", "A2 load, output side"),
     ("xvi", "xo1", "A2 output device"),
     ("xvi", "xo2", "A2 output device"),
-    ("xvi", "xit4", "A2 bias current into ST2"),
-    ("xvi", "xia4", "A2 bias current into SA2"),
-    ("xvi", "xct", "A2 common-gate device into DT2"),
-    ("xvi", "xca", "A2 common-gate device into DA2"),
-    ("xvi", "xrs", "A2 regulator sink"),
 ]
 
 # Diode-connected masters, printed but not judged

@@ -21,7 +21,7 @@ where f is the divider tap that the 5-bit trim code selects, and VBE1 - VBE3 = V
    EN, TRIM[4:0], SEL[1:0] ─► konref_logic ─► enable, trim and select lines ───────────┘
 ```
 
-Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor returns to a node that follows VDD too: the source of a PMOS common-gate device that feeds the first-stage output, held a VGS below VDD by a small regulator biased from NBIAS, with an equal bias current through a twin device into the load's diode side. A supply step then moves both plates of the capacitor together, and no cancelling capacitor is needed (the planted fault `miller_to_supply` returns A1's capacitor to VDD instead, which costs the core loop its compensation). Both tails carry half a unit's current, with Miller capacitors halved to match, so that the feedback path's gain above the crossover stays under one. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal, and that filtered line TG also feeds A2's tail and both amplifiers' bias currents. The cascode bias leg takes an uncascoded PTAT copy into the NBIAS diode, so its current does not depend on VC, and about 4 pF of MIM carries VC with the supply.
+Both amplifiers are two-stage Miller amplifiers, with a PMOS input pair and an NMOS output device that sinks a diode-connected, cascoded PMOS master. The gate lines follow VDD, so each Miller capacitor injects supply ripple into its first stage; an equal capacitor from VDD into the diode side of the NMOS load mirror injects the same current there, and the mirror takes it back out of the first-stage output (the planted fault `miller_to_gate_line` returns A1's capacitor to VSS). Each Miller capacitor has a nulling resistor of about 2/gm of the output device, and its cancelling capacitor an equal one: A2's second stage has a gain of only about 1.6, and A1's large load puts its mirror pole near 100 kHz. A1's tail gate takes PG through an RC filter to VDD, because PG carries the core loop's own signal; the start-up bypasses the filter and kicks A2's VG line and both amplifiers' first stages and loads. The cascode bias leg takes an uncascoded PTAT copy into the NBIAS diode, so its current does not depend on VC, and about 4 pF of MIM carries VC with the supply.
 
 The start-up watches the core for as long as EN is high. These devices take part, and nothing else starts the reference:
 
@@ -34,8 +34,7 @@ The start-up watches the core for as long as EN is high. These devices take part
 | `konref_startup` | XRB, XMB, XIN1, XIN2 | the injectors: a bias from KICK that pulls PG and VC down |
 | `konref_startup` | XRA, XDA1 to XDA3 | KICKA, KICK behind 0.5 Mohm and three diodes, for the amplifiers' kick devices |
 | `konref_startup` | XBN, XBP, XB1 | a copy of the injector current into A1's tail while KICK is high |
-| `konref_ea` (A1) | XKN, XKP, XSW, XINT | bypass A1's tail-gate filter and pull TG while KICKA is high |
-| `konref_ea`, `konref_vi` | XKX | holds both common-gate devices of each Miller return on while KICKA is high |
+| `konref_ea` (A1) | XKN, XKP, XSW, XINT | bypass A1's tail-gate filter and pull its tail gate while KICKA is high |
 | `konref_ea`, `konref_vi` | XPRE, XPRA | followers that lift each first stage's output and load to a threshold while KICKA is high |
 | `konref_vi` (A2) | XINV | pulls VG down while KICKA is high |
 

@@ -50,8 +50,8 @@ capacitor is now 9.8 pF. The same deck, with the loop broken by current injectio
 
 With A1's compensation capacitor from its first-stage output to PG, as first planned, the same
 deck gave 38 dB of PSRR at 1 kHz. PG follows VDD, so the capacitor injected ripple current into
-the first stage. Moved to VSS, the same capacitor gave 75 dB. This slip was kept as the planted
-fault `miller_to_gate_line` until the cancelling capacitors went; `miller_to_supply` replaces it.
+the first stage. Moved to VSS, the same capacitor gave 75 dB. This slip is kept as the planted
+fault `miller_to_gate_line`.
 
 The notes below come from `signoff sim` runs of the whole reference on the schematic, one bench
 at one corner, unless they say otherwise.
