@@ -280,3 +280,123 @@ behavioural model of the kit's pnp (R3 cases). The buffer's cases wait for the b
      - minor
      - Belongs to the buffer, which is not built yet.
      - the buffer's DC row, when built
+
+Review of the curvature-corrected core and of the supply-step plan
+------------------------------------------------------------------
+
+The landed curvature-corrected core was read as netlists and CI records and run at its corners
+over the specification's supply and temperature range (L cases). The plan's section on supply
+steps and start-up was then read by hand (R4 cases). The figures below come from
+``signoff sim signoff/konref.toml BENCH --corner tt,ss_cold,ff_hot`` runs of the design as it
+stands on 2026-12-26, with the extracted core and the other blocks as schematics, unless a case
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L8
+     - A 1 us fall of VDD from 3.3 to 2.5 V at tt and -40 C drops VREF to 0.14 V for about
+       75 us, and the rise back swings it between 1.6 and 0.53 V.
+     - serious
+     - Partly made. The cascode bias leg no longer feeds itself (an uncascoded PTAT copy sets
+       NBIAS, 4 pF carries VC with the supply), and the start-up watches the core at all times.
+       The worst recovery fell from 106.4 to 50.6 us, but the amplifiers' Miller capacitors
+       still tie PG and VG to their first stages. The Miller return that would cure it was
+       tried three times and is not landed (``doc/notes.md``); the rows are listed in
+       ``signoff/pending`` with their figures. The line bench steps down as well as up.
+     - supply_step_recovery, supply_step_excursion, gate_line_tracking_pg, _vg and _vc at
+       every corner at -40 and 125 C; line_regulation
+   * - L9
+     - The start-up held its locked rows with 2 % to spare, and false_state_recovery read
+       86.6 us at ff_hot and 4.0 V.
+     - serious
+     - Partly made: the start-up watches the core, the amplifiers' kick devices take a limited
+       copy of KICK, and A1's tail is fed while KICK is high. The 25 us target is not reached,
+       and the false state at ff_hot and 4.0 V still takes 87.3 us; both are listed.
+     - startup_enable, startup_ramp, false_state_recovery, crossing_startup
+   * - L10
+     - Noise rose to 127 uV rms from 0.1 to 10 Hz with no breakdown by device.
+     - medium
+     - The noise estimate splits the output noise by device group at 1 Hz and 1 kHz; ``make
+       noise`` writes it, and ``make datasheet`` gives it in the datasheet's record. It runs
+       outside CI, since no row judges it.
+     - the noise record and ``doc/datasheet_record.md``
+   * - L11
+     - The kit's pnp card ties each unit's XTI to its saturation-current draw, about 5 mV of E
+       sigma.
+     - medium
+     - None in this round; the issue on mismatch margin takes it.
+     - the error budget's pnp term, trimmed_tc_mismatch
+   * - L12
+     - The tc bench is 23 times the dc bench.
+     - minor
+     - None asked; the CI wall time is given in each closing note.
+     - CI wall time
+   * - L13
+     - trimmed_tc_mismatch is met with 3 % to spare on the project's seeds.
+     - minor
+     - None in this round; the issue on mismatch margin takes it. Each netlist change
+       reorders the draw, so the row is run again on each change.
+     - trimmed_tc_mismatch
+   * - L14
+     - The locked start-up rows judged only each corner's own supply and temperature.
+     - serious
+     - The lock sweeps the start-up rows and the release current over -40, 27 and 125 C and
+       2.5, 3.3 and 4.0 V; startup_enable and startup_ramp miss inside that range and are
+       listed with their figures.
+     - startup_enable, startup_ramp, startup_release over the range
+   * - L15
+     - The start-up bench could time a start-up that ends in the wrong state.
+     - serious
+     - Both start-up runs require VREF between 1.1 and 1.3 V and KICK below 0.3 V at the end,
+       and VREF low before the enable; a run that does not end so prints no figure, which
+       fails its row.
+     - startup_enable, startup_ramp
+   * - L16
+     - Power-down was judged only by a stretch row, and the Python benches took any operating
+       point.
+     - minor
+     - The powerdown bench holds VREF, node A and every gate line at their rails and the
+       current under 1 uA at every corner, and the Python benches' batch runner fails a run
+       whose log shows ngspice's transient fallback.
+     - powerdown_rails, powerdown_current; ``tests/test_runner.py``
+   * - R4-1
+     - No remedy of the first plan carries a 0.8 V/us step at ss_cold.
+     - serious
+     - Tried three times, not landed. The third try (Miller capacitor returned to a regulated
+       common-gate source) met the recovery and PG tracking at every corner but left a
+       large-signal oscillation after the enable at ss, -40 C and 4.0 V, so it was taken back
+       out (``doc/notes.md``).
+     - supply_step rows, loop rows, psrr_1khz
+   * - R4-2
+     - The cancelling capacitors fail on both edges.
+     - serious
+     - Goes with R4-1: XCN and XRN stay until a Miller return lands.
+     - supply_step rows, psrr_1khz
+   * - R4-3
+     - The planned supply-step bench could pass the failure that it exists to catch.
+     - serious
+     - Every step counts, a step without recovery prints the rest of the run, the limits are
+       25 us and 50 mV, the injectors are held off only after the core has settled (a record
+       outside CI), and the bench was first run on the circuit that it had to fail.
+     - ``doc/supply_step.md``, ``doc/held_injectors.md``
+   * - R4-4
+     - More capacitance to VDD does not make a gate line follow VDD.
+     - medium
+     - Judged as a tracking error: each gate line's distance from VDD stays within 50 mV of its
+       settled value during an edge. VC meets it only with the Miller return; PG and VG wait
+       for R4-1.
+     - gate_line_tracking_pg, _vg and _vc
+   * - R4-5
+     - The start-up's response rests on a pull-up current that is not there at 2.5 V.
+     - medium
+     - The sensing node carries 10.4 to 11.1 fF with its wire, the blanking delay is 1.26 to
+       2.04 us (res_high_po and MIM) and the response 1.59 to 3.94 us in the start-up's block
+       bench at tt, ss and ff (``benches/blocks/startup.sp``, run by hand).
+     - false_state_recovery with its detection time; the start-up block bench

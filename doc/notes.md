@@ -596,3 +596,26 @@ amplifiers). With the start-up held off after the core had settled
 Miller current starved PG, node A fell to 0.25 V and the core settled in its zero-current state
 while NBIAS dipped only from 1.11 to 0.90 V. A probe with VC forced 2.30 V below VDD failed the
 same way, so the fall is the Miller path's, not the bias leg's.
+
+## Miller return to a regulated common-gate source: the third try
+
+The third try (branch work-h5, merged with the NBIAS leg and KICKA in commit 6a935c1 and taken
+back out in the next commit) returned each Miller capacitor to the source ST of a PMOS
+common-gate device that a small regulator holds a VGS below VDD, with a twin into the load's
+diode side, both tails and Cm halved, and the bias currents from A1's filtered tail gate. On the
+supply-step bench it met recovery (7.5 to 12.8 us), PG and VC tracking (31.5 and 32.0 mV at
+worst) and false_state_recovery (23.5 us at worst), and left the excursion at 64.0 mV and VG's
+tracking at 66.3 mV at ss_cold; the loop margins were 50.9 degrees at worst and psrr_1khz 58.3 dB
+(`signoff sim`, three corners). Its bias path added about 0.14 mV to A1's offset in quadrature
+(amp_offset 0.327 against 0.271 mV) after the bias sources grew to four 4/16 in series and A1's
+recovery diodes to 1/20. With 1/20 diodes in A2 too, the VBE loop's gain peaked near 500 kHz at
+ss, -40 C, 4.0 V and the margin read -80 degrees, so A2 kept 1/4 diodes, whose conductance damps
+the regulator. The start-up then never settled at ss, -40 C, 4.0 V after the enable: VG swung
+from 0.2 to 2.5 V and A2's ST2 from 2.2 to 4.2 V with a period of 15 to 20 us, and the start-up
+fired again every 20 to 40 us, while the same part held 4.0 V at -40 C on the supply-step bench.
+The settled state is stable, and the swing is a second, large-signal state that the start-up
+reaches: ST2 is pulled down fast through the common-gate device but up only by its 0.25 uA bias
+and the diode. With the amplifiers on KICK instead of KICKA it settled there, but the ramp at tt,
+-40 C, 4.0 V ended with VREF at 1.65 V; stronger diodes in A2 (2/1) settled it only at 96 us. The
+earlier try with bias from TG and -94 degrees at ss_cold was most likely the same undamped
+regulator.
