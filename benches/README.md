@@ -18,7 +18,7 @@ An operating point of a self-biased loop can land in the dead state, so every be
 |---|---|---|
 | dc | `vref_v` | VREF at code 16 after a 60 us transient, which must have settled to 0.1 mV over its last 10 us; an operating point must then agree within 1 mV |
 | supply | `idd_ua` | VDD current averaged over 30 to 40 us of a transient, EN high |
-| powerdown | `ipd_na` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV |
+| powerdown | `ipd_na`, `rails_mv`, `idd_ua` | EN falls at 20 us after the core has run; VDD current averaged over 60 to 80 us, once VREF and node A are below 50 mV (`ipd_na` for the stretch row, `idd_ua` for the project's own), and the largest distance at the end of VREF, VPTAT, nodes A, D, V and F, both tails, both first stages, NBIAS and KICK from VSS, and of PG, VG and VC from VDD |
 | line | `reg_mv_per_v` | One transient that powers up from 0 V at 2.5 V, or at the corner's supply if that is lower (`uic`), and holds it for 300 us, then steps VDD from 2.5 to 4.0 V in 0.1 V steps (1 us edges, 100 us at each level), EN and TRIM4 tied to the supply; VREF is read at the end of each level and must lie within 1.1 to 1.3 V with node A above 0.3 V and KICK below 0.3 V, and must have moved under 20 uV over its last 20 us; the spread of VREF divided by 1.5 V |
 | psrr | `psrr_db` | AC on the supply source, -20 log10 of VREF over VDD at 1 kHz |
 | trimrange | `low_mv`, `high_mv`, `step_max_mv` | One transient that starts from the operating point at code 0 and steps the code from 0 to 31, one code every 50 us, as a tester trims a running part; each code is read at the end of its 50 us and must have moved under 10 uV over its last 10 us; the reach below and above code 16 and the largest step between adjacent codes |
@@ -30,10 +30,11 @@ An operating point of a self-biased loop can land in the dead state, so every be
 | startup | `enable_us`, `ramp_us`, `leak_na` | Two transients on the probed top: EN rising at 5 us with VDD up, then VDD ramping from 0 in 10 us with EN and TRIM4 following it; the time after which VREF stays within 1 mV of its final value, and the start-up cell's current (VDD pin plus the PG and VC injectors) over the last 10 us of the first run |
 | offset | `vos_mv` | V(node A) minus V(TAP) in mV from an operating point; the row takes sigma over 30 mismatch samples |
 | loop | `pm_core_deg`, `pm_vbe_deg` | Tian's method on the probed top, a series voltage and a shunt current injection, two AC runs for each loop; A1's loop is broken between AOUT and PG, A2's between VOUT and VG, with the row's `sel` 0 or 2 and `code` (16 unless the row sets it, TRIM4 to TRIM0 from its bits) |
-| falsestate | `recovery_us` | A transient at the row's 125 C from the false state (KICK held at 1.2 V and VREF at 0.93 V by `.ic` without `uic`, every other node solved around them and both released at t = 0), which must start there (VREF 0.85 to 1.0 V, KICK above 0.3 V at t = 0) and end running (VREF 1.1 to 1.3 V, node A above 0.3 V, KICK below 0.3 V, drift under 0.1 mV over the last 10 us of 200 us); the time after which VREF stays within 1 mV of final (below) |
+| falsestate | `recovery_us`, `detect_us` | A transient at the row's 125 C from the false state (KICK held at 1.2 V and VREF at 0.93 V by `.ic` without `uic`, every other node solved around them and both released at t = 0), which must start there (VREF 0.85 to 1.0 V, KICK above 0.3 V at t = 0) and end running (VREF 1.1 to 1.3 V, node A above 0.3 V, KICK below 0.3 V, drift under 0.1 mV over the last 10 us of 200 us); the time after which VREF stays within 1 mV of final (below); `detect_us`, the time from the release to KICK above half the supply, is printed when the start-up fires, and the bench says so when it does not |
 | ramp_1ms, ramp_10ms | `settle_us`, `late_us`, `vref_v` | VDD ramps from 0 to the corner's level in 1 ms or 10 ms with EN and TRIM4 tied to it through 1 kohm, then holds for 300 us; the time from the ramp's start after which VREF stays within 1 mV of its final value, the part of it after the ramp's end (0 when VREF settled earlier), and the final VREF with the start-up released |
 | dip | `recovery_us`, `shift_mv`, `vref_v` | VDD falls from the corner's level to 0.8 V at 100 us for 50 us with 1 us edges, EN and TRIM4 tied to it; the time from the supply's return after which VREF stays within 1 mV of final, the change of VREF across the dip, and the final VREF |
 | toggle | `enable_us`, `shift_mv`, `vref_v` | EN is low from 100 to 105 us with 100 ns edges while the reference runs; the time from EN's rise after which VREF stays within 1 mV of final, the change of VREF, and the final VREF |
+| supplystep | `recovery_us`, `excursion_mv`, `pg_track_mv`, `vg_track_mv`, `vc_track_mv` | One transient of 2244 us: power-up to 3.3 V through 10 ohm, then eleven 0.8 V changes of VDD (1 us edges, 10 us moves and 100 us ramps, inside 2.5 to 3.3 V and 3.2 to 4.0 V), each held 150 us, 10 pF on VREF and the tester on VTEST; the worst time from a step to VREF within 1 mV of final, the deepest excursion of VREF, and how far each gate line's distance from VDD leaves its settled band during an edge; a step after which the core does not run counts the rest of the run (`doc/supply_step.md`) |
 
 The model bench runs its block decks (`konref/blocks.py`) one after the other in its own run folder, and at tt the 24 mismatch seeds two at a time, each seed in a folder of its own, one thread an ngspice run. Each block deck prints one row a temperature, which the bench reads and refuses when a row is missing, repeated or garbled, and an operating point that ends outside its range (the start-up not released, A1's servo off its target, node V off node A) fails the run, as does a model point outside a block run's range (Q3's current outside 2.0 to 7.0 uA among them). The series metal comes from `build/layout/konref_core.txt`, the lines that `make layout` printed; the bench fails when that file is missing, garbled or older than the core's or the divider's netlist. `doc/model.md` describes the model and its figures. The model meets the reference within tens of microvolts, so the bench's entry lists `agreement_mv` in `as_printed`.
 
