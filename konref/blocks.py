@@ -28,10 +28,21 @@ Q3_CURRENTS = np.round(np.arange(2.0e-6, 7.0001e-6, 0.25e-6), 12)
 KFP = 1.0
 KFV = 1.0
 
-# Servo that holds branch B at its target in A1's run, in ohm
-# Far stiffer than the loop's own f RT', so branch B lands within a nanoampere of its target.
-SERVO_RESISTANCE = 1e6
+# Servos of A1's run: the PG master's sink on branch B's miss, and the tap on A1's, in ohm
+# The sink's gain of 1000 leaves branch B a few hundredths of a nanoampere off its target, though
+# the branch copies the master only to about 5 %. A voltage servo on PG, with a gain that high,
+# started Newton at PG near -1400 V and its operating points ended in NaN.
+# The tap's servo meets A1's 3 mA/V from input to output current at a loop gain near 30. Stiffer
+# ones, 1e5 and 1e6 ohm, left operating points that were not found without the transient fallback.
+PG_SERVO_GAIN = 1000
+SERVO_RESISTANCE = 1e4
 SERVO_TOLERANCE = 2e-9
+
+# Second shift of the tap in A1's run, and the most the third point may be corrected by, in V
+# The servo divides the shift by its loop gain, so the first two points lie about 3 uV apart.
+# The third point's correction along their line must stay well within that span.
+TAP_STEP = 100e-6
+TAP_CORRECTION = 1e-6
 
 # Solver tolerances of the block runs
 # At ngspice's default reltol of 1e-3 the mirrors' ratios jitter by 0.1 % from one temperature to
@@ -235,30 +246,67 @@ def mirror_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
 
 
 def a1_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
-    """A1 with its pair in the core, loaded by the mirrors; a servo on the tap holds branch B."""
+    """A1 with its pair in the core and the core loop opened at PG; a servo on the tap finds A1's input.
+
+    Closed through A1, the run is self-biased (A1's tail hangs on PG, which A1 drives), and its
+    operating points ended in NaN or needed ngspice's transient fallback. Here an ideal sink
+    holds PG where branch B carries its target, A1's output sits at PG's level on an ideal
+    source, and a servo moves the tap until A1 sinks the master's current. V(A) - V(TAP) is then
+    A1's offset in the running state. The servo's loop gain is only about 30, so the tap takes
+    two fixed shifts, and a third point at the zero of the line through them gives the offset
+    after a correction of nanovolts. The start-up is left out with KICK low, its released
+    state, and VG is sunk at the VBE master's current, as the mirror run holds it.
+    """
     points = []
     for index, temperature in enumerate(temperatures):
         points += [
             f"option temp={temperature:g}",
             f"alter vtarget dc = {bias['b'][index] * 1e6:.6g}",
+            f"alter ivg dc = {bias['vg'][index]:.6g}",
+            "* take two points at fixed shifts of the tap",
+            "alter vshift dc = 0",
             "op",
-            "let vos = (v(a) - v(tap)) * 1000",
+            "let x = v(tap) - v(a)",
+            "let e = i(vout) - i(vsink)",
+            "set x1 = $&x",
+            "set e1 = $&e",
+            f"alter vshift dc = {TAP_STEP:g}",
+            "op",
+            "* shift the tap to where the line through them crosses zero, and take a third",
+            "let slope = (i(vout) - i(vsink) - $e1) / (v(tap) - v(a) - $x1)",
+            "let x3 = v(tap) - v(a) - (i(vout) - i(vsink)) / slope",
+            "set slope = $&slope",
+            "alter vshift dc = $&x3",
+            "op",
+            "let slope = $slope",
+            "let correction = (i(vout) - i(vsink)) / slope",
+            "let vos = (v(a) - v(tap) + correction) * 1000",
             "let ib = i(vsense)",
-            "let kick = v(kick)",
-            f'echo "a1_point {index} $&vos $&ib $&kick"',
+            f'echo "a1_point {index} $&vos $&ib $&slope $&correction"',
             "destroy all",
         ]
     body = [
         core_line(d="d"),
         "Vsense dm d 0",
-        "Xea vdd 0 ena enb kick pg tail1 da dt pg konref_ea",
-        *loaded_lines("dm"),
-        "* servo: the tap follows node A, off by what branch B misses its target (in uA) by",
+        "* start-up released: KICK low",
+        "Xea vdd 0 ena enb 0 pg tail1 da dt out konref_ea",
+        "Xmirror vdd 0 ena enb pg vg vc nbias a dm vref vptat v f konref_mirror",
+        *testmux_lines(),
+        "* A2's output as an ideal sink",
+        "Ivg vg 0 2u",
+        "* PG servo: the master's sink grows with what branch B misses its target (in uA) by",
         "Vtarget target 0 2",
-        f"Btap tap 0 V = v(a) + {SERVO_RESISTANCE:g} * (i(vsense) - 1e-6 * v(target))",
-        f".nodeset v(pg)={supply - 1.5:.6g} v(vg)={supply - 0.8:.6g} v(kick)=0 v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7",
+        "Vsink pg sink 0",
+        f"Bpg sink 0 I = 1e-6 * v(target) + {PG_SERVO_GAIN:g} * (1e-6 * v(target) - i(vsense))",
+        "* A1's output held at PG's level",
+        "Eout held 0 pg 0 1",
+        "Vout held out 0",
+        "* tap servo: the tap rises with what A1 sinks beyond the master's current",
+        "Vshift shift 0 0",
+        f"Btap tap 0 V = v(a) + v(shift) + {SERVO_RESISTANCE:g} * (i(vout) - i(vsink))",
+        f".nodeset v(vg)={supply - 1.5:.6g} v(vc)={0.4 * supply - 0.8:.6g} v(a)=0.7",
     ]
-    return deck("Konref A1 block run", header, netlist, ACTIVE_OPTIONS, supply, body, [OP_SEARCH, *points])
+    return deck("Konref A1 block run", header, netlist, ACTIVE_OPTIONS, supply, body, points)
 
 
 def a2_deck(header, netlist, supply, bias, temperatures=TEMPERATURES):
@@ -419,13 +467,16 @@ def run_mirror(header, netlist, supply, bias, folder, temperatures=TEMPERATURES)
 
 def run_a1(header, netlist, supply, bias, folder, temperatures=TEMPERATURES):
     """A1's offset over temperature, V(A) - V(TAP) in mV."""
-    values = parse_points(run(a1_deck(header, netlist, supply, bias, temperatures), folder, "a1"), "a1_point", 3, len(temperatures))
-    vos, ib, kick = values.T
-    if np.any(kick > readout.RELEASED_KICK):
-        raise BlockError(f"a1: start-up not released (KICK up to {kick.max():.3f} V)")
+    values = parse_points(run(a1_deck(header, netlist, supply, bias, temperatures), folder, "a1"), "a1_point", 4, len(temperatures))
+    vos, ib, slope, correction = values.T
     miss = np.abs(ib - bias["b"])
     if np.any(miss > SERVO_TOLERANCE):
-        raise BlockError(f"a1: branch B missed its target by up to {miss.max() * 1e9:.1f} nA; A1 is not in its range")
+        raise BlockError(f"a1: branch B missed its target by up to {miss.max() * 1e9:.1f} nA; the PG servo is not in its range")
+    if np.any(slope >= 0):
+        raise BlockError("a1: A1's output current does not fall as the tap rises; A1 is not in its range")
+    if np.any(np.abs(correction) > TAP_CORRECTION):
+        raise BlockError(f"a1: the third point was corrected by up to {np.abs(correction).max() * 1e6:.2f} uV;"
+                         " the line through the first two is not A1's")
     return vos * 1e-3
 
 
