@@ -46,11 +46,17 @@ def say(text):
 
 
 def reference_sweep(header, netlist, supply, folder):
-    """VREF of the whole reference at code 16 over the box temperatures, each point settled."""
-    deck = readout.write_deck(os.path.join(folder, "reference.sp"), "Konref reference over temperature",
-                              header, netlist, "circuit/konref.spice", supply)
+    """VREF of the whole reference at code 16 over the box temperatures, each point continued.
+
+    Each temperature starts from the last one's end state, as in the tc bench. Settled each from
+    its own operating point, the sweep at tt needed ngspice's transient fallback at -10 C.
+    """
+    inputs = ("Konref reference over temperature", header, netlist, "circuit/konref.spice", supply)
+    deck = readout.write_deck(os.path.join(folder, "reference.sp"), *inputs)
     with readout.Simulator(deck, folder, os.path.join(folder, "reference.log")) as simulator:
-        temperatures, vrefs = readout.read_sweep(simulator, design.MID_CODE, supply)
+        temperatures, vrefs = readout.read_sweep_continued(
+            simulator, design.MID_CODE, supply, os.path.join(folder, "reference_nodes.sp"),
+            os.path.join(folder, "reference_state.sp"), inputs)
     return np.array(temperatures), np.array(vrefs)
 
 
