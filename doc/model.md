@@ -27,7 +27,7 @@ Every parameter comes from a block run that the bench makes at the corner, throu
 | core | konref_core with the tap selector at code 16 and the test multiplexer off; one forced current (0.8 to 3.6 uA) fed into node A and node D, 6 times it into node V, 4.5 times into VREF and once into VPTAT; F held at 0 V by a zero-volt source; 35 temperatures | VBE1 at node A, VBE2 at Q2's emitter b, RT' = (V(D) - V(b)) / I, every tap's fraction (code 16 through the selector), R4 as V(V) over the holding source's current, R2 as V(V) over the rest of node V's current, and R3 and Rp as V / I at their ports, which carries each resistor's value, its temperature coefficients and the leakage at its node |
 | Q3 | konref_core with a forced current (2.0 to 7.0 uA) into F and node V held at V(F) by a voltage-controlled source, so that R4 carries nothing; 35 temperatures | VBE3 against Q3's current |
 | mirror | konref_mirror with ideal sinks on PG and VG and every output held at its voltage, F among them | kp, kv, kfp, kfv, kpp and rab; the currents into VREF and into F are each split into their two parts by a second point with VG tied to VDD |
-| A1 | the core's pair, konref_ea, the mirrors and the start-up, with a servo on the tap that holds branch B at its current | Vos1 = V(A) - V(TAP) |
+| A1 | the core's pair, konref_ea and the mirrors, the loop opened at PG: an ideal sink holds PG where branch B carries its current, A1's output sits at PG's level, and a servo on the tap, read at three shifts, finds where A1 sinks the master's current | Vos1 = V(A) - V(TAP) |
 | A2 | konref_vi driving node V through the VBE copy into R2 and R4, the core with Q3, the mirrors and the start-up, PG sunk at its current | Vos2 = V(V) - V(A) |
 
 With F held at 0 V, node V sits at about 0.25 to 1.1 V and R2 carries 0.9 to 4 uA at tt, which spans node V and R2's current in the reference at every corner. R4 carries -0.3 uA in the reference, outside any forced current, so the model takes it at one value a temperature; the kit's res_high_po has no voltage coefficient, and the model refuses an R4 that moves by more than 0.01 % over the run. The mirror and amplifier runs hold their nodes at the state that the core run and ideal gains (kfp = kfv = 1) give; their ratios and offsets move that state by well under a percent. The core and Q3 runs solve at reltol 1e-6 and the others at 1e-5, since at ngspice's default of 1e-3 the mirror ratios jitter by 0.1 %, about 1 mV at VREF.
@@ -65,7 +65,7 @@ At each corner the bench prints what the metal moves VREF at code 16 and its box
 
 ## Agreement
 
-The bench compares the model's VREF at code 16 with the whole reference's, each temperature of -40 to 125 C in 5 C steps settled by a transient as in the tc bench, at the corner's supply. `agreement_mv` is the largest difference.
+The bench compares the model's VREF at code 16 with the whole reference's, each temperature of -40 to 125 C in 5 C steps continued from the last one's end state, as in the tc bench, at the corner's supply. `agreement_mv` is the largest difference.
 
 | Corner | Supply | Largest difference | Where |
 |---|---|---|---|
