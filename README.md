@@ -112,7 +112,7 @@ The netlists differ in the order of their devices, so the same seed draws anothe
     f RT' IPTAT = VBE1(rab IPTAT) - VBE2(IPTAT) - Vos1,   V(V) = VBE1 + Vos2,   IPV = V(V) / R2 + I4
     I4 = (V(V) - VBE3(IF + I4)) / R4,   IF = kfp IPTAT + kfv IPV,   VREF = R3 (kp IPTAT + kv IPV)
 
-with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.133 and 0.134 mV at tt, ss_cold and ff_hot in the CI run of the results table, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (99.35 % at 60 ppm/C, and 81.55 % at 30 ppm/C on a line of its own, in that CI run; a run of the same bench by hand on the circuit before its last re-centring gave 97.95 % and 75.60 %) and the box by error source, and states the output noise from `.noise` as an estimate (`konref/noise.py`: 18.7 uV/sqrt(Hz) at 10 Hz, 2.00 uV/sqrt(Hz) at 1 kHz, 127.0 uV rms from 0.1 to 10 Hz in the CI run). `doc/model.md` has the equations, the parameters and the breakdown. The bench took about 12.5 minutes at tt and 3 at the other corners in the CI run.
+with every parameter from block runs that the bench `model` makes at the same corner (`konref/blocks.py`): the core with a forced current over temperature for the pnps, the resistors (R4 split from R2 with F held at 0 V) and the divider's fractions, Q3 with a forced current for its VBE, the mirrors for kp, kv, kfp, kfv and the branch ratio, and each amplifier in its own run for its offset. The series metal that `make layout` reports is a term of its own. At each corner the bench compares the model's VREF at code 16 from -40 to 125 C, without the metal, with the whole reference's on the extracted core, which has none (0.132, 0.133 and 0.134 mV at tt, ss_cold and ff_hot in the CI run of the results table, against 1.5 mV), and prints what the metal moves VREF and the box by (about -0.01 mV and +0.02 ppm/C). At tt it also runs every block over 24 mismatch seeds, trims 2,000 modelled instances with the metal by the product's trim procedure and prints their yield (99.35 % at 60 ppm/C, and 81.55 % at 30 ppm/C on a line of its own, in that CI run; a run of the same bench by hand on the circuit before its last re-centring gave 97.95 % and 75.60 %) and the box by error source. The output noise estimate is no longer part of this bench, since no row judges it: `make noise` and `make datasheet` run it outside CI (below). `doc/model.md` has the equations, the parameters and the breakdown. The bench took about 12.5 minutes at tt and 3 at the other corners in the CI run.
 
 The planted fault `vbe_copy_left_out` leaves one VBE copy into VREF out; the model's mirror run then reads kv of 1.0 instead of 2.0, and function_typical fails.
 
@@ -247,7 +247,13 @@ Outside CI, you run each block's shortest bench and the supply ramp, dip and ena
 
 which takes about 8 minutes (four benches side by side) and rewrites `doc/crossings.md`, the record of those runs.
 
-Outside CI, you simulate the datasheet's curves at tt on the extracted core, with the noise estimate of `konref/noise.py`, with
+Outside CI, you estimate the output noise at tt on the extracted core with `.noise` (`konref/noise.py`), split by device group at 1 Hz and 1 kHz, with
+
+    make noise
+
+which writes `build/noise.md`.
+
+Outside CI, you simulate the datasheet's curves at tt on the extracted core, with the same noise estimate and its split by device group, with
 
     make datasheet
 
