@@ -619,3 +619,29 @@ and the diode. With the amplifiers on KICK instead of KICKA it settled there, bu
 -40 C, 4.0 V ended with VREF at 1.65 V; stronger diodes in A2 (2/1) settled it only at 96 us. The
 earlier try with bias from TG and -94 degrees at ss_cold was most likely the same undamped
 regulator.
+
+## A1's block run needed the transient fallback
+
+Once the Python benches failed any operating point that needed ngspice's transient fallback, the
+model bench failed at tt in A1's block run. That run closed the core loop through A1, so it was
+self-biased (A1's tail hangs on PG, which A1 drives), and its tap servo had a loop gain of about
+3000; gmin and source stepping ended in NaN at most temperatures, with "singular matrix" at the
+pnps' emitters, and which points failed moved with every small change of the deck (nodesets at
+the true levels, rshunt, KLU, more gmin steps and a continued sweep over temperature all failed
+somewhere). A voltage servo on PG started Newton near -1400 V. The run now opens the loop at PG:
+a current sink holds PG where branch B carries its target, A1's output is held at PG's level on a
+source whose current is measured, and a gentle tap servo is read at three operating points, the
+last where the line through the first two crosses zero. Where the old deck had converged without
+the fallback, the two agree within 1 nV. The bench's sweep of the whole reference then needed the
+fallback at -10 C from a fresh operating point, and now continues from point to point as the tc
+bench does.
+
+## Two running states at cold
+
+At tt and -40 C the whole reference settles at VREF 1.200466 V from an operating point, and stays
+there to 1 uV over 20 ms, but at 1.200271 V when the temperature is continued down from -25 C
+(runs by hand on the model bench's tt decks). The two states differ by 241 uV on VC and by tens of
+millivolts inside the start-up's stack and clamp, while node A moves by 7.7 uV, so the start-up's
+released state sets VC, and through it VREF, by about 0.2 mV. With the continued sweep the model
+bench meets the whole reference within 0.33 mV at tt against 0.13 mV before; the row's limit is
+1.5 mV. The cause is not mended.
