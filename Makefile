@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/konref.toml
 CORE_CONFIG := signoff/konref_core.toml
 
-.PHONY: all netlists models layout layout-png reference verilog taps test signoff blocks crossings tc-mismatch error-budget noise datasheet clean
+.PHONY: all netlists models layout layout-png reference verilog taps test signoff blocks buffer crossings tc-mismatch error-budget noise datasheet clean
 
 all: netlists models layout
 
@@ -59,6 +59,24 @@ signoff: all
 # Run each block's own bench at tt
 blocks: models
 	for deck in benches/blocks/*.sp; do echo "block bench $$deck"; ngspice -b $$deck || exit 1; done
+
+# Run the output buffer's block benches at tt, ss_cold and ff_hot, outside CI
+# Each deck's three header lines (model header, temperature, supply) are rewritten into a copy.
+BUFFER_DECKS := buffer_loop buffer_settling buffer_startup buffer_psrr
+BUFFER_CORNERS := tt:27:3.3 ss_cold:-40:2.5 ff_hot:125:4.0
+buffer: models
+	mkdir -p build/buffer
+	status=0; for deck in $(BUFFER_DECKS); do for point in $(BUFFER_CORNERS); do \
+	  corner=$${point%%:*}; rest=$${point#*:}; temperature=$${rest%%:*}; supply=$${rest#*:}; \
+	  copy=build/buffer/$${deck}_$$corner.sp; \
+	  sed -e "s#^\.include build/models/tt\.spice#.include build/models/$$corner.spice#" \
+	      -e "s#^\.param temperature=27#.param temperature=$$temperature#" \
+	      -e "s#^\.param supply=3\.3#.param supply=$$supply#" benches/blocks/$$deck.sp > $$copy; \
+	  echo "block bench $$deck at $$corner"; \
+	  ngspice -b $$copy > build/buffer/$${deck}_$$corner.log 2>&1; \
+	  grep -E '^[a-z_0-9]+ = |^PASS|^FAIL' build/buffer/$${deck}_$$corner.log; \
+	  grep -q '^PASS' build/buffer/$${deck}_$$corner.log || status=1; \
+	done; done; exit $$status
 
 # Record the trimmed box over 30 fixed seeds at tt and 3.3 V, outside CI
 RECORD ?= doc/tc_mismatch_after.md
