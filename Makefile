@@ -66,7 +66,7 @@ BUFFER_DECKS := buffer_loop buffer_settling buffer_startup buffer_psrr
 BUFFER_CORNERS := tt:27:3.3 ss_cold:-40:2.5 ff_hot:125:4.0
 buffer: models
 	mkdir -p build/buffer
-	status=0; for deck in $(BUFFER_DECKS); do for point in $(BUFFER_CORNERS); do \
+	@status=0; for deck in $(BUFFER_DECKS); do for point in $(BUFFER_CORNERS); do \
 	  corner=$${point%%:*}; rest=$${point#*:}; temperature=$${rest%%:*}; supply=$${rest#*:}; \
 	  copy=build/buffer/$${deck}_$$corner.sp; \
 	  sed -e "s#^\.include build/models/tt\.spice#.include build/models/$$corner.spice#" \

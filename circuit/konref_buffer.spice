@@ -100,9 +100,10 @@ XIBD S2 PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 XCG2 D1 VCG S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * first-stage load capacitor
-* It holds the crossover of the local loop through XCM and the decoupling to 5 to 8 MHz, about
-* half its -180 degree frequency; without it that loop crossed higher and the kick rang.
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 20 fF
+* It holds the crossover of the local loop through XCM and the decoupling well below that loop's
+* -180 degree frequency; without it the kick rang. The value is tuned with the settling bench:
+* 20 fF left 0.14 mV at ss_cold and 0.18 mV at ss, 125 C, 2.5 V; 55 fF leaves under 0.08 mV.
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
 
 * feedback divider, 36 units of R3's segment (306 kohm, 3.9 uA), tap at unit 18
 * Both halves span the same 0 to 1.2 V as R3 around MID, so their ratio errors match.
