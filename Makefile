@@ -60,7 +60,7 @@ signoff: all
 blocks: models
 	for deck in benches/blocks/*.sp; do echo "block bench $$deck"; ngspice -b $$deck || exit 1; done
 
-# Run the output buffer's block benches at tt, ss_cold and ff_hot, outside CI
+# Run the output buffer's block benches at tt, ss_cold and ff_hot, and its mismatch bench at tt, outside CI
 # Each deck's three header lines (model header, temperature, supply) are rewritten into a copy.
 BUFFER_DECKS := buffer_loop buffer_settling buffer_startup buffer_psrr
 BUFFER_CORNERS := tt:27:3.3 ss_cold:-40:2.5 ff_hot:125:4.0
@@ -76,7 +76,12 @@ buffer: models
 	  ngspice -b $$copy > build/buffer/$${deck}_$$corner.log 2>&1; \
 	  grep -E '^[a-z_0-9]+ = |^PASS|^FAIL' build/buffer/$${deck}_$$corner.log; \
 	  grep -q '^PASS' build/buffer/$${deck}_$$corner.log || status=1; \
-	done; done; exit $$status
+	done; done; \
+	echo "block bench buffer_mismatch at tt"; \
+	ngspice -b benches/blocks/buffer_mismatch.sp > build/buffer/buffer_mismatch_tt.log 2>&1; \
+	grep -E '^[a-z_0-9]+ = |^PASS|^FAIL' build/buffer/buffer_mismatch_tt.log; \
+	grep -q '^PASS' build/buffer/buffer_mismatch_tt.log || status=1; \
+	exit $$status
 
 # Record the trimmed box over 30 fixed seeds at tt and 3.3 V, outside CI
 RECORD ?= doc/tc_mismatch_after.md
