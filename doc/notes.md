@@ -645,3 +645,21 @@ millivolts inside the start-up's stack and clamp, while node A moves by 7.7 uV, 
 released state sets VC, and through it VREF, by about 0.2 mV. With the continued sweep the model
 bench meets the whole reference within 0.33 mV at tt against 0.13 mV before; the row's limit is
 1.5 mV. The cause is not mended.
+
+## Buffer: first cut of konref_buffer
+
+The buffer is built as a block with its own benches (`make buffer`), not yet in the top. Its first
+cut put its Miller capacitor on the output master's gate, as A1's sits on PG; that node is a
+low-impedance diode, so the 39 pF pole was never split. The capacitor now runs from VREFB into the
+source of a PMOS common-gate device that feeds the load mirror's diode side. A plain mirror load
+left VREFB 3 to 7 mV high at ff_hot, since D1 sat at the NMOS device's weak-inversion VGS, so MID's
+side is folded through a cascode set by a replica stack. The transient oscillated at 5 to 9 MHz
+while the broken-loop bench read 60 to 80 degrees: the inner loop through the Miller capacitor was
+unstable by itself, which a break at the tap cannot show; 4 uA in the common-gate device, bypass
+capacitors on the bias lines and 55 fF on D1 cured it. Over 30 seeds VREFB - 1.2 V then read 4.68
+mV sigma against the 1 mV row: the load mirror carried the compensation current (2.9 mV a device
+by a sensitivity run) and the 4 uA sources 1.2 mV each. A slow path now sets the DC level: a large
+PMOS pair with a long load integrates the error and steers at most 0.5 uA between D1 and the fast
+mirror, and the divider is two strings; 0.86 mV sigma and a mean of -0.18 mV. The start-up at
+ss_cold still moves with the integrator's capacitor (20.9 us at 1.25 pF against 14.6 us at 0.8
+pF), and the settling at ss, 125 C, 2.5 V reads -0.144 mV against 0.15 mV.
