@@ -24,7 +24,7 @@ def main():
     # Trim at 27 C and 3.3 V, then sweep the temperature at the row's supply
     print(f"tc: trimming at {readout.TRIM_SUPPLY:g} V and {readout.TRIM_TEMPERATURE:g} C", flush=True)
     with readout.Simulator(deck, folder, os.path.join(folder, "tc.log")) as simulator:
-        readings = readout.read_test_pin(simulator)
+        readings = readout.read_test_pin(simulator, inputs=inputs)
         print("tc: readings VREF {vref:.6f} V, VBE {vbe:.6f} V, VPTAT {vptat:.6f} V".format(**readings), flush=True)
         code = trim.trim_code(readings["vref"], readings["vbe"], readings["vptat"])
         print(f"tc: code {code}, sweeping {readout.SWEEP_LOW:g} to {readout.SWEEP_HIGH:g} C at {supply:g} V ({method})", flush=True)

@@ -58,10 +58,11 @@ def netlist():
 
 def temperature_curves(header, cells):
     """Trim at 27 C and 3.3 V as a tester does, then VREF against temperature at each supply."""
-    deck = readout.write_deck(os.path.join(FOLDER, "temperature.sp"), "Konref trimmed VREF against temperature", header, cells, TOP, readout.TRIM_SUPPLY)
+    inputs = ("Konref trimmed VREF against temperature", header, cells, TOP, readout.TRIM_SUPPLY)
+    deck = readout.write_deck(os.path.join(FOLDER, "temperature.sp"), *inputs)
     curves = {}
     with readout.Simulator(deck, FOLDER, os.path.join(FOLDER, "temperature.log")) as simulator:
-        readings = readout.read_test_pin(simulator)
+        readings = readout.read_test_pin(simulator, inputs=inputs)
         code = trim.trim_code(readings["vref"], readings["vbe"], readings["vptat"])
         say("readings VREF {vref:.4f} V, VBE {vbe:.4f} V, VPTAT {vptat:.4f} V; trim code {code}".format(code=code, **readings))
         for supply in SUPPLIES:
@@ -89,10 +90,11 @@ def supply_curve(header, cells):
 
 def trim_curve(header, cells):
     """VREF against trim code at 27 C and 3.3 V, test off."""
-    deck = readout.write_deck(os.path.join(FOLDER, "codes.sp"), "Konref VREF against trim code", header, cells, TOP, readout.TRIM_SUPPLY)
+    inputs = ("Konref VREF against trim code", header, cells, TOP, readout.TRIM_SUPPLY)
+    deck = readout.write_deck(os.path.join(FOLDER, "codes.sp"), *inputs)
     codes = list(range(design.CODES))
     with readout.Simulator(deck, FOLDER, os.path.join(FOLDER, "codes.log")) as simulator:
-        vrefs = [readout.read_vref(simulator, code, readout.TRIM_SUPPLY, 27.0) for code in codes]
+        vrefs = [readout.read_vref(simulator, code, readout.TRIM_SUPPLY, 27.0, inputs) for code in codes]
     steps = np.abs(np.diff(vrefs)) * 1e3
     say(
         f"  VREF {vrefs[0]:.4f} V at code 0, {vrefs[16]:.4f} V at 16, {vrefs[31]:.4f} V at 31, "

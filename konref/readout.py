@@ -32,6 +32,10 @@ SETTLE_STOP_US = 100.0
 SETTLE_CHECK_US = 80.0
 SETTLE_DRIFT = 20e-6
 
+# Power-up of a continued reading from 0 V, long enough for the slowest start-up to settle
+POWER_UP_STOP_US = 250.0
+POWER_UP_CHECK_US = 230.0
+
 # Continued sweep: each temperature starts from the last one's node voltages
 CONTINUE_STOP_US = 30.0
 CONTINUE_CHECK_US = 25.0
@@ -450,8 +454,16 @@ def settle(simulator, temperature):
     return vref, values["konref_vtest"], values["konref_node_a"]
 
 
-def read_test_pin(simulator, supply=TRIM_SUPPLY, temperature=TRIM_TEMPERATURE):
-    """The three VTEST readings at code 16, as the tester takes them."""
+def read_test_pin(simulator, supply=TRIM_SUPPLY, temperature=TRIM_TEMPERATURE, inputs=None):
+    """The three VTEST readings at code 16, as the tester takes them.
+
+    With the deck's inputs, each reading is continued from the last state (read_points_continued);
+    without them, each comes from its own operating point.
+    """
+    if inputs is not None:
+        states = read_points_continued(simulator, [pin_levels(supply, select=select) for select in SELECTS.values()],
+                                       supply, temperature, inputs)
+        return {name: state["v(vtest)"] for name, state in zip(SELECTS, states)}
     readings = {}
     for name, select in SELECTS.items():
         _, vtest, _ = operating_point(simulator, pin_levels(supply, select=select), supply, temperature)
@@ -459,8 +471,10 @@ def read_test_pin(simulator, supply=TRIM_SUPPLY, temperature=TRIM_TEMPERATURE):
     return readings
 
 
-def read_vref(simulator, code, supply, temperature):
-    """VREF at a code with the test pin off."""
+def read_vref(simulator, code, supply, temperature, inputs=None):
+    """VREF at a code with the test pin off, continued from the last state when given the deck's inputs."""
+    if inputs is not None:
+        return read_points_continued(simulator, [pin_levels(supply, code=code)], supply, temperature, inputs)[0]["v(vref)"]
     vref, _, _ = operating_point(simulator, pin_levels(supply, code=code), supply, temperature)
     return vref
 
@@ -585,6 +599,54 @@ def extrapolated(state, previous):
     return {node: 2.0 * value - previous[node] for node, value in state.items()}
 
 
+def read_points_continued(simulator, level_sets, supply, temperature, inputs):
+    """The reference's node voltages at one temperature for each set of pin levels, in turn.
+
+    No operating point is solved from scratch, since with some mismatch seeds gmin and source
+    stepping fail and only ngspice's transient fallback finds the running state. The first set
+    powers up from 0 V in a transient with uic, which the start-up must bring to the running state;
+    or, when the session already holds a state, starts from it. Each later set holds every node at
+    the last state by the deck's .ic lines, solves the devices' inner nodes around them and releases
+    them into a 100 us transient. Every point must end running and with VREF still. The last state
+    stays on the session for the next call and for read_sweep_continued.
+    """
+    title, header, netlist, top, deck_supply = inputs
+    folder = simulator.folder
+    nodes_deck = os.path.join(folder, "readings_nodes.sp")
+    state_deck = os.path.join(folder, "readings_state.sp")
+    simulator.run(["set filetype=ascii"])
+    state = getattr(simulator, "carried_state", None)
+    states = []
+    for index, levels in enumerate(level_sets):
+        lines = alter_lines(levels, supply) + [f"option temp={temperature:.6g}"]
+        if state is None:
+            # Power up from 0 V, every node saved
+            write_deck(nodes_deck, title, header, netlist, top, deck_supply, save=False)
+            where = f"after a {POWER_UP_STOP_US:g} us power-up at {temperature:g} C"
+            simulator.run([f"source {os.path.abspath(nodes_deck)}"] + lines + [
+                f"tran 200n {POWER_UP_STOP_US:.6g}u {POWER_UP_CHECK_US - 1:.6g}u 200n uic",
+            ])
+            _, _, state = read_state(simulator, None, POWER_UP_STOP_US, POWER_UP_CHECK_US, where)
+            write_deck(state_deck, title, header, netlist, top, deck_supply, save=False, extra=state_lines(list(state)))
+            simulator.run([f"source {os.path.abspath(state_deck)}"])
+        else:
+            # Continue from the last state at the new levels
+            nodes = list(state)
+            if index == 0 and not os.path.isfile(state_deck):
+                write_deck(state_deck, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
+            simulator.run([f"source {os.path.abspath(state_deck)}"] if index == 0 else [])
+            where = f"after a {SETTLE_STOP_US:g} us continuation at {temperature:g} C"
+            simulator.run(
+                [f"alterparam {STATE_PARAMETER}{number}={state[node]:.12g}" for number, node in enumerate(nodes)]
+                + ["reset"] + lines
+                + [f"tran 200n {SETTLE_STOP_US:.6g}u {SETTLE_CHECK_US - 1:.6g}u 200n"]
+            )
+            _, _, state = read_state(simulator, nodes, SETTLE_STOP_US, SETTLE_CHECK_US, where)
+        states.append(state)
+    simulator.carried_state = state
+    return states
+
+
 def read_sweep_continued(simulator, code, supply, deck_path, state_deck_path, deck_inputs):
     """VREF at a code over the box temperatures, each point continued from the last.
 
@@ -601,14 +663,19 @@ def read_sweep_continued(simulator, code, supply, deck_path, state_deck_path, de
     simulator.run(["set filetype=ascii"])
 
     # Settle the first temperature on the deck that keeps every node
-    # Each transient saves from a step before its check time, so that the check is interpolated
-    write_deck(deck_path, title, header, netlist, top, deck_supply, save=False)
-    where = f"after a {SETTLE_STOP_US:g} us settle at {temperatures[0]:g} C"
-    simulator.run([f"source {os.path.abspath(deck_path)}"] + levels + [
-        f"option temp={temperatures[0]:.6g}",
-        f"tran 200n {SETTLE_STOP_US:.6g}u {SETTLE_CHECK_US - 1:.6g}u 200n",
-    ])
-    _, _, state = read_state(simulator, None, SETTLE_STOP_US, SETTLE_CHECK_US, where)
+    # Each transient saves from a step before its check time, so that the check is interpolated.
+    # A state that the session holds from its readings is continued to the first temperature.
+    carried = getattr(simulator, "carried_state", None)
+    if carried is not None:
+        state = read_points_continued(simulator, [pin_levels(supply, code=code)], supply, temperatures[0], deck_inputs)[0]
+    else:
+        write_deck(deck_path, title, header, netlist, top, deck_supply, save=False)
+        where = f"after a {SETTLE_STOP_US:g} us settle at {temperatures[0]:g} C"
+        simulator.run([f"source {os.path.abspath(deck_path)}"] + levels + [
+            f"option temp={temperatures[0]:.6g}",
+            f"tran 200n {SETTLE_STOP_US:.6g}u {SETTLE_CHECK_US - 1:.6g}u 200n",
+        ])
+        _, _, state = read_state(simulator, None, SETTLE_STOP_US, SETTLE_CHECK_US, where)
     nodes = list(state)
 
     # Carry the state as parameters of every node's .ic

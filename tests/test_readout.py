@@ -503,3 +503,29 @@ def test_extrapolated_state_steps_each_node_on():
 def test_extrapolated_state_needs_every_node():
     with pytest.raises(readout.ReadoutError, match="xdut.a"):
         readout.extrapolated({"v(vref)": 1.2, "v(xdut.a)": 0.69}, {"v(vref)": 1.2})
+
+
+def test_continued_readings_power_up_then_continue(tmp_path):
+    session = FakeContinuedSession(tmp_path)
+    inputs = continued_inputs(tmp_path)
+
+    # Check that the first reading powers up with uic and solves no operating point
+    first = readout.read_vref(session, 20, 3.3, 27.0, inputs)
+    print(f"first reading {first:.6f} V, {len(session.commands)} commands")
+    assert first == pytest.approx(1.2 + 27e-5, abs=1e-12)
+    assert sum(command.endswith(" uic") for command in session.commands) == 1
+    assert "reset" not in session.commands and not any(command.startswith("dc ") for command in session.commands)
+
+    # Check that the next one continues from the carried state without uic
+    count = len(session.commands)
+    second = readout.read_vref(session, 21, 3.3, 27.0, inputs)
+    later = session.commands[count:]
+    assert second == pytest.approx(first, abs=1e-12)
+    assert "reset" in later and not any(command.endswith(" uic") for command in later)
+    assert "alterparam konref_state0=1.20027" in later
+    assert session.carried_state["v(vref)"] == pytest.approx(second, abs=1e-12)
+
+
+def test_continued_readings_fail_when_not_running(tmp_path):
+    with pytest.raises(readout.ReadoutError, match="not running after a 250 us power-up at 27 C"):
+        readout.read_vref(FakeContinuedSession(tmp_path, broken_at=27.0), 16, 3.3, 27.0, continued_inputs(tmp_path))

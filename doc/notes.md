@@ -663,3 +663,15 @@ PMOS pair with a long load integrates the error and steers at most 0.5 uA betwee
 mirror, and the divider is two strings; 0.86 mV sigma and a mean of -0.18 mV. The start-up at
 ss_cold still moves with the integrator's capacitor (20.9 us at 1.25 pF against 14.6 us at 0.8
 pF), and the settling at ss, 125 C, 2.5 V reads -0.144 mV against 0.15 mV.
+
+## Trim readings that needed the transient fallback
+
+With the transient fallback refused, `signoff sim signoff/konref.toml tc --corner tt --samples 30
+--at vdd=3.3` failed at 16 of the first 26 seeds: the trim's readings took an operating point at
+each selection of the test pin, and at one of them gmin and source stepping failed and only the
+fallback found the running state. Before, the fallback's result had been taken without notice.
+The readings now solve no operating point from scratch. The first powers up from 0 V in a 250 us
+transient with `uic`, which the start-up must bring to the running state, and each later one
+holds every node at the last state by `.ic`, as the tc sweep does, and settles for 100 us at the
+new levels; the sweep then continues from the readings' state. The nominal box at tt and 3.3 V
+read 2.8256 ppm/C both ways.
