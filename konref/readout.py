@@ -33,8 +33,8 @@ SETTLE_CHECK_US = 80.0
 SETTLE_DRIFT = 20e-6
 
 # Power-up of a continued reading from 0 V, long enough for the slowest start-up to settle
-POWER_UP_STOP_US = 250.0
-POWER_UP_CHECK_US = 230.0
+POWER_UP_STOP_US = 500.0
+POWER_UP_CHECK_US = 480.0
 
 # Continued sweep: each temperature starts from the last one's node voltages
 CONTINUE_STOP_US = 30.0

@@ -527,5 +527,5 @@ def test_continued_readings_power_up_then_continue(tmp_path):
 
 
 def test_continued_readings_fail_when_not_running(tmp_path):
-    with pytest.raises(readout.ReadoutError, match="not running after a 250 us power-up at 27 C"):
+    with pytest.raises(readout.ReadoutError, match="not running after a 500 us power-up at 27 C"):
         readout.read_vref(FakeContinuedSession(tmp_path, broken_at=27.0), 16, 3.3, 27.0, continued_inputs(tmp_path))

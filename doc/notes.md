@@ -670,8 +670,10 @@ With the transient fallback refused, `signoff sim signoff/konref.toml tc --corne
 --at vdd=3.3` failed at 16 of the first 26 seeds: the trim's readings took an operating point at
 each selection of the test pin, and at one of them gmin and source stepping failed and only the
 fallback found the running state. Before, the fallback's result had been taken without notice.
-The readings now solve no operating point from scratch. The first powers up from 0 V in a 250 us
+The readings now solve no operating point from scratch. The first powers up from 0 V in a 500 us
 transient with `uic`, which the start-up must bring to the running state, and each later one
 holds every node at the last state by `.ic`, as the tc sweep does, and settles for 100 us at the
 new levels; the sweep then continues from the readings' state. The nominal box at tt and 3.3 V
-read 2.8256 ppm/C both ways.
+read 2.8256 ppm/C both ways, and the 30 seeds 2.61 to 58.32 ppm/C (seed 12) with a 250 us power-up.
+At ss_cold that power-up was too short: VREF still moved by 46 uV over its last 20 us at every
+seed, so it is 500 us.
