@@ -36,6 +36,12 @@ SETTLE_DRIFT = 20e-6
 POWER_UP_STOP_US = 500.0
 POWER_UP_CHECK_US = 480.0
 
+# Settle of each later continued reading
+# At ss_cold one seed's VPTAT reading still sat 9.8 mV off after 100 us at the sweep's drift limit,
+# and within 0.15 mV of its operating point after 1 ms.
+READING_STOP_US = 1000.0
+READING_CHECK_US = 980.0
+
 # Continued sweep: each temperature starts from the last one's node voltages
 CONTINUE_STOP_US = 30.0
 CONTINUE_CHECK_US = 25.0
@@ -607,7 +613,7 @@ def read_points_continued(simulator, level_sets, supply, temperature, inputs):
     powers up from 0 V in a transient with uic, which the start-up must bring to the running state;
     or, when the session already holds a state, starts from it. Each later set holds every node at
     the last state by the deck's .ic lines, solves the devices' inner nodes around them and releases
-    them into a 100 us transient. Every point must end running and with VREF still. The last state
+    them into a 1 ms transient. Every point must end running and with VREF still. The last state
     stays on the session for the next call and for read_sweep_continued.
     """
     title, header, netlist, top, deck_supply = inputs
@@ -635,13 +641,13 @@ def read_points_continued(simulator, level_sets, supply, temperature, inputs):
             if index == 0 and not os.path.isfile(state_deck):
                 write_deck(state_deck, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
             simulator.run([f"source {os.path.abspath(state_deck)}"] if index == 0 else [])
-            where = f"after a {SETTLE_STOP_US:g} us continuation at {temperature:g} C"
+            where = f"after a {READING_STOP_US:g} us continuation at {temperature:g} C"
             simulator.run(
                 [f"alterparam {STATE_PARAMETER}{number}={state[node]:.12g}" for number, node in enumerate(nodes)]
                 + ["reset"] + lines
-                + [f"tran 200n {SETTLE_STOP_US:.6g}u {SETTLE_CHECK_US - 1:.6g}u 200n"]
+                + [f"tran 200n {READING_STOP_US:.6g}u {READING_CHECK_US - 1:.6g}u 200n"]
             )
-            _, _, state = read_state(simulator, nodes, SETTLE_STOP_US, SETTLE_CHECK_US, where)
+            _, _, state = read_state(simulator, nodes, READING_STOP_US, READING_CHECK_US, where)
         states.append(state)
     simulator.carried_state = state
     return states

@@ -76,7 +76,7 @@ where va and vp are the voltages on the amplifier and the load side of the probe
 
 | Script | Steps |
 |---|---|
-| trim | Reads V(VTEST) with SEL = 01, 10 and 11 at code 16, at the row's 27 C and 3.3 V; `konref.trim.trim_code` picks the code; VREF at that code, and the figure is its distance from 1.200 V in mV. The first reading powers up from 0 V in a 500 us transient with `uic`, and each later one, the VREF at the code among them, continues from the last state for 100 us (below); each must end running and settled |
+| trim | Reads V(VTEST) with SEL = 01, 10 and 11 at code 16, at the row's 27 C and 3.3 V; `konref.trim.trim_code` picks the code; VREF at that code, and the figure is its distance from 1.200 V in mV. The first reading powers up from 0 V in a 500 us transient with `uic`, and each later one, the VREF at the code among them, continues from the last state for 1 ms (below); each must end running and settled |
 | tc | The same readings and code at 27 C and 3.3 V, then the temperature from -40 to 125 C in 5 C steps, at the code and the row's supply. A 100 us transient continues from the readings' state to -40 C. Each later temperature holds every node by `.ic` at a start state, solves the devices' inner nodes around it, and releases it into a transient: 60 us from the node voltages that -40 C ended on for the first step, then 30 us from each node's end voltage stepped on by its change over the last step. Each point must end with the core running and VREF moving under 20 uV over its last 20 us (5 us for the continued points); the figure is (max - min) / (mean x 165 C) in ppm/C |
 
 The trim bench simulates only the chosen code, since the trimrange bench covers every code. No reading of either bench solves an operating point from scratch: with some mismatch seeds gmin and source stepping fail at a reading, and only ngspice's transient fallback, which the benches refuse, found the running state (record "Trim readings that needed the transient fallback" in `doc/notes.md`). The tc bench carries each temperature's end state into the next as parameters of one `.ic` line a node (`alterparam`, then `reset`, which rebuilds the circuit from memory in about 0.3 s), since an operating point at a new temperature needs gmin stepping and a DC sweep of temperature falls back on it after a few points. The `.ic` lines work without `uic`, so the nodes inside the devices, which take no `.ic`, are solved at the start. The loops ring for about 40 us after a step of the temperature, so a start from the last end state alone needs a 60 us run; the stepped-on start lies within microvolts of the new state and settles in 30 us. `python3 benches/tc.py --method transient` runs the former sweep, a 100 us transient from its own operating point at every temperature, for comparison; the record "tc bench run time" compares the two. The deck writing, the parsing of printed values and the figures' arithmetic are in `konref/readout.py`, with its tests in `tests/test_readout.py`.

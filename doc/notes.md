@@ -676,4 +676,8 @@ holds every node at the last state by `.ic`, as the tc sweep does, and settles f
 new levels; the sweep then continues from the readings' state. The nominal box at tt and 3.3 V
 read 2.8256 ppm/C both ways, and the 30 seeds 2.61 to 58.32 ppm/C (seed 12) with a 250 us power-up.
 At ss_cold that power-up was too short: VREF still moved by 46 uV over its last 20 us at every
-seed, so it is 500 us.
+seed, so it is 500 us. At ss_cold two seeds then failed the readings' cross-check (VREF against VBE,
+VPTAT and the R4 term, 17.6 mV off at seed 23): after 100 us at the new selection the VPTAT
+reading sat 9.8 mV from where an operating point put it, though it moved under 20 uV over its
+last 20 us. After 1 ms it lay within 0.15 mV of the operating point and the seed trimmed to 0.63
+mV, so each later reading settles for 1 ms. What settles so slowly at that selection is not found.
