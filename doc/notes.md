@@ -681,3 +681,19 @@ VPTAT and the R4 term, 17.6 mV off at seed 23): after 100 us at the new selectio
 reading sat 9.8 mV from where an operating point put it, though it moved under 20 uV over its
 last 20 us. After 1 ms it lay within 0.15 mV of the operating point and the seed trimmed to 0.63
 mV, so each later reading settles for 1 ms. What settles so slowly at that selection is not found.
+
+## Miller return: the limit cycle's causes
+
+A follow-up of the third try (branch work-h11, not landed) found three causes of the limit cycle.
+A2's regulator lifts X2 to VDD at once when VG falls and ST2 with it, but its sink lowers X2 at
+only about 0.15 V/us, so both common-gate devices stayed off and A2 had no Miller path. The kick
+overcharged both load mirrors: the hold of X and the followers from KICK charged DA to 1.5 to 1.6 V
+against its 1.1 V, DT was held low, PG overshot and the start-up fired again every 4 us. And the
+common-gate device can take from DT2 no more than its bias, a quarter of the tail current, so a
+fast fall of VG cuts it off, which alone kept A2 in a 4.5 us cycle at ff, 27 C, 4.0 V. Removing
+the kick hold and the followers gave an enable figure at every ss_cold point (50.6 us at worst)
+but slowed every ramp (up to 100 us) and left ff, 27 C, 4.0 V without one; a limiter in the
+regulator's pull-up made A2 oscillate at ss, 27 C with no kick; a bias equal to the tail current
+cured the cycle but cost the first stage its headroom at -40 C and 2.5 V (psrr_1khz 18.9 dB,
+VREF moved by up to 8 mV). What is left is a way for the common-gate device to take more than its
+bias from DT2 on a fast fall, without doubling the load current.
