@@ -146,8 +146,8 @@ def bench_circuit(supply, save=True):
         ".save v(vref) v(vtest) v(xdut.a) v(xdut.kick)" if save else "* every node saved",
         "",
         "* start near the running state",
-        f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g}"
-        f" v(xdut.vg)={supply - 1.5:.6g} v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={0.4 * supply - 0.8:.6g}",
+        f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g} v(xdut.vg)={supply - 1.75:.6g}"
+        f" v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={supply - 2.55:.6g} v(xdut.nbias)=1.1",
     ]
     return "\n".join(lines) + "\n"
 

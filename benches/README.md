@@ -10,7 +10,7 @@ Once the core is drawn, both configurations simulate its extraction. The drawn c
 
 Every bench drives VDD from `{vdd}` through 10 ohm and every control pin (EN, TRIM4 to TRIM0, SEL1 and SEL0) through 1 kohm. A pin that switches has 100 ns edges. A pin that stays put is held by a DC source, and the mid code 16 is TRIM4 high. VREF carries its 10 pF gate load and VTEST the tester, 1 kohm into 100 pF.
 
-An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels (the start-up gate KICK at 0 V and the cascode bias VC at 0.4 VDD - 0.8 V among them) and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop) and the trimrange bench also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. Where gmin and source stepping both fail, ngspice falls back on a transient operating point of 10 us, which ends before the start-up releases, so the benches built on an operating point set `optran 1 1 1 100n 300u 0` to make that fallback 300 us long. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
+An operating point of a self-biased loop can land in the dead state, so every bench starts from nodesets near the running levels (the start-up gate KICK at 0 V, the cascode bias VC at VDD - 2.55 V and NBIAS at 1.1 V among them) and checks that the core conducts (VREF above 0.5 V and node A above 0.3 V) before it prints a figure. The benches built on an operating point (psrr, offset, loop) and the trimrange bench also require VREF between 1.1 and 1.3 V and the start-up gate KICK below 0.3 V, well under the injectors' threshold (it reaches 0.135 V at ss_cold and 4.0 V). Under ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), in which the sign-off runs the decks and the readout runs its sessions, an operating point above about 55 C can end on a state that the circuit never holds, with the start-up half on and VREF near 0.93 V, and DC sweeps of temperature or supply are worse, because each of their points restarts from gmin stepping. The line and tc benches therefore step the supply or the temperature and settle each point by transient. Where gmin and source stepping both fail, ngspice falls back on a transient operating point of 10 us, which ends before the start-up releases, so the benches built on an operating point set `optran 1 1 1 100n 300u 0` to make that fallback 300 us long. A measure that finds no event keeps its old value in ngspice, so each bench also checks its measures. When a check fails, the bench prints a line saying so and no figure, and the run fails.
 
 ## Benches
 

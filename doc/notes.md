@@ -697,3 +697,11 @@ regulator's pull-up made A2 oscillate at ss, 27 C with no kick; a bias equal to 
 cured the cycle but cost the first stage its headroom at -40 C and 2.5 V (psrr_1khz 18.9 dB,
 VREF moved by up to 8 mV). What is left is a way for the common-gate device to take more than its
 bias from DT2 on a fast fall, without doubling the load current.
+
+## The noise test's operating point needed the fallback
+
+The first CI run of this circuit stopped in `make test`: the noise estimate's operating point on
+the schematic needed ngspice's transient fallback. The benches' nodesets still put VC at 0.4 VDD
+- 0.8 V (0.52 V at 3.3 V), a level from before the cascode bias diode was widened and the NBIAS
+leg changed; VC runs at 0.73 V and VG at VDD - 1.77 V at tt, 27 C, 3.3 V. With VC at VDD - 2.55
+V, VG at VDD - 1.75 V and NBIAS at 1.1 V the same operating point converges by gmin stepping.
