@@ -549,7 +549,7 @@ def bench_text(header, netlist, top, supply):
             raise NoiseError(f"deck input {name} is missing")
 
     # Drop the bench's .save line, since a restricted save makes ngspice refuse .noise
-    bench = [line for line in readout.bench_circuit(supply).splitlines() if not line.startswith(".save")]
+    bench = [line for line in readout.bench_circuit(supply, levels="running").splitlines() if not line.startswith(".save")]
     return (
         f".include {os.path.abspath(header)}\n"
         f".include {os.path.abspath(netlist)}\n"

@@ -117,10 +117,18 @@ def alter_lines(levels, supply):
     return lines
 
 
-def bench_circuit(supply, save=True):
+def running_nodesets(supply):
+    """Nodesets at the running levels at tt, 27 C: VC, VG and NBIAS as the present circuit holds them."""
+    return (f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g} v(xdut.vg)={supply - 1.75:.6g}"
+            f" v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={supply - 2.55:.6g} v(xdut.nbias)=1.1")
+
+
+def bench_circuit(supply, save=True, levels="sweep"):
     """Bench netlist around the top: supply, pins, loads and start levels.
 
-    Without the save line every node is kept, as the continued sweep needs.
+    Without the save line every node is kept, as the continued sweep needs. The noise estimate's
+    operating point takes the present running levels (levels="running"); the sweeps keep the
+    former ones, from which the model bench's sweep was shown to converge without the fallback.
     """
     supply = check_supply(supply)
     lines = [
@@ -146,8 +154,9 @@ def bench_circuit(supply, save=True):
         ".save v(vref) v(vtest) v(xdut.a) v(xdut.kick)" if save else "* every node saved",
         "",
         "* start near the running state",
-        f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g} v(xdut.vg)={supply - 1.75:.6g}"
-        f" v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={supply - 2.55:.6g} v(xdut.nbias)=1.1",
+        running_nodesets(supply) if levels == "running" else
+        f".nodeset v(xdut.a)=0.7 v(xdut.v)=0.7 v(xdut.pg)={supply - 1.5:.6g}"
+        f" v(xdut.vg)={supply - 1.5:.6g} v(vref)=1.2 v(xdut.kick)=0 v(xdut.vc)={0.4 * supply - 0.8:.6g}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -54,41 +54,46 @@ R3's midpoint MID is a port of the core for a buffered output, which the macro d
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit e9452a5 on 2026-12-26 with an empty HOME (29.4 minutes in all; `signoff run` ended SIGNOFF OPEN, with only false_state_recovery failing, which `signoff/pending` lists, and the drawn core's configuration SIGNOFF PASS). Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other seven cells (konref_ea, konref_vi, konref_mirror, konref_trim, konref_startup, konref_testmux and konref_logic) as schematics with junction areas and estimated wire loads. The report of `signoff run` labels such figures "met on the schematic", because signoff gives that label while any listed cell of the configuration has no layout; this is its documented behaviour. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner.
+The figures below come from the whole `signoff run signoff/konref.toml` inside `.ci/run`, run on a clean clone of commit 5a3d7ef on 2026-12-26 with an empty HOME and `../shared` beside it. That run did not pass. `make test` passed (471 tests in 5.7 minutes) and the drawn core's configuration ended SIGNOFF PASS, but the reference's configuration ended SIGNOFF FAIL (its spec check in ERROR; the planted faults, 3 of 3, were caught): model_agreement and model_yield printed no figure at tt, because the model bench's sweep of the whole reference needed ngspice's transient fallback once the benches' nodesets had been moved to the present running levels in that commit. The next commit gives those levels to the noise estimate alone and keeps the former nodesets elsewhere; with it `signoff sim signoff/konref.toml model --corner tt` read model_agreement 0.3258 mV and model_yield 99.35 %, and `pytest tests/test_noise.py tests/test_readout.py` passed (153 tests), but the whole CI was not run again. The run took 40.7 minutes in all, over the 30 minutes that CI is allowed: its spec check alone took 30.8 minutes, mostly the loop bench's sweep of both margins over the extremes and the trim readings' 1 ms continuations. Every other row either passed or failed only where `signoff/pending` lists it. Only konref_core is drawn, so each figure comes from Magic's extraction of the core, with its wiring capacitance, and the other blocks as schematics with junction areas and estimated wire loads; signoff labels such figures "on the schematic". A figure is the worst over the row's conditions and corners.
 
-An earlier CI run (commit c8dda69) failed line_regulation, because the bench stepped VDD from the corner's level down to 2.5 V in 1 us and the corrected core took about 80 us to recover at -40 C. The bench now powers up at 2.5 V and steps upward, and the drop is listed as supply_drop in `signoff/pending` (`doc/notes.md`). false_state_recovery printed no figure there, because its run then ended at 100 us, before the reference had settled at ff_hot and 4.0 V (now 200 us). Every other figure of that run equals this one's.
-
-| Row | Limit | tt | ss_cold | ff_hot |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.2005 V | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.2005 V | 1.2017 V | 1.2006 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.41 mV | 1.40 mV | 1.54 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
-| trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
-| line_regulation | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
-| psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
-| supply_current | at most 40 uA | 30.5 uA | | |
-| powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
-| test_mode_shift | at most 0.5 mV | 0.010 mV | 0.032 mV | 0.013 mV |
-| startup_enable | at most 50 us | 45.1 us | 48.1 us | 43.1 us |
-| startup_ramp | at most 50 us | 39.3 us | 48.9 us | 48.4 us |
-| startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
-| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
-| trim_span_low | at least 40 mV | 45.4 mV | 45.4 mV | 45.7 mV |
-| trim_span_high | at least 40 mV | 42.2 mV | 42.1 mV | 42.5 mV |
-| trim_step | at most 3 mV | 2.99 mV | 2.85 mV | 2.87 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.271 mV | | |
-| loop_core_margin, tester off and on | at least 45 deg | 54.8 deg | 59.1 deg | 50.4 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 59.8 deg | 66.9 deg | 53.3 deg |
-| loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
-| loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
-| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
-| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
-| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
-| model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
+| Output after trim at 27 C and 3.3 V, distance from 1.200 V, across mismatch | at most 4 mV | 1.5369 mV | ff_hot temp=27 vdd=3.3 sample 10 | met on the schematic |
+| Box temperature coefficient after trim, -40 to 125 C | at most 60 ppm/C | 8.1369 ppm/C | ff_hot vdd=4.0 | met on the schematic |
+| Box temperature coefficient after trim, -40 to 125 C, across mismatch | at most 60 ppm/C | 58.319 ppm/C | tt vdd=3.3 sample 12 | met on the schematic |
+| Line regulation, 2.5 to 4.0 V | at most 2 mV/V | 0.15467 mV/V | ff_hot temp=125 | met on the schematic |
+| PSRR at 1 kHz with a 10 pF load | at least 50 dB | 62.831 dB | ss_cold temp=125 vdd=2.5 | met on the schematic |
+| Supply current at typical, 3.3 V and 27 C | at most 40 uA | 30.57 uA | tt | met on the schematic |
+| Output shift 200 us after the test mode selects a signal | at most 0.5 mV | 0.086 mV | ss_cold sel=1 temp=125 vdd=2.5 | met on the schematic |
+| Start-up after enable, to within 1 mV of final | at most 50 us | 52.867 us | ss_cold temp=-40 vdd=4.0 | missed on the schematic |
+| Start-up after a 10 us supply ramp, to within 1 mV of final | at most 50 us | 64.505 us | ss_cold temp=27 vdd=2.5 | missed on the schematic |
+| Box temperature coefficient after trim at typical | at most 30 ppm/C | 2.8255 ppm/C | tt vdd=3.3 | met on the schematic (stretch) |
+| Power-down current at 125 C | at most 100 nA | 8.8022 nA | ff_hot temp=125 vdd=4.0 | met on the schematic (stretch) |
+| Output at the mid trim code, typical corner | at least 1.18, at most 1.22 V | 1.2005 V | tt | met on the schematic |
+| Output at the mid trim code, within the reach of the trim | at least 1.16, at most 1.24 V | 1.2017 V | ss_cold | met on the schematic |
+| Trim reach below the mid-code output, at 27 C | at least 40 mV | 45.364 mV | ss_cold temp=27 | met on the schematic |
+| Trim reach above the mid-code output, at 27 C | at least 40 mV | 42.095 mV | ss_cold temp=27 | met on the schematic |
+| Largest output step between adjacent trim codes, at 27 C | at most 3 mV | 2.872 mV | ff_hot temp=27 | met on the schematic |
+| Error amplifier input offset, sigma over mismatch | at most 1.2 mV | 0.27112 mV | tt, sigma of 30 samples | met on the schematic |
+| Phase margin of the core loop, with the tester on the VBE node and without | at least 45 deg | 49.819 deg | ff_hot sel=0 temp=125 vdd=2.5 | met on the schematic |
+| Phase margin of the VBE-to-current loop, with the tester on the VBE node and without | at least 45 deg | 53.301 deg | ff_hot sel=2 temp=125 vdd=4.0 | met on the schematic |
+| Start-up circuit current once the core conducts | at most 100 nA | 56.538 nA | ff_hot temp=-40 vdd=4.0 | met on the schematic |
+| Model against the extracted output across temperature | at most 1.5 mV | no figure |  | not measured |
+| Model yield over 2,000 mismatch instances meeting both trimmed rows | no limit % | no figure |  | not measured (stretch) |
+| Start-up circuit current once the core conducts, fast devices at -40 C and 4.0 V | at most 100 nA | 56.538 nA | ff_hot temp=-40 vdd=4.0 | met on the schematic |
+| Phase margin of the core loop at codes 0 and 31, with the tester on the VBE node and without | at least 45 deg | 48.632 deg | ff_hot code=0 sel=0 | met on the schematic |
+| Phase margin of the VBE-to-current loop at codes 0 and 31, with the tester on the VBE node and without | at least 45 deg | 53.031 deg | ff_hot code=0 sel=2 | met on the schematic |
+| Worst Vds minus Vdsat over the reference's current sources, running at code 16 with the test pin off | at least 50 mV | 66.31 mV | ss_cold | met on the schematic |
+| VREF within 1 mV of final after a start in the false state (start-up half on, VREF near 0.93 V), at 125 C | at most 50 us | 87.309 us | ff_hot temp=125 vdd=4.0 | missed on the schematic |
+| Worst time from a 0.8 V supply step (1 us edge or 100 us ramp, 2.5 to 4.0 V) to VREF within 1 mV of final | at most 25 us | 50.629 us | ss_cold temp=-40 | missed on the schematic |
+| Largest distance of VREF from its final value after a 0.8 V supply step (1 us edge or 100 us ramp, 2.5 to 4.0 V) | at most 50 mV | 843.25 mV | ss_cold temp=-40 | missed on the schematic |
+| Worst change of VDD - PG beyond its settled values, during a 0.8 V supply step and 2 us after it | at most 50 mV | 325.89 mV | ss_cold temp=-40 | missed on the schematic |
+| Worst change of VDD - VG beyond its settled values, during a 0.8 V supply step and 2 us after it | at most 50 mV | 483.32 mV | ss_cold temp=-40 | missed on the schematic |
+| Worst change of VDD - VC beyond its settled values, during a 0.8 V supply step and 2 us after it | at most 50 mV | 444.26 mV | ff_hot temp=-40 | missed on the schematic |
+| Worst distance from its rail, with EN low, of VREF, VPTAT, nodes A, D, V and F, both amplifiers' tails and first stages, NBIAS and KICK (at VSS) and the gate lines PG, VG and VC (at VDD) | at most 10 mV | 0.28519 mV | ss_cold temp=-40 vdd=4.0 | met on the schematic |
+| Supply current with EN low | at most 1 uA | 0.0088022 uA | ff_hot temp=125 vdd=4.0 | met on the schematic |
 
-The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) and those that name tt (trimmed_tc_mismatch, amp_offset, model_yield) have only a tt figure. The trim step at tt reads 2.99 mV on the extraction against 2.86 mV on the schematic; the bench's operating points at a few codes converge by gmin stepping and sit about 0.1 mV off. Every planted fault was caught in that run. `signoff/pending` lists the false-state recovery at ff_hot and 4.0 V, and the start-up at three crossings that `make crossings` runs outside CI, each with its reason. saturation_margin judges every current source; the diode-connected PG and VG masters are printed but not judged, since their current is whatever the amplifier sinks: their cascodes keep only about 0.1 V at ff_hot (`konref/saturation.py`).
+The rows that the specification holds at typical alone (function_typical, supply_current, trimmed_tc_typical) and those that name tt (trimmed_tc_mismatch, amp_offset, model_yield) have only a tt figure. The supply-step rows (supply_step_recovery, supply_step_excursion and the three gate-line tracking rows) and the power-down rows (powerdown_rails, powerdown_current) are the project's own. `signoff/pending` lists every missed row with its figures and reason; the Miller return that the supply-step rows wait for was tried three times and is recorded in `doc/notes.md`. On commit 2c85ad8 the model bench read 0.133 and 0.131 mV of model_agreement at ss_cold and ff_hot (`signoff sim signoff/konref.toml model --corner tt,ss_cold,ff_hot`, by hand). saturation_margin judges every current source; the diode-connected PG and VG masters are printed but not judged, since their current is whatever the amplifier sinks (`konref/saturation.py`).
 
 ## Mismatch
 

@@ -704,4 +704,7 @@ The first CI run of this circuit stopped in `make test`: the noise estimate's op
 the schematic needed ngspice's transient fallback. The benches' nodesets still put VC at 0.4 VDD
 - 0.8 V (0.52 V at 3.3 V), a level from before the cascode bias diode was widened and the NBIAS
 leg changed; VC runs at 0.73 V and VG at VDD - 1.77 V at tt, 27 C, 3.3 V. With VC at VDD - 2.55
-V, VG at VDD - 1.75 V and NBIAS at 1.1 V the same operating point converges by gmin stepping.
+V, VG at VDD - 1.75 V and NBIAS at 1.1 V the same operating point converges by gmin stepping. The
+same nodesets in every bench then broke the model bench's sweep of the whole reference at tt in
+the next CI run (its first operating point needed the fallback), so only the noise estimate takes
+the running levels, and the sweeps keep the former nodesets.
