@@ -39,7 +39,7 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone of commit e9452a5 on 2026-12-26, which the README's results table also gives, with the extracted core and the other blocks as schematics. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
+These tables and curves were not made again for the present circuit, whose start-up cell, cascode bias leg and model bench changed since; the README gives the present CI run's figures. The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone of commit e9452a5 on 2026-12-26, which the README's results table also gives, with the extracted core and the other blocks as schematics. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
