@@ -18,25 +18,25 @@
 * local PTAT gate line, pulled to VDD when off
 * Each BEN rising edge shares PGL's gate charge, about 1 pC, onto the core's PG; PGL therefore
 * has no bypass capacitor, which would add about 2 pC more.
-XSWP PG BENB PGL VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWP PG BENB PGL VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch onto the local line, a few kohm
 XSWN PG BENA PGL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUPG PGL BENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUPG PGL BENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds PGL at VDD when off
 
 * tail, three 4/8 units of PG (6 uA at tt)
 * With two units the crossover fell to 1.6 MHz and the error at the end of a connection was
 * about 0.16 mV; the third unit lifts the pair's gm and the crossover to 2 MHz.
-XTAIL1 TB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAIL1 TB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one PG unit of three, 2 uA each at tt
 XTAIL2 TB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTAIL3 TB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own n-well tied to the tail
 * Four 20/8 units a side (640 um2, about 0.47 mV sigma at the kit's 12 mV um), moderate inversion.
 * MID's side folds into XA through the cascode XCA; the tap's side drives D1 directly.
-XPM1 XA MID TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM1 XA MID TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 20/8 unit, four a side for 0.47 mV sigma
 XPM2 XA MID TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPM3 XA MID TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPM4 XA MID TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPF1 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPF1 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; as XPM1
 XPF2 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF3 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPF4 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -44,7 +44,7 @@ XPF4 D1 FB TB TB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps
 * NMOS load mirror, diode taken through the cascode XCA
 * Small for speed: the compensation current passes through this mirror, so its pole must stay
 * well above the local loop's crossover. Each side sinks the pair's half plus 4 uA of bias.
-XLA XA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLA XA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small for a mirror pole far above the local crossover
 XLD D1 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCA DA NC XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide, weak inversion, low VGS
 
@@ -60,22 +60,22 @@ XBYNC NC VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, keeps XCA's gate qu
 * output stage: XN sinks the master, four copies source VREFB
 * XN in weak inversion gives the most gm for its current. The master and its copies are small,
 * so that the pole at PM stays far above the crossover.
-XXN PM D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XXN PM D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, most gm for its current
 XMA PM PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; master, about 3.5 uA
-XOUT1 VREFB PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOUT1 VREFB PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one of four copies of the master, N = 4
 XOUT2 VREFB PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOUT3 VREFB PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOUT4 VREFB PM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS bias line NB from one PG unit
-XBNB NB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNBD NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBYNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XBNB NB PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one PG unit feeds the NMOS bias line
+XNBD NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode of the NMOS bias line
+XBYNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 0.5 pF, bypass of NB
 
 * bleed, five copies of NB (10 uA at tt)
 * With the divider's 3.9 uA it sets the output current, about 14 uA, and with it the output
 * stage's gm; fewer copies left the second pole too close to the crossover with 20 pF more.
-XBLEED1 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBLEED1 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one of five bleed copies, 2 uA each at tt
 XBLEED2 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBLEED3 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBLEED4 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,7 +85,7 @@ XBLEED5 VREFB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd
 * The long diode puts VCG about 0.35 V lower than PG would, which leaves the 8/8 sources of S
 * and S2 in saturation at ss, -40 C and 2.5 V.
 XSINK VCG NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
-XCGD VCG VCG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCGD VCG VCG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long diode, VCG 0.35 V under PG's level
 XBYCG VCG VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, VCG follows VDD at every frequency
 
 * compensation through a common-gate PMOS into the mirror's diode side
@@ -101,8 +101,8 @@ XCM VREFB S sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; about 1.15 pF, crossover near
 
 * balancing current into D1 through a matched common-gate device
 * S2 sits at S's level, so that XIBD and XIBS see the same drain voltage.
-XIBD S2 PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCG2 D1 VCG S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XIBD S2 PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units, 4 uA, as XIBS
+XCG2 D1 VCG S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; equal to XCG
 
 * first-stage load capacitor
 * It holds the crossover of the local loop through XCM and the decoupling well below that loop's
@@ -113,7 +113,7 @@ XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
 * feedback divider, two strings of 72 units of R3's segment (306 kohm, 3.9 uA), taps at unit 36
 * Two strings in parallel halve the ratio error of one string of 36 units, to about 0.3 mV at
 * VREFB. Both halves span the same 0 to 1.2 V as R3 around MID, so their ratio errors match.
-XRA1 VREFB rat1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
+XRA1 VREFB rat1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65 ; R3's unit segment, 8.5 kohm
 XRA2 rat1 rat2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRA3 rat2 rat3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRA4 rat3 rat4 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -185,7 +185,7 @@ XRA69 rab32 rab33 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRA70 rab33 rab34 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRA71 rab34 rab35 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRA72 rab35 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
-XRB1 VREFB rbt1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
+XRB1 VREFB rbt1 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65 ; second string, as XRA1
 XRB2 rbt1 rbt2 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRB3 rbt2 rbt3 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XRB4 rbt3 rbt4 VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -267,7 +267,7 @@ XRB72 rbb35 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35.65
 XFF VREFB TAP sky130_fd_pr__cap_mim_m3_1 w=64 l=64 ; about 8.2 pF
 
 * decoupling, 12 x 40/40 (38.7 pF at tt, 43.3 pF at ss, 34.3 pF at ff)
-XDEC1 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XDEC1 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 40/40 MIM, about 3.2 pF of the 38.7
 XDEC2 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XDEC3 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XDEC4 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
@@ -282,7 +282,7 @@ XDEC12 VREFB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * power-down clamps, minimum size since they only hold nodes at a rail
 XPDO VREFB BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider, empties 39 pF well within 1 us
-XPD1 D1 BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD1 D1 BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum clamp, off while running
 XPDA DA BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDX XA BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDT TB BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -297,13 +297,13 @@ XUS2 S2 BENA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=
 * slow path tail, one 4/8 unit of PG (2 uA at tt)
 * Two units sped the start-up but raised the pair's gate capacitance at ff_hot, which XFF no
 * longer matched: the settling error grew to -0.4 mV.
-XATAIL TAX PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XATAIL TAX PGL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one PG unit, 2 uA
 
 * slow pair, n-wells on VDD
 * Eight 40/10 units a side (3200 um2, about 0.21 mV sigma a side), weak inversion. FB drives the
 * diode side DAX and MID the output AX, so AX rises when VREFB is high. The wells sit on VDD
 * because their capacitance on TAX held the tail node low for 5 us after BEN at ss_cold.
-XAF1 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XAF1 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40/10 unit, eight a side for 0.21 mV sigma
 XAF2 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAF3 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAF4 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -311,7 +311,7 @@ XAF5 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80
 XAF6 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAF7 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAF8 DAX FB TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XAM1 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XAM1 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as XAF1
 XAM2 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAM3 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XAM4 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -323,10 +323,10 @@ XAM8 AX MID TAX VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80
 * slow load, each side three 6/20 devices in series (6/60, 1 uA)
 * The kit bins stop at L = 20 um, so the long device is a stack. A long load keeps its gm small
 * against the pair's, which holds its share of the offset near 0.25 mV at VREFB.
-XLAX1 DAX DAX LAX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLAX1 DAX DAX LAX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6/20, three in series for 6/60
 XLAX2 LAX1 DAX LAX2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLAX3 LAX2 DAX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XLDX1 AX DAX LDX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLDX1 AX DAX LDX1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XLAX1
 XLDX2 LDX1 DAX LDX2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLDX3 LDX2 DAX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -341,12 +341,12 @@ XCAX AX VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF
 * tail bounds the correction at D1 to +-0.5 uA, about 5 sigma of the fast path's offset, and
 * limits what AX can do while it winds up during the start-up overshoot. Long devices keep the slow
 * path's crossover well below the loop's; the weaker pair settled the switched load best.
-XINJ D1 AX INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINK XA DAX INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINJ D1 AX INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, for a slow correction path
+XINK XA DAX INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XINJ
 XINT INT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; a quarter of NB's unit, 0.5 uA
 
 * slow path's power-down clamps
-XPDAX AX BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDAX AX BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum clamp, as XPD1
 XPDDX DAX BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDTX TAX BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -647,9 +647,11 @@ def read_points_continued(simulator, level_sets, supply, temperature, inputs):
         else:
             # Continue from the last state at the new levels
             nodes = list(state)
-            if index == 0 and not os.path.isfile(state_deck):
-                write_deck(state_deck, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
-            simulator.run([f"source {os.path.abspath(state_deck)}"] if index == 0 else [])
+            if index == 0:
+                # Load the deck whose .ic lines carry the state, once a call
+                if not os.path.isfile(state_deck):
+                    write_deck(state_deck, title, header, netlist, top, deck_supply, save=False, extra=state_lines(nodes))
+                simulator.run([f"source {os.path.abspath(state_deck)}"])
             where = f"after a {READING_STOP_US:g} us continuation at {temperature:g} C"
             simulator.run(
                 [f"alterparam {STATE_PARAMETER}{number}={state[node]:.12g}" for number, node in enumerate(nodes)]
