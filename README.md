@@ -65,7 +65,7 @@ The figures below come from the whole `signoff run signoff/konref.toml` inside `
 | PSRR at 1 kHz with a 10 pF load | at least 50 dB | 62.831 dB | ss_cold temp=125 vdd=2.5 | met on the schematic |
 | Supply current at typical, 3.3 V and 27 C | at most 40 uA | 30.57 uA | tt | met on the schematic |
 | Output shift 200 us after the test mode selects a signal | at most 0.5 mV | 0.086 mV | ss_cold sel=1 temp=125 vdd=2.5 | met on the schematic |
-| Start-up after enable, to within 1 mV of final | at most 50 us | 52.867 us | ss_cold temp=-40 vdd=4.0 | missed on the schematic |
+| Start-up after enable, to within 1 mV of final | at most 50 us | 52.867 us | ss_cold temp=-40 vdd=4.0 | missed on the schematic; the startup bench's figure at its 200 ns step, and no upper bound: at ss_cold, -40 C and 4.0 V the start-up fires several times before the core holds, so the time there moves with the simulator's step |
 | Start-up after a 10 us supply ramp, to within 1 mV of final | at most 50 us | 64.505 us | ss_cold temp=27 vdd=2.5 | missed on the schematic |
 | Box temperature coefficient after trim at typical | at most 30 ppm/C | 2.8255 ppm/C | tt vdd=3.3 | met on the schematic (stretch) |
 | Power-down current at 125 C | at most 100 nA | 8.8022 nA | ff_hot temp=125 vdd=4.0 | met on the schematic (stretch) |
@@ -197,7 +197,7 @@ These come from `signoff run signoff/konref_core.toml`, which ended SIGNOFF PASS
 | EN high, SEL 10 | VREF of the TRIM code | the VBE reading (node V) |
 | EN high, SEL 11 | VREF of the TRIM code | the VPTAT reading |
 
-The outputs change at once, without the start-up time (up to 50 us) or the test pin's settling. The VBE and VPTAT readings are the single values that the trim takes at code 16. In the circuit VPTAT scales with the PTAT current and VBE moves by VT ln g, so at the ends of the trim range the view's VPTAT is off by up to about 43 mV and its VBE by about 2 mV.
+The outputs change at once, without the start-up time (over 50 us at some corners, see the start-up rows under Results) or the test pin's settling. The VBE and VPTAT readings are the single values that the trim takes at code 16. In the circuit VPTAT scales with the PTAT current and VBE moves by VT ln g, so at the ends of the trim range the view's VPTAT is off by up to about 43 mV and its VBE by about 2 mV.
 
 An unknown input never reaches an output. The view holds a defined state and issues a `$warning` on each change of the inputs and once at time 0:
 

@@ -39,46 +39,58 @@ The control inputs are CMOS levels of VDD. The reference must start before any 1
 
 ## Electrical characteristics
 
-These tables and curves were not made again for the present circuit, whose start-up cell, cascode bias leg and model bench changed since; the README gives the present CI run's figures. The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone of commit e9452a5 on 2026-12-26, which the README's results table also gives, with the extracted core and the other blocks as schematics. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) at that corner. The noise figures come from the model bench in the same run.
+The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/run` on a clean clone of commit 5a3d7ef on 2026-12-26, the run that the README's results table gives, with the extracted core and the other blocks as schematics. A figure is the worst over the row's conditions (supply, temperature, test selection, code, mismatch samples) and the three corners, and the Where column names the point that gave it.
 
-| Row | Limit | tt | ss_cold | ff_hot |
+| Row | Limit | Worst | Where | Met |
 |---|---|---|---|---|
-| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.2005 V | | |
-| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.2005 V | 1.2017 V | 1.2006 V |
-| trimmed_output, 30 mismatch samples | at most 4 mV | 1.41 mV | 1.40 mV | 1.54 mV |
-| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 2.96 ppm/C | 6.85 ppm/C | 8.14 ppm/C |
-| trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C (seed 12) | | |
-| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.82 ppm/C | | |
-| line_regulation | at most 2 mV/V | 0.085 mV/V | 0.075 mV/V | 0.155 mV/V |
-| psrr_1khz | at least 50 dB | 65.2 dB | 62.8 dB | 64.9 dB |
-| supply_current | at most 40 uA | 30.5 uA | | |
-| powerdown_hot (stretch), 125 C | at most 100 nA | 2.3 nA | 1.7 nA | 3.3 nA |
-| test_mode_shift | at most 0.5 mV | 0.010 mV | 0.032 mV | 0.013 mV |
-| startup_enable | at most 50 us | 45.1 us | 48.1 us | 43.1 us |
-| startup_ramp | at most 50 us | 39.3 us | 48.9 us | 48.4 us |
-| startup_release | at most 100 nA | 25.4 nA | 12.3 nA | 35.8 nA |
-| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | | | 58.4 nA |
-| trim_span_low | at least 40 mV | 45.4 mV | 45.4 mV | 45.7 mV |
-| trim_span_high | at least 40 mV | 42.2 mV | 42.1 mV | 42.5 mV |
-| trim_step | at most 3 mV | 2.99 mV | 2.85 mV | 2.87 mV |
-| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.271 mV | | |
-| loop_core_margin, tester off and on | at least 45 deg | 54.8 deg | 59.1 deg | 50.4 deg |
-| loop_vbe_margin, tester off and on | at least 45 deg | 59.8 deg | 66.9 deg | 53.3 deg |
-| loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.9 deg | 58.3 deg | 49.1 deg |
-| loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 59.3 deg | 66.2 deg | 53.0 deg |
-| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 393 mV | 72.4 mV | 122 mV |
-| false_state_recovery, 125 C, 2.5 and 4.0 V | at most 50 us | | 38.6 us | 86.6 us at 4.0 V, missed |
-| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | 0.132 mV | 0.133 mV | 0.134 mV |
-| model_yield (stretch), 2,000 instances | printed | 99.35 % | | |
-| Noise density at 10 Hz (estimate from .noise) | none | 18.7 uV/sqrt(Hz) | | |
-| Noise density at 1 kHz (estimate from .noise) | none | 2.00 uV/sqrt(Hz) | | |
-| Noise, 0.1 to 10 Hz (estimate from .noise) | none | 127.0 uV rms | | |
+| function_typical, VREF at code 16 | 1.18 to 1.22 V | 1.2005 V | tt | yes |
+| function_corners, VREF at code 16 | 1.16 to 1.24 V | 1.2017 V | ss_cold | yes |
+| trimmed_output, 30 mismatch samples | at most 4 mV | 1.54 mV | ff_hot, 27 C, 3.3 V, sample 10 | yes |
+| trimmed_tc, 2.5 to 4.0 V | at most 60 ppm/C | 8.14 ppm/C | ff_hot, 4.0 V | yes |
+| trimmed_tc_mismatch, 30 seeds at 3.3 V | at most 60 ppm/C | 58.3 ppm/C | tt, 3.3 V, sample 12 | yes |
+| trimmed_tc_typical (stretch), 3.3 V | at most 30 ppm/C | 2.83 ppm/C | tt, 3.3 V | yes |
+| line_regulation | at most 2 mV/V | 0.155 mV/V | ff_hot, 125 C | yes |
+| psrr_1khz | at least 50 dB | 62.8 dB | ss_cold, 125 C, 2.5 V | yes |
+| supply_current | at most 40 uA | 30.6 uA | tt | yes |
+| powerdown_hot (stretch), 125 C | at most 100 nA | 8.80 nA | ff_hot, 125 C, 4.0 V | yes |
+| powerdown_current, EN low | at most 1 uA | 8.80 nA | ff_hot, 125 C, 4.0 V | yes |
+| powerdown_rails, EN low | at most 10 mV | 0.285 mV | ss_cold, -40 C, 4.0 V | yes |
+| test_mode_shift | at most 0.5 mV | 0.086 mV | ss_cold, SEL 01, 125 C, 2.5 V | yes |
+| startup_enable | at most 50 us | 52.9 us, no upper bound (below) | ss_cold, -40 C, 4.0 V | no, missed |
+| startup_ramp | at most 50 us | 64.5 us | ss_cold, 27 C, 2.5 V | no, missed |
+| startup_release | at most 100 nA | 56.5 nA | ff_hot, -40 C, 4.0 V | yes |
+| startup_release_fast_cold, ff devices at -40 C and 4.0 V | at most 100 nA | 56.5 nA | ff_hot, -40 C, 4.0 V | yes |
+| trim_span_low | at least 40 mV | 45.4 mV | ss_cold, 27 C | yes |
+| trim_span_high | at least 40 mV | 42.1 mV | ss_cold, 27 C | yes |
+| trim_step | at most 3 mV | 2.87 mV | ff_hot, 27 C | yes |
+| amp_offset, sigma of 30 samples | at most 1.2 mV | 0.271 mV | tt | yes |
+| loop_core_margin, tester off and on | at least 45 deg | 49.8 deg | ff_hot, SEL 00, 125 C, 2.5 V | yes |
+| loop_vbe_margin, tester off and on | at least 45 deg | 53.3 deg | ff_hot, SEL 10, 125 C, 4.0 V | yes |
+| loop_core_margin_end_codes, codes 0 and 31 | at least 45 deg | 48.6 deg | ff_hot, code 0, SEL 00 | yes |
+| loop_vbe_margin_end_codes, codes 0 and 31 | at least 45 deg | 53.0 deg | ff_hot, code 0, SEL 10 | yes |
+| saturation_margin, worst Vds minus Vdsat | at least 50 mV | 66.3 mV | ss_cold | yes |
+| false_state_recovery, 125 C | at most 50 us | 87.3 us | ff_hot, 125 C, 4.0 V | no, missed |
+| supply_step_recovery, 0.8 V step | at most 25 us | 50.6 us | ss_cold, -40 C | no, missed |
+| supply_step_excursion, 0.8 V step | at most 50 mV | 843 mV | ss_cold, -40 C | no, missed |
+| gate_line_tracking_pg | at most 50 mV | 326 mV | ss_cold, -40 C | no, missed |
+| gate_line_tracking_vg | at most 50 mV | 483 mV | ss_cold, -40 C | no, missed |
+| gate_line_tracking_vc | at most 50 mV | 444 mV | ff_hot, -40 C | no, missed |
+| model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | no figure in this run (below) | tt | not measured |
+| model_yield (stretch), 2,000 instances | printed | no figure in this run (below) | tt | not measured |
 
-The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. The false-state recovery at ff_hot and 4.0 V misses its 50 us, and `make crossings` reads start-up times of 59 to 72 us at three crossings outside the signed-off corners; both are listed in `signoff/pending`. The model's rows come from the bench `model`, which builds the model from block runs on the extracted core at each corner and compares it with the whole reference. `doc/model.md` describes the model.
+The start-up misses its 50 us, and no figure here bounds it, so don't plan a power-up wait on 50 us. The start-up after enable reads 52.9 us at ss_cold, -40 C and 4.0 V at the startup bench's 200 ns step, and it is no upper bound: there the start-up fires several times before the core holds, so the time moves with the simulator's step. The start-up after a 10 us supply ramp reads up to 64.5 us. At four crossings outside the signed-off corners, `make crossings` reads the start-up after a ramp at 58.7 to 63.6 us, while the start-up after enable meets its 50 us there (`doc/crossings.md`). The supply-step rows (a 0.8 V step of VDD, with 1 us edges or a 100 us ramp) are the project's own: on a 1 us edge VREF moves by up to 843 mV and takes up to 50.6 us to come back within 1 mV. Every missed row is listed in `signoff/pending` with its figures and reason.
+
+The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. The model's rows come from the bench `model`, which builds the model from block runs on the extracted core at each corner and compares it with the whole reference; `doc/model.md` describes the model. In this run the bench gave no figure at tt, because its sweep of the whole reference needed ngspice's transient fallback. After the next commit, a565afa, `signoff sim signoff/konref.toml model --corner tt` read model_agreement 0.326 mV and model_yield 99.35 %.
 
 ### Noise
 
-The three noise figures are estimates from ngspice's `.noise` at tt, 3.3 V and 27 C, code 16 with the test off, on the extracted core. They come from `python3 -m konref.noise` inside `make datasheet` (`doc/datasheet_record.md`). The pnps' flicker noise sets them. With the curvature branch the density at 10 Hz rose from 13.3 to 18.7 uV/sqrt(Hz) (the first drawn core against this one), since Q3's noise reaches VREF through R4 as well; the share of each device was not run again for this core.
+The noise figures are estimates from ngspice's `.noise` at tt, 3.3 V and 27 C, code 16 with the test off, on the extracted core. They come from `python3 -m konref.noise` inside `make datasheet` on 2026-12-25 (`doc/datasheet_record.md`), on the circuit before its present start-up cell and cascode bias leg, and were not run again. The pnps' flicker noise sets them. With the curvature branch the density at 10 Hz rose from 13.3 to 18.7 uV/sqrt(Hz) (the first drawn core against this one), since Q3's noise reaches VREF through R4 as well; the share of each device was not run again for this core.
+
+| Noise | Estimate |
+|---|---|
+| Density at 10 Hz | 18.7 uV/sqrt(Hz) |
+| Density at 1 kHz | 2.00 uV/sqrt(Hz) |
+| 0.1 to 10 Hz | 127.0 uV rms |
 
 The kit's MOS model gets the channel noise of a switch wrong. At zero drain voltage a channel makes 4kT gds, while the kit gives fully-on NMOS a negative noise and the trim selector's NMOS far less than 4kT gds. The estimate therefore takes each conducting MOS at zero drain voltage (82 at this point) as 4kT gds times its transfer to VREF, which `konref/noise.py` measures by a unit current across the device. The run also checks that one res_high_po segment makes 4kTR in `.noise` (ratio 1.000).
 
@@ -91,7 +103,7 @@ A single trim at 27 C removes the PTAT errors and leaves every constant error as
 | `doc/tc_mismatch_extracted.md` | first drawn core, extracted | 18.6 to 67.5 ppm/C | 30.5 ppm/C | 11.4 ppm/C | seed 6 (67.5 ppm/C) |
 | `doc/tc_mismatch_curvature.md` | curvature-corrected core, extracted | 2.6 to 58.3 ppm/C | 18.5 ppm/C | 14.7 ppm/C | none |
 
-The two netlists list their devices in another order, so the same seed draws another circuit in each. The fitted constant error of the corrected core has 7.70 mV sigma over the seeds on the schematic (`doc/error_budget.md`). The model trims 2,000 instances with the same procedure (`doc/model.md`); in the CI run of the table above, 99.35 % of them meet both trimmed rows at 60 ppm/C and 81.55 % stay within 30 ppm/C.
+The two netlists list their devices in another order, so the same seed draws another circuit in each. The fitted constant error of the corrected core has 7.70 mV sigma over the seeds on the schematic (`doc/error_budget.md`). The model trims 2,000 instances with the same procedure (`doc/model.md`); `signoff sim signoff/konref.toml model --corner tt` on commit a565afa read 99.35 % of them meeting both trimmed rows at 60 ppm/C.
 
 ## Trim and test mode
 
@@ -118,7 +130,7 @@ The tester's load (1 kohm into 100 pF) on node V or on VREF moves VREF by at mos
 
 ## Curves
 
-`make datasheet` simulates these curves at tt, 27 C and 3.3 V unless stated, on the extracted core, one simulation at a time, in about 9 minutes. It writes the PNGs into `doc/` and their figures into `doc/datasheet_record.md`. Each curve below comes from the run of 2026-12-25.
+`make datasheet` simulates these curves at tt, 27 C and 3.3 V unless stated, on the extracted core, one simulation at a time, in about 9 minutes. It writes the PNGs into `doc/` and their figures into `doc/datasheet_record.md`. Each curve below comes from the run of 2026-12-25, on the circuit before its present start-up cell and cascode bias leg; the curves were not made again.
 
 ![Trimmed VREF against temperature](curve_temperature.png)
 
@@ -134,7 +146,7 @@ The rejection is 69.6 dB at 1 kHz and 3.3 V. It falls to -1.1 dB near 160 kHz, a
 
 ![Start-up after a supply ramp](curve_startup.png)
 
-After a 10 us ramp of VDD to 3.3 V, with EN and code 16 following the supply through 1 kohm, VREF stays within 1 mV of its final 1.2005 V from 39.4 us.
+After a 10 us ramp of VDD to 3.3 V, with EN and code 16 following the supply through 1 kohm, VREF stays within 1 mV of its final 1.2005 V from 39.4 us. That is the earlier circuit at tt, 27 C and 3.3 V; the start-up rows under Electrical characteristics give the present circuit's worst, which misses 50 us.
 
 ![VREF against trim code](curve_trim.png)
 

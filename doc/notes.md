@@ -708,3 +708,15 @@ V, VG at VDD - 1.75 V and NBIAS at 1.1 V the same operating point converges by g
 same nodesets in every bench then broke the model bench's sweep of the whole reference at tt in
 the next CI run (its first operating point needed the fallback), so only the noise estimate takes
 the running levels, and the sweeps keep the former nodesets.
+
+## Start-up after enable: a figure that is no bound
+
+The documents gave 52.9 us at ss_cold, -40 C and 4.0 V as the worst start-up after enable, and
+the datasheet still showed the earlier circuit's start-up rows as met. At that point the start-up
+fires several times before the core holds, and the settling time then depends on where the
+simulator's steps fall. A copy of the startup bench's enable run there, made by hand on commit
+c0eb0b4 with the maximum step set, read 47.6 us after enable with KICK rising 7 times at 200 ns,
+and 72.4 us with 12 rises at 50 ns; both ended at the same 1.2018 V. The documents now give 52.9
+us as the bench's figure at its 200 ns step and say that it bounds nothing, and the datasheet's
+table gives the present CI run's worst and where, with both start-up rows missed. Why the
+start-up fires again at that point was not looked into in this change.
