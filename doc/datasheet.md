@@ -78,7 +78,7 @@ The figures come from the whole `signoff run signoff/konref.toml` inside `.ci/ru
 | model_agreement, model against the extracted reference, -40 to 125 C | at most 1.5 mV | no figure in this run (below) | tt | not measured |
 | model_yield (stretch), 2,000 instances | printed | no figure in this run (below) | tt | not measured |
 
-The start-up misses its 50 us, and no figure here bounds it, so don't plan a power-up wait on 50 us. The start-up after enable reads 52.9 us at ss_cold, -40 C and 4.0 V at the startup bench's 200 ns step, and it is no upper bound: there the start-up fires several times before the core holds, so the time moves with the simulator's step. The start-up after a 10 us supply ramp reads up to 64.5 us. At four crossings outside the signed-off corners, `make crossings` reads the start-up after a ramp at 58.7 to 63.6 us, while the start-up after enable meets its 50 us there (`doc/crossings.md`). The supply-step rows (a 0.8 V step of VDD, with 1 us edges or a 100 us ramp) are the project's own: on a 1 us edge VREF moves by up to 843 mV and takes up to 50.6 us to come back within 1 mV. Every missed row is listed in `signoff/pending` with its figures and reason.
+The start-up misses its 50 us, and no figure here bounds it, so don't plan a power-up wait on 50 us. The start-up after enable reads 52.9 us at ss_cold, -40 C and 4.0 V at the startup bench's 200 ns step, and it is no upper bound: there the start-up fires several times before the core holds, so the time moves with the simulator's step. The start-up after a 10 us supply ramp reads up to 64.5 us. At four crossings outside the signed-off corners, `make crossings` reads the start-up after a ramp at 58.7 to 63.6 us, while the start-up after enable meets its 50 us there (`doc/crossings.md`, run of 2026-12-26). The supply-step rows (a 0.8 V step of VDD, with 1 us edges or a 100 us ramp) are the project's own: on a 1 us edge VREF moves by up to 843 mV and takes up to 50.6 us to come back within 1 mV. Every missed row is listed in `signoff/pending` with its figures and reason.
 
 The supply current, the typical VREF and the stretch coefficient at 3.3 V are held at tt alone, as the specification sets them. The model's rows come from the bench `model`, which builds the model from block runs on the extracted core at each corner and compares it with the whole reference; `doc/model.md` describes the model. In this run the bench gave no figure at tt, because its sweep of the whole reference needed ngspice's transient fallback. After the next commit, a565afa, `signoff sim signoff/konref.toml model --corner tt` read model_agreement 0.326 mV and model_yield 99.35 %.
 
